@@ -1,0 +1,264 @@
+//! Cell descriptions in TOML, read with messages that name the file, the key and the reason.
+
+use std::collections::BTreeSet;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use crate::geom::Cell;
+use crate::netlist::Subckt;
+use crate::prim::mim::{self, MimSpec};
+use crate::prim::mos::Polarity;
+use crate::prim::pair::{self, PairSpec};
+use crate::tech;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DesignError {
+    pub file: PathBuf,
+    pub key: String,
+    pub reason: String,
+}
+
+impl fmt::Display for DesignError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{}: key '{}': {}", self.file.display(), self.key, self.reason)
+    }
+}
+
+impl std::error::Error for DesignError {}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Design {
+    Pair(PairSpec),
+    Mim(MimSpec),
+}
+
+impl Design {
+    pub fn cell_name(&self) -> &str {
+        match self {
+            Design::Pair(p) => &p.cell,
+            Design::Mim(m) => &m.cell,
+        }
+    }
+
+    pub fn layout(&self) -> Cell {
+        match self {
+            Design::Pair(p) => p.layout(),
+            Design::Mim(m) => m.layout(),
+        }
+    }
+
+    pub fn netlist(&self) -> Subckt {
+        match self {
+            Design::Pair(p) => p.netlist(),
+            Design::Mim(m) => m.netlist(),
+        }
+    }
+}
+
+struct Reader<'a> {
+    file: &'a Path,
+    table: toml::Table,
+    used: BTreeSet<String>,
+}
+
+impl<'a> Reader<'a> {
+    fn err(&self, key: &str, reason: impl Into<String>) -> DesignError {
+        DesignError {
+            file: self.file.to_path_buf(),
+            key: key.to_string(),
+            reason: reason.into(),
+        }
+    }
+
+    fn get(&mut self, key: &str) -> Result<toml::Value, DesignError> {
+        self.used.insert(key.to_string());
+        match self.table.get(key) {
+            Some(v) => Ok(v.clone()),
+            None => Err(self.err(key, "missing")),
+        }
+    }
+
+    fn string(&mut self, key: &str) -> Result<String, DesignError> {
+        match self.get(key)? {
+            toml::Value::String(s) => Ok(s),
+            other => Err(self.err(key, format!("expected a string, found {}", other.type_str()))),
+        }
+    }
+
+    fn boolean(&mut self, key: &str) -> Result<bool, DesignError> {
+        match self.get(key)? {
+            toml::Value::Boolean(b) => Ok(b),
+            other => Err(self.err(key, format!("expected true or false, found {}", other.type_str()))),
+        }
+    }
+
+    fn count(&mut self, key: &str, least: i64) -> Result<u32, DesignError> {
+        let v = match self.get(key)? {
+            toml::Value::Integer(i) => i,
+            other => return Err(self.err(key, format!("expected an integer, found {}", other.type_str()))),
+        };
+        if v < least || v > 10_000 {
+            return Err(self.err(key, format!("{v} is out of range ({least} to 10000)")));
+        }
+        Ok(v as u32)
+    }
+
+    /// A length in um, returned in nm, on the manufacturing grid.
+    fn length(&mut self, key: &str) -> Result<i64, DesignError> {
+        let um = match self.get(key)? {
+            toml::Value::Float(f) => f,
+            toml::Value::Integer(i) => i as f64,
+            other => return Err(self.err(key, format!("expected a length in um, found {}", other.type_str()))),
+        };
+        if !um.is_finite() || um <= 0.0 || um > 10_000.0 {
+            return Err(self.err(key, format!("{um} um is not a positive length")));
+        }
+        let nm = um * 1000.0;
+        let rounded = nm.round();
+        if (nm - rounded).abs() > 1e-6 || (rounded as i64) % tech::GRID != 0 {
+            return Err(self.err(
+                key,
+                format!("{um} um is off the {} nm manufacturing grid", tech::GRID),
+            ));
+        }
+        Ok(rounded as i64)
+    }
+
+    fn finish(&self) -> Result<(), DesignError> {
+        for key in self.table.keys() {
+            if !self.used.contains(key) {
+                return Err(self.err(key, "unknown key"));
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Reads and checks one description; nothing is built from a description that fails.
+pub fn parse(file: &Path, text: &str) -> Result<Design, DesignError> {
+    let table: toml::Table = text.parse().map_err(|e: toml::de::Error| DesignError {
+        file: file.to_path_buf(),
+        key: "(file)".into(),
+        reason: format!("not valid TOML: {}", e.message()),
+    })?;
+    let mut r = Reader {
+        file,
+        table,
+        used: BTreeSet::new(),
+    };
+    let cell = r.string("cell")?;
+    if cell.is_empty() || !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(r.err("cell", format!("'{cell}' is not a cell name (letters, digits, _)")));
+    }
+    let kind = r.string("kind")?;
+    let design = match kind.as_str() {
+        "pair" => Design::Pair(parse_pair(&mut r, cell)?),
+        "mim_pair" => Design::Mim(parse_mim(&mut r, cell)?),
+        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair)"))),
+    };
+    r.finish()?;
+    Ok(design)
+}
+
+fn parse_pair(r: &mut Reader, cell: String) -> Result<PairSpec, DesignError> {
+    let device = r.string("device")?;
+    let polarity = match device.as_str() {
+        "sky130_fd_pr__nfet_01v8_lvt" => Polarity::N,
+        "sky130_fd_pr__pfet_01v8_lvt" => Polarity::P,
+        other => {
+            return Err(r.err(
+                "device",
+                format!("unknown device '{other}' (sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt)"),
+            ))
+        }
+    };
+    let l = r.length("l_um")?;
+    if l < tech::MOS_L_MIN {
+        return Err(r.err("l_um", format!("{} um is under the 0.35 um least L of {device}", l as f64 / 1000.0)));
+    }
+    let finger_w = r.length("finger_w_um")?;
+    if finger_w < tech::MOS_W_MIN {
+        return Err(r.err(
+            "finger_w_um",
+            format!("{} um is under the 0.42 um least finger width of {device}", finger_w as f64 / 1000.0),
+        ));
+    }
+    if finger_w < 1_000 {
+        return Err(r.err(
+            "finger_w_um",
+            format!("{} um leaves no room for the drawn contacts (1 um least)", finger_w as f64 / 1000.0),
+        ));
+    }
+    let fingers = r.count("fingers", 2)?;
+    if fingers % 2 != 0 {
+        return Err(r.err("fingers", format!("{fingers} is odd; fingers come in pairs around a shared drain")));
+    }
+    let dummies = r.count("dummies", 1)?;
+    let placement = match r.string("placement")?.as_str() {
+        "common_centroid" => {
+            if (fingers / 2) % 2 != 0 {
+                return Err(r.err(
+                    "placement",
+                    format!("common_centroid needs an even number of two-finger units; {fingers} fingers give {}", fingers / 2),
+                ));
+            }
+            pair::Placement::CommonCentroid
+        }
+        "interleaved" => pair::Placement::Interleaved,
+        other => return Err(r.err("placement", format!("unknown placement '{other}' (common_centroid, interleaved)"))),
+    };
+    Ok(PairSpec {
+        cell,
+        polarity,
+        l,
+        finger_w,
+        fingers,
+        dummies,
+        placement,
+    })
+}
+
+fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {
+    let device = r.string("device")?;
+    if device != mim::MODEL {
+        return Err(r.err("device", format!("unknown device '{device}' ({})", mim::MODEL)));
+    }
+    let unit_w = r.length("unit_w_um")?;
+    let unit_l = r.length("unit_l_um")?;
+    for (key, v) in [("unit_w_um", unit_w), ("unit_l_um", unit_l)] {
+        if v > tech::MIM_UNIT_MAX {
+            return Err(r.err(key, format!("{} um is over the 30 um largest unit", v as f64 / 1000.0)));
+        }
+        if v < 8_000 {
+            return Err(r.err(key, format!("{} um is under the 8 um least unit that the channel taps fit", v as f64 / 1000.0)));
+        }
+    }
+    let units = r.count("units", 1)?;
+    let columns = r.count("columns", 1)?;
+    if units * 2 != columns * 2 {
+        return Err(r.err(
+            "columns",
+            format!("two rows of {columns} hold {} units, not the {} of two halves of {units}", columns * 2, units * 2),
+        ));
+    }
+    let placement = match r.string("placement")?.as_str() {
+        "common_centroid" => mim::Placement::CommonCentroid,
+        "interleaved" => mim::Placement::Interleaved,
+        other => return Err(r.err("placement", format!("unknown placement '{other}' (common_centroid, interleaved)"))),
+    };
+    if placement == mim::Placement::CommonCentroid && columns % 2 != 0 {
+        return Err(r.err("placement", format!("common_centroid needs an even column count, not {columns}")));
+    }
+    let dummies = r.boolean("dummies")?;
+    Ok(MimSpec {
+        cell,
+        unit_w,
+        unit_l,
+        units,
+        columns,
+        placement,
+        dummies,
+        bottom: ["inp".into(), "inn".into()],
+        top: ["a".into(), "b".into()],
+    })
+}

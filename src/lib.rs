@@ -1,0 +1,6 @@
+pub mod design;
+pub mod geom;
+pub mod netlist;
+pub mod prim;
+pub mod tech;
+pub mod write;

@@ -1,0 +1,3 @@
+pub mod mim;
+pub mod mos;
+pub mod pair;

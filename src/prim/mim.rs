@@ -1,0 +1,218 @@
+//! Arrays of equal cap_mim_m3_1 units split into two matched halves.
+//!
+//! Units stand in two rows around a routing channel. Each unit's met3 bottom
+//! plate reaches into the channel with a met3 tab, and its met4 top plate
+//! with a met4 tab that drops through via3 and via2. The channel holds four
+//! met2 buses, the two bottom-plate nets nearest the rows and the two
+//! top-plate nets in the middle, where their met3 landings keep the capm.2b
+//! distance from every plate.
+
+use crate::geom::{cut_row, Cell, Rect};
+use crate::netlist::{Device, Subckt};
+use crate::tech::{self, Layer};
+
+pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Placement {
+    /// Halves alternate along each row and between the rows.
+    CommonCentroid,
+    /// Halves alternate along each row, the same in both rows.
+    Interleaved,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct MimSpec {
+    pub cell: String,
+    pub unit_w: i64,
+    pub unit_l: i64,
+    /// Units of each half.
+    pub units: u32,
+    pub columns: u32,
+    pub placement: Placement,
+    /// A dummy unit at each end of each row, both plates on the first bottom-plate net.
+    pub dummies: bool,
+    /// Bottom-plate nets of the two halves, then their top-plate nets.
+    pub bottom: [String; 2],
+    pub top: [String; 2],
+}
+
+// spacing between the capm of neighbouring units
+const UNIT_SPACE: i64 = 1500;
+const TAB: i64 = 1000;
+const BUS: i64 = 600;
+const BUS_GAP: i64 = 500;
+// met3 of another unit keeps 1.34 um from a capm in Magic's capm.11
+const EDGE_GAP: i64 = 1300;
+const VIA3_PITCH: i64 = 1600;
+
+impl MimSpec {
+    pub fn rows(&self) -> u32 {
+        2
+    }
+
+    fn half_of(&self, row: u32, column: u32) -> usize {
+        match self.placement {
+            Placement::CommonCentroid => ((row + column) % 2) as usize,
+            Placement::Interleaved => (column % 2) as usize,
+        }
+    }
+
+    pub fn ports(&self) -> Vec<String> {
+        vec![
+            self.bottom[0].clone(),
+            self.bottom[1].clone(),
+            self.top[0].clone(),
+            self.top[1].clone(),
+        ]
+    }
+
+    pub fn netlist(&self) -> Subckt {
+        let mut devices = Vec::new();
+        for half in 0..2 {
+            for k in 0..self.units {
+                devices.push(Device::Mim {
+                    name: format!("c{}{}", ["a", "b"][half], k + 1),
+                    model: MODEL.into(),
+                    top: self.top[half].clone(),
+                    bottom: self.bottom[half].clone(),
+                    w_nm: self.unit_w,
+                    l_nm: self.unit_l,
+                });
+            }
+        }
+        Subckt {
+            name: self.cell.clone(),
+            ports: self.ports(),
+            devices,
+        }
+    }
+
+    pub fn layout(&self) -> Cell {
+        let mut cell = Cell::new(&self.cell);
+        let pitch_x = self.unit_w + UNIT_SPACE;
+        let plate = tech::M3_ENCL_CAPM;
+        let lead = if self.dummies { 1 } else { 0 };
+        let slots = self.columns + 2 * lead;
+
+        // channel between the rows: bottom net, two top nets, bottom net
+        let channel = 2 * EDGE_GAP + 3 * BUS_GAP + 4 * BUS;
+        let lower_y0 = 0;
+        let lower_y1 = self.unit_l;
+        let channel_y0 = lower_y1 + plate;
+        let upper_y0 = channel_y0 + channel + plate;
+        let bus_y = |k: i64| channel_y0 + EDGE_GAP + k * (BUS + BUS_GAP);
+        // buses from the bottom: bottom[0], top[0], top[1], bottom[1]
+        let bus_nets = [
+            self.bottom[0].as_str(),
+            self.top[0].as_str(),
+            self.top[1].as_str(),
+            self.bottom[1].as_str(),
+        ];
+        let bus_of = |net: &str| bus_nets.iter().position(|n| *n == net).expect("bus") as i64;
+
+        let width = slots as i64 * pitch_x - UNIT_SPACE;
+        for (k, net) in bus_nets.iter().enumerate() {
+            let y = bus_y(k as i64);
+            let r = Rect::new(-plate, y, width + plate, y + BUS);
+            cell.add(Layer::Met2, r);
+            cell.add_port(net, Layer::Met2, Rect::new(-plate, y, -plate + BUS, y + BUS));
+        }
+
+        for row in 0..self.rows() {
+            let (y0, upper) = if row == 0 { (lower_y0, false) } else { (upper_y0, true) };
+            for slot in 0..slots {
+                let x0 = slot as i64 * pitch_x;
+                let capm = Rect::new(x0, y0, x0 + self.unit_w, y0 + self.unit_l);
+                let dummy = self.dummies && (slot == 0 || slot == slots - 1);
+                let (bottom_net, top_net) = if dummy {
+                    (self.bottom[0].as_str(), self.bottom[0].as_str())
+                } else {
+                    let half = self.half_of(row, slot - lead);
+                    (self.bottom[half].as_str(), self.top[half].as_str())
+                };
+                self.unit(&mut cell, capm, upper, row, bus_y(bus_of(bottom_net)), bus_y(bus_of(top_net)));
+            }
+        }
+        cell
+    }
+
+    fn unit(&self, cell: &mut Cell, capm: Rect, upper: bool, row: u32, bottom_bus: i64, top_bus: i64) {
+        let plate = capm.grow(tech::M3_ENCL_CAPM);
+        cell.add(Layer::Capm, capm);
+        cell.add(Layer::Met3, plate);
+        cell.add(Layer::Met4, capm);
+
+        // via3 array over the top plate
+        let inner = capm.grow(-tech::CAPM_ENCL_VIA3);
+        let (nx, ox) = cut_row(inner.width(), tech::VIA3, VIA3_PITCH - tech::VIA3);
+        let (ny, oy) = cut_row(inner.height(), tech::VIA3, VIA3_PITCH - tech::VIA3);
+        for i in 0..nx {
+            for j in 0..ny {
+                let x = inner.x0 + ox + i * VIA3_PITCH;
+                let y = inner.y0 + oy + j * VIA3_PITCH;
+                cell.add(Layer::Via3, Rect::new(x, y, x + tech::VIA3, y + tech::VIA3));
+            }
+        }
+
+        // tabs into the channel, at x offsets that differ by row
+        let quarter = self.unit_w / 4;
+        let base = (row as i64) * 2 * quarter;
+        let bottom_x = capm.x0 + base + quarter / 2 - TAB / 2;
+        let top_x = capm.x0 + base + quarter + quarter / 2 - TAB / 2;
+        let bottom_x = bottom_x.div_euclid(tech::GRID) * tech::GRID;
+        let top_x = top_x.div_euclid(tech::GRID) * tech::GRID;
+        let edge = if upper { plate.y0 } else { plate.y1 };
+        let span = |bus: i64| {
+            if upper {
+                (bus, edge)
+            } else {
+                (edge, bus + BUS)
+            }
+        };
+
+        let (b0, b1) = span(bottom_bus);
+        cell.add(Layer::Met3, Rect::new(bottom_x, b0, bottom_x + TAB, b1));
+        self.via2_pair(cell, bottom_x, bottom_bus);
+
+        if bottom_bus == top_bus {
+            // a dummy: top plate tied down to its own bottom-plate tab
+            let v = tech::VIA3;
+            let (vy, tab) = if upper {
+                let vy = plate.y0 - 50 - v;
+                (vy, Rect::new(bottom_x, vy - tech::M4_ENCL_VIA3, bottom_x + TAB, capm.y0))
+            } else {
+                let vy = plate.y1 + 50;
+                (vy, Rect::new(bottom_x, capm.y1, bottom_x + TAB, vy + v + tech::M4_ENCL_VIA3))
+            };
+            cell.add(Layer::Met4, tab);
+            let vx = bottom_x + (TAB - v) / 2;
+            cell.add(Layer::Via3, Rect::new(vx, vy, vx + v, vy + v));
+            return;
+        }
+
+        let top_edge = if upper { capm.y0 } else { capm.y1 };
+        let (t0, t1) = if upper { (top_bus, top_edge) } else { (top_edge, top_bus + BUS) };
+        cell.add(Layer::Met4, Rect::new(top_x, t0, top_x + TAB, t1));
+        let landing = Rect::new(top_x, top_bus, top_x + TAB, top_bus + BUS);
+        cell.add(Layer::Met3, landing);
+        let v = tech::VIA3;
+        let vy = top_bus + (BUS - v) / 2;
+        let vx = top_x + tech::M3_ENCL_VIA3_END;
+        cell.add(Layer::Via3, Rect::new(vx, vy, vx + v, vy + v));
+        let v2 = tech::VIA2;
+        let v2x = top_x + TAB - tech::M3_ENCL_VIA2 - 20 - v2;
+        let v2y = top_bus + (BUS - v2) / 2;
+        cell.add(Layer::Via2, Rect::new(v2x, v2y, v2x + v2, v2y + v2));
+    }
+
+    fn via2_pair(&self, cell: &mut Cell, x: i64, bus: i64) {
+        let v = tech::VIA2;
+        let y = bus + (BUS - v) / 2;
+        let (n, off) = cut_row(TAB - 2 * tech::M3_ENCL_VIA2, v, tech::VIA2_SPACE);
+        for k in 0..n {
+            let vx = x + tech::M3_ENCL_VIA2 + off + k * (v + tech::VIA2_SPACE);
+            cell.add(Layer::Via2, Rect::new(vx, y, vx + v, y + v));
+        }
+    }
+}

@@ -1,0 +1,309 @@
+//! Multi-finger MOS arrays with end dummies, gate and diffusion straps, and body taps.
+//!
+//! Fingers run vertically on one diffusion, with a contacted column between
+//! every two gates. Three nets are routed: the top net on a met1 strap above
+//! the diffusion, the bottom net on a met1 strap below it, and the rail on a
+//! met2 track across the middle, which also carries the body taps at both ends.
+
+use crate::geom::{cut_row, Cell, Rect};
+use crate::tech::{self, Layer};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+impl Polarity {
+    pub fn model(self) -> &'static str {
+        match self {
+            Polarity::N => "sky130_fd_pr__nfet_01v8_lvt",
+            Polarity::P => "sky130_fd_pr__pfet_01v8_lvt",
+        }
+    }
+}
+
+/// Which routed net a gate or a diffusion column belongs to.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Route {
+    Top,
+    Bottom,
+    Rail,
+}
+
+#[derive(Clone, Debug)]
+pub struct MosArray {
+    pub polarity: Polarity,
+    pub l: i64,
+    pub w: i64,
+    /// One entry a gate, left to right, dummies included.
+    pub gates: Vec<Route>,
+    /// One entry a diffusion column, one more than the gates.
+    pub columns: Vec<Route>,
+    pub top_net: String,
+    pub bottom_net: String,
+    pub rail_net: String,
+}
+
+const TAP_GAP: i64 = 500;
+const TAP_WIDTH: i64 = 410;
+const M1_COLUMN: i64 = 290;
+const GATE_PAD_W: i64 = 250;
+
+impl MosArray {
+    pub fn pitch(&self) -> i64 {
+        self.l + 2 * tech::LICON_TO_GATE + tech::LICON
+    }
+
+    fn gate_x0(&self, i: usize) -> i64 {
+        i as i64 * self.pitch() + tech::LICON / 2 + tech::LICON_TO_GATE
+    }
+
+    fn column_x(&self, j: usize) -> i64 {
+        j as i64 * self.pitch()
+    }
+
+    pub fn draw(&self, name: &str) -> Cell {
+        assert_eq!(self.columns.len(), self.gates.len() + 1);
+        let mut cell = Cell::new(name);
+        let w = self.w;
+        let n = self.gates.len();
+        let half_licon = tech::LICON / 2;
+
+        // diffusion, from the outer columns' contacts
+        let edge = half_licon + tech::DIFF_ENCL_LICON_END + 5;
+        let diff = Rect::new(-edge, 0, self.column_x(n) + edge, w);
+        cell.add(Layer::Diff, diff);
+
+        // gate pads sit above and below the diffusion
+        let pad_lo = w + match self.polarity {
+            Polarity::N => tech::POLY_LICON_TO_DIFF,
+            Polarity::P => tech::POLY_LICON_TO_PDIFF,
+        };
+        let pad_hi = pad_lo + tech::LICON;
+        let strap = (pad_lo - tech::M1_ENCL_MCON_END, pad_hi + tech::M1_ENCL_MCON_END);
+
+        // keep the column li clear of the gate pads' li where the gate is short
+        let dx = self.l / 2 - GATE_PAD_W / 2 + tech::LICON_TO_GATE;
+        let li_pad_lo = pad_lo - tech::LI_ENCL_LICON_END;
+        let mut pull = 0;
+        if dx < tech::LI_SPACE {
+            let dy = ((tech::LI_SPACE * tech::LI_SPACE - dx * dx) as f64).sqrt().ceil() as i64;
+            let li_top = w - tech::DIFF_ENCL_LICON_END + tech::LI_ENCL_LICON_END;
+            pull = crate::geom::snap_up((li_top - (li_pad_lo - dy)).max(0));
+        }
+
+        // diffusion columns
+        let licon_span = w - 2 * (tech::DIFF_ENCL_LICON_END + pull);
+        let (n_licon, licon_off) = cut_row(licon_span, tech::LICON, tech::LICON_SPACE);
+        assert!(n_licon > 0, "finger too narrow for a contact");
+        let licon_y0 = tech::DIFF_ENCL_LICON_END + pull + licon_off;
+        let licon_y1 = licon_y0 + n_licon * (tech::LICON + tech::LICON_SPACE) - tech::LICON_SPACE;
+        let li_y0 = licon_y0 - tech::LI_ENCL_LICON_END;
+        let li_y1 = licon_y1 + tech::LI_ENCL_LICON_END;
+        // column met1 must stay one spacing clear of both straps
+        let mcon_lo = li_y0.max(-strap.0 + w + tech::M1_SPACE + tech::M1_ENCL_MCON_END);
+        let mcon_hi = li_y1.min(strap.0 - tech::M1_SPACE - tech::M1_ENCL_MCON_END);
+        let (n_mcon, mcon_off) = cut_row(mcon_hi - mcon_lo, tech::MCON, tech::MCON_SPACE);
+        assert!(n_mcon > 0, "finger too narrow for a met1 contact");
+        let mcon_y0 = mcon_lo + mcon_off;
+        let mcon_y1 = mcon_y0 + n_mcon * (tech::MCON + tech::MCON_SPACE) - tech::MCON_SPACE;
+        let m1_y0 = mcon_y0 - tech::M1_ENCL_MCON_END;
+        let m1_y1 = mcon_y1 + tech::M1_ENCL_MCON_END;
+
+        // rail track across the middle
+        let track_h = 3 * tech::VIA1 + 2 * tech::VIA1_SPACE + 2 * tech::M2_ENCL_VIA1_END;
+        let (n_via, _) = cut_row(
+            (m1_y1 - m1_y0 - 2 * tech::M1_ENCL_VIA1_END).min(track_h - 2 * tech::M2_ENCL_VIA1_END),
+            tech::VIA1,
+            tech::VIA1_SPACE,
+        );
+        let via_span = n_via * (tech::VIA1 + tech::VIA1_SPACE) - tech::VIA1_SPACE;
+        let track_h = via_span + 2 * tech::M2_ENCL_VIA1_END;
+        let track_y0 = crate::geom::snap_up((w - track_h) / 2);
+        let via_y0 = track_y0 + tech::M2_ENCL_VIA1_END;
+
+        let mut top_span: Option<(i64, i64)> = None;
+        let mut bottom_span: Option<(i64, i64)> = None;
+        let widen = |span: &mut Option<(i64, i64)>, a: i64, b: i64| {
+            *span = Some(match span {
+                Some((x0, x1)) => ((*x0).min(a), (*x1).max(b)),
+                None => (a, b),
+            });
+        };
+
+        for (j, route) in self.columns.iter().enumerate() {
+            let cx = self.column_x(j);
+            for k in 0..n_licon {
+                let y = licon_y0 + k * (tech::LICON + tech::LICON_SPACE);
+                cell.add(Layer::Licon, Rect::new(cx - half_licon, y, cx + half_licon, y + tech::LICON));
+            }
+            cell.add(Layer::Li, Rect::new(cx - half_licon, li_y0, cx + half_licon, li_y1));
+            for k in 0..n_mcon {
+                let y = mcon_y0 + k * (tech::MCON + tech::MCON_SPACE);
+                cell.add(Layer::Mcon, Rect::new(cx - half_licon, y, cx + half_licon, y + tech::MCON));
+            }
+            let half_m1 = M1_COLUMN / 2;
+            match route {
+                Route::Rail => {
+                    cell.add(Layer::Met1, Rect::new(cx - half_m1, m1_y0, cx + half_m1, m1_y1));
+                    self.rail_vias(&mut cell, cx, n_via, via_y0);
+                }
+                Route::Top => {
+                    cell.add(Layer::Met1, Rect::new(cx - half_m1, m1_y0, cx + half_m1, strap.1));
+                    widen(&mut top_span, cx - half_m1, cx + half_m1);
+                }
+                Route::Bottom => {
+                    cell.add(Layer::Met1, Rect::new(cx - half_m1, w - strap.1, cx + half_m1, m1_y1));
+                    widen(&mut bottom_span, cx - half_m1, cx + half_m1);
+                }
+            }
+        }
+
+        // gates; rail gates are the end dummies, tied by li to the column beside them
+        let mut top_contacts: Vec<i64> = Vec::new();
+        let mut bottom_contacts: Vec<i64> = Vec::new();
+        for (i, route) in self.gates.iter().enumerate() {
+            let x0 = self.gate_x0(i);
+            let gx = x0 + (self.l / 2).div_euclid(tech::GRID) * tech::GRID;
+            let top = match route {
+                Route::Top => true,
+                Route::Bottom => false,
+                Route::Rail => i < n / 2,
+            };
+            let pad_top = pad_hi + tech::POLY_ENCL_LICON_END;
+            let (y0, y1) = if top {
+                (-tech::POLY_ENDCAP, pad_top)
+            } else {
+                (w - pad_top, w + tech::POLY_ENDCAP)
+            };
+            cell.add(Layer::Poly, Rect::new(x0, y0, x0 + self.l, y1));
+            let (ly0, ly1) = if top { (pad_lo, pad_hi) } else { (w - pad_hi, w - pad_lo) };
+            cell.add(Layer::Licon, Rect::new(gx - half_licon, ly0, gx + half_licon, ly1));
+            let li = Rect::new(
+                gx - GATE_PAD_W / 2,
+                ly0 - tech::LI_ENCL_LICON_END,
+                gx + GATE_PAD_W / 2,
+                ly1 + tech::LI_ENCL_LICON_END,
+            );
+            cell.add(Layer::Li, li);
+            if top {
+                top_contacts.push(gx);
+            } else {
+                bottom_contacts.push(gx);
+            }
+            match route {
+                Route::Top | Route::Bottom => {
+                    cell.add(Layer::Mcon, Rect::new(gx - half_licon, ly0, gx + half_licon, ly1));
+                    let span = if top { &mut top_span } else { &mut bottom_span };
+                    widen(span, gx - half_licon - tech::M1_ENCL_MCON, gx + half_licon + tech::M1_ENCL_MCON);
+                }
+                Route::Rail => {
+                    let j = if i < n / 2 { i } else { i + 1 };
+                    let cx = self.column_x(j);
+                    assert_eq!(self.columns[j], Route::Rail, "dummy beside a non-rail column");
+                    let bar = Rect::new(cx - half_licon, li.y0, cx + half_licon, li.y1).union(&li);
+                    cell.add(Layer::Li, bar);
+                    let reach = if top { Rect::new(cx - half_licon, li_y0, cx + half_licon, li.y1) } else { Rect::new(cx - half_licon, li.y0, cx + half_licon, li_y1) };
+                    cell.add(Layer::Li, reach);
+                }
+            }
+        }
+
+        // npc over the poly contacts
+        for (contacts, lo, hi) in [
+            (&top_contacts, pad_lo, pad_hi),
+            (&bottom_contacts, w - pad_hi, w - pad_lo),
+        ] {
+            if let (Some(first), Some(last)) = (contacts.iter().min(), contacts.iter().max()) {
+                let d = tech::NPC_ENCL_POLY_LICON;
+                cell.add(
+                    Layer::Npc,
+                    Rect::new(first - half_licon - d, lo - d, last + half_licon + d, hi + d),
+                );
+            }
+        }
+
+        // gate straps, carrying the top and bottom nets
+        if let Some((x0, x1)) = top_span {
+            let r = Rect::new(x0, strap.0, x1, strap.1);
+            cell.add(Layer::Met1, r);
+            cell.add_port(&self.top_net, Layer::Met1, r);
+        }
+        if let Some((x0, x1)) = bottom_span {
+            let r = Rect::new(x0, w - strap.1, x1, w - strap.0);
+            cell.add(Layer::Met1, r);
+            cell.add_port(&self.bottom_net, Layer::Met1, r);
+        }
+
+        // body taps at both ends, on the rail
+        let tap_x = [
+            diff.x0 - TAP_GAP - TAP_WIDTH,
+            diff.x1 + TAP_GAP,
+        ];
+        let (n_tap, tap_off) = cut_row(w - 2 * tech::TAP_ENCL_LICON_END, tech::LICON, tech::LICON_SPACE);
+        for &tx in &tap_x {
+            let tap = Rect::new(tx, 0, tx + TAP_WIDTH, w);
+            cell.add(Layer::Tap, tap);
+            let cx = tx + TAP_WIDTH / 2;
+            let ty0 = tech::TAP_ENCL_LICON_END + tap_off;
+            for k in 0..n_tap {
+                let y = ty0 + k * (tech::LICON + tech::LICON_SPACE);
+                cell.add(Layer::Licon, Rect::new(cx - half_licon, y, cx + half_licon, y + tech::LICON));
+            }
+            let tap_li_y0 = li_y0.min(ty0 - tech::LI_ENCL_LICON_END);
+            let tap_li_y1 = li_y1.max(ty0 + n_tap * (tech::LICON + tech::LICON_SPACE) - tech::LICON_SPACE + tech::LI_ENCL_LICON_END);
+            cell.add(Layer::Li, Rect::new(cx - half_licon, tap_li_y0, cx + half_licon, tap_li_y1));
+            for k in 0..n_mcon {
+                let y = mcon_y0 + k * (tech::MCON + tech::MCON_SPACE);
+                cell.add(Layer::Mcon, Rect::new(cx - half_licon, y, cx + half_licon, y + tech::MCON));
+            }
+            cell.add(Layer::Met1, Rect::new(cx - M1_COLUMN / 2, m1_y0, cx + M1_COLUMN / 2, m1_y1));
+            self.rail_vias(&mut cell, cx, n_via, via_y0);
+        }
+        let track = Rect::new(
+            tap_x[0] + TAP_WIDTH / 2 - M1_COLUMN / 2,
+            track_y0,
+            tap_x[1] + TAP_WIDTH / 2 + M1_COLUMN / 2,
+            track_y0 + track_h,
+        );
+        cell.add(Layer::Met2, track);
+        cell.add_port(&self.rail_net, Layer::Met2, track);
+
+        // implants, split halfway between diffusion and taps
+        let (dev_implant, tap_implant) = match self.polarity {
+            Polarity::N => (Layer::Nsdm, Layer::Psdm),
+            Polarity::P => (Layer::Psdm, Layer::Nsdm),
+        };
+        let e = tech::IMPLANT_ENCL_DIFF;
+        let split = TAP_GAP / 2;
+        cell.add(dev_implant, Rect::new(diff.x0 - split, -e, diff.x1 + split, w + e));
+        cell.add(tap_implant, Rect::new(tap_x[0] - e, -e, diff.x0 - split, w + e));
+        cell.add(tap_implant, Rect::new(diff.x1 + split, -e, tap_x[1] + TAP_WIDTH + e, w + e));
+
+        // low-threshold implant over every gate
+        let lv = tech::LVTN_ENCL_GATE;
+        cell.add(
+            Layer::Lvtn,
+            Rect::new(self.gate_x0(0) - lv, -lv, self.gate_x0(n - 1) + self.l + lv, w + lv),
+        );
+
+        if self.polarity == Polarity::P {
+            let bb = cell.bbox().expect("shapes");
+            let e = tech::NWELL_ENCL_NTAP.max(tech::NWELL_ENCL_PDIFF);
+            cell.add(
+                Layer::Nwell,
+                Rect::new(tap_x[0] - e, bb.y0.min(-e), tap_x[1] + TAP_WIDTH + e, bb.y1.max(w + e)),
+            );
+        }
+        cell
+    }
+
+    fn rail_vias(&self, cell: &mut Cell, cx: i64, n_via: i64, via_y0: i64) {
+        let h = tech::VIA1 / 2;
+        for k in 0..n_via {
+            let y = via_y0 + k * (tech::VIA1 + tech::VIA1_SPACE);
+            cell.add(Layer::Via1, Rect::new(cx - h, y, cx + h + tech::VIA1 % 2, y + tech::VIA1));
+        }
+    }
+}

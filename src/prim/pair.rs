@@ -1,0 +1,118 @@
+//! Cross-coupled pairs: two devices whose gates are wired to each other's drains.
+//!
+//! Each device is built from units of two fingers around a shared drain.
+//! Units are placed ABBA ABBA ... (common centroid) when each device has an
+//! even number of units, and ABAB ... (interleaved) otherwise. Device A has
+//! drain a and gate b, device B drain b and gate a, so the b net runs on the
+//! top strap and the a net on the bottom one.
+
+use crate::geom::Cell;
+use crate::netlist::{Device, Subckt};
+use crate::prim::mos::{MosArray, Polarity, Route};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PairSpec {
+    pub cell: String,
+    pub polarity: Polarity,
+    pub l: i64,
+    pub finger_w: i64,
+    /// Fingers of each device; even.
+    pub fingers: u32,
+    /// Dummy fingers at each end.
+    pub dummies: u32,
+    pub placement: Placement,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Placement {
+    CommonCentroid,
+    Interleaved,
+}
+
+impl PairSpec {
+    pub fn rail(&self) -> &'static str {
+        match self.polarity {
+            Polarity::N => "vl",
+            Polarity::P => "vh",
+        }
+    }
+
+    pub fn ports(&self) -> Vec<String> {
+        vec!["a".into(), "b".into(), self.rail().into()]
+    }
+
+    /// Unit order, true for device A.
+    pub fn units(&self) -> Vec<bool> {
+        let per_device = (self.fingers / 2) as usize;
+        match self.placement {
+            Placement::CommonCentroid => (0..2 * per_device)
+                .map(|k| matches!(k % 4, 0 | 3))
+                .collect(),
+            Placement::Interleaved => (0..2 * per_device).map(|k| k % 2 == 0).collect(),
+        }
+    }
+
+    pub fn array(&self) -> MosArray {
+        let mut gates = Vec::new();
+        let mut columns = Vec::new();
+        for _ in 0..self.dummies {
+            columns.push(Route::Rail);
+            gates.push(Route::Rail);
+        }
+        for is_a in self.units() {
+            // device A: drain a (bottom strap), gate b (top strap)
+            let (gate, drain) = if is_a {
+                (Route::Top, Route::Bottom)
+            } else {
+                (Route::Bottom, Route::Top)
+            };
+            columns.push(Route::Rail);
+            gates.push(gate);
+            columns.push(drain);
+            gates.push(gate);
+        }
+        columns.push(Route::Rail);
+        for _ in 0..self.dummies {
+            gates.push(Route::Rail);
+            columns.push(Route::Rail);
+        }
+        MosArray {
+            polarity: self.polarity,
+            l: self.l,
+            w: self.finger_w,
+            gates,
+            columns,
+            top_net: "b".into(),
+            bottom_net: "a".into(),
+            rail_net: self.rail().into(),
+        }
+    }
+
+    pub fn layout(&self) -> Cell {
+        self.array().draw(&self.cell)
+    }
+
+    pub fn netlist(&self) -> Subckt {
+        let rail = self.rail();
+        let prefix = match self.polarity {
+            Polarity::N => "mn",
+            Polarity::P => "mp",
+        };
+        let device = |index: u32, drain: &str, gate: &str| Device::Mos {
+            name: format!("{prefix}{index}"),
+            model: self.polarity.model().into(),
+            drain: drain.into(),
+            gate: gate.into(),
+            source: rail.into(),
+            body: rail.into(),
+            w_nm: self.finger_w * self.fingers as i64,
+            l_nm: self.l,
+            fingers: self.fingers,
+        };
+        Subckt {
+            name: self.cell.clone(),
+            ports: self.ports(),
+            devices: vec![device(1, "a", "b"), device(2, "b", "a")],
+        }
+    }
+}

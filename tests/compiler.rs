@@ -1,0 +1,237 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use hue_ladder::design::{self, Design};
+use hue_ladder::tech::GRID;
+use hue_ladder::write;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn load(rel: &str) -> Design {
+    let path = root().join(rel);
+    let text = fs::read_to_string(&path).unwrap();
+    design::parse(Path::new(rel), &text).unwrap()
+}
+
+fn all_designs() -> Vec<String> {
+    let mut v: Vec<String> = fs::read_dir(root().join("designs"))
+        .unwrap()
+        .map(|e| format!("designs/{}", e.unwrap().file_name().to_string_lossy()))
+        .filter(|n| n.ends_with(".toml"))
+        .collect();
+    v.push("tests/cases/good_pair.toml".into());
+    v.push("tests/cases/good_pump.toml".into());
+    v.sort();
+    v
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("hue-ladder-test-{}-{name}", std::process::id()));
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn files_under(dir: &Path) -> Vec<(PathBuf, Vec<u8>)> {
+    let mut out = Vec::new();
+    if let Ok(entries) = fs::read_dir(dir) {
+        for e in entries {
+            let p = e.unwrap().path();
+            if p.is_dir() {
+                out.extend(files_under(&p));
+            } else {
+                let bytes = fs::read(&p).unwrap();
+                out.push((p, bytes));
+            }
+        }
+    }
+    out.sort();
+    out
+}
+
+#[test]
+fn every_coordinate_is_on_the_grid() {
+    for rel in all_designs() {
+        let cell = load(&rel).layout();
+        assert!(!cell.shapes.is_empty(), "{rel}: no shapes");
+        for s in &cell.shapes {
+            assert!(s.rect.on_grid(), "{rel}: {:?} {:?} is off the {GRID} nm grid", s.layer, s.rect);
+            assert!(s.rect.width() > 0 && s.rect.height() > 0, "{rel}: empty {:?}", s);
+        }
+        for p in &cell.ports {
+            assert!(p.rect.on_grid(), "{rel}: port {} off grid", p.name);
+        }
+    }
+}
+
+#[test]
+fn off_grid_rectangle_is_caught() {
+    let r = hue_ladder::geom::Rect::new(0, 0, 1002, 500);
+    assert!(!r.on_grid());
+    assert!(hue_ladder::geom::Rect::new(-5, 0, 1005, 500).on_grid());
+}
+
+#[test]
+fn nmos_pair_netlist_matches_the_hand_written_one() {
+    let made = load("designs/nmos_pair.toml").netlist().to_spice();
+    let expected: String = fs::read_to_string(root().join("tests/cases/nmos_pair_expected.spice"))
+        .unwrap()
+        .lines()
+        .filter(|l| !l.starts_with('*'))
+        .map(|l| format!("{l}\n"))
+        .collect();
+    assert_eq!(made, expected);
+}
+
+#[test]
+fn every_port_is_on_metal_in_the_top_cell() {
+    for (rel, ports) in [
+        ("designs/nmos_pair.toml", vec!["a", "b", "vl"]),
+        ("designs/pmos_pair.toml", vec!["a", "b", "vh"]),
+        ("designs/pump_pair.toml", vec!["inp", "inn", "a", "b"]),
+    ] {
+        let d = load(rel);
+        let cell = d.layout();
+        assert_eq!(d.netlist().ports, ports, "{rel}");
+        for name in ports {
+            let port = cell.ports.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("{rel}: no port {name}"));
+            let covered = cell.on_layer(port.layer).any(|r| {
+                r.x0 <= port.rect.x0 && r.y0 <= port.rect.y0 && r.x1 >= port.rect.x1 && r.y1 >= port.rect.y1
+            });
+            assert!(covered, "{rel}: port {name} is not on its metal");
+        }
+    }
+}
+
+#[test]
+fn gds_round_trip_keeps_every_shape() {
+    let dir = scratch("gds");
+    for rel in all_designs() {
+        let cell = load(&rel).layout();
+        let path = dir.join(format!("{}.gds", cell.name));
+        fs::write(&path, write::gds_bytes(&cell).unwrap()).unwrap();
+        let back = write::read_cell(&path).unwrap();
+        assert_eq!(back.name, cell.name);
+        let mut a = cell.shapes.clone();
+        let mut b = back.shapes.clone();
+        a.sort_by_key(|s| (s.layer, s.rect));
+        b.sort_by_key(|s| (s.layer, s.rect));
+        assert_eq!(a, b, "{rel}: shapes differ after the round trip");
+        let mut pa: Vec<_> = cell.ports.iter().map(|p| (p.name.clone(), p.layer, p.rect)).collect();
+        let mut pb: Vec<_> = back.ports.iter().map(|p| (p.name.clone(), p.layer, p.rect)).collect();
+        pa.sort();
+        pb.sort();
+        assert_eq!(pa, pb, "{rel}: ports differ after the round trip");
+    }
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn damaged_gds_is_refused() {
+    let dir = scratch("damaged");
+    let cell = load("designs/nmos_pair.toml").layout();
+    let mut bytes = write::gds_bytes(&cell).unwrap();
+    bytes.truncate(bytes.len() / 2);
+    let path = dir.join("cut.gds");
+    fs::write(&path, bytes).unwrap();
+    assert!(write::read_cell(&path).is_err());
+    assert!(write::read_cell(&dir.join("missing.gds")).is_err());
+    fs::remove_dir_all(dir).unwrap();
+}
+
+fn run_build(designs: &[&str], out: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_hue-ladder"))
+        .current_dir(root())
+        .arg("build")
+        .args(designs)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+#[test]
+fn bad_descriptions_stop_with_file_key_and_reason() {
+    let cases = [
+        ("tests/cases/bad/missing_key.toml", "finger_w_um", "missing"),
+        ("tests/cases/bad/narrow_finger.toml", "finger_w_um", "under the 0.42 um"),
+        ("tests/cases/bad/short_channel.toml", "l_um", "under the 0.35 um"),
+        ("tests/cases/bad/off_grid.toml", "l_um", "off the 5 nm manufacturing grid"),
+        ("tests/cases/bad/unknown_device.toml", "device", "unknown device"),
+        ("tests/cases/bad/large_mim_unit.toml", "unit_w_um", "over the 30 um"),
+    ];
+    for (file, key, reason) in cases {
+        let out = scratch("bad");
+        let (ok, err) = run_build(&[file], &out);
+        assert!(!ok, "{file}: build passed");
+        assert!(err.contains(file), "{file}: message does not name the file: {err}");
+        assert!(err.contains(&format!("'{key}'")), "{file}: message does not name {key}: {err}");
+        assert!(err.contains(reason), "{file}: message does not give the reason '{reason}': {err}");
+        assert!(files_under(&out).is_empty(), "{file}: something was written");
+        fs::remove_dir_all(out).unwrap();
+    }
+}
+
+#[test]
+fn limits_just_inside_are_accepted() {
+    // 0.35 um L and a 1 um finger, the least that the generator draws
+    let d = load("tests/cases/good_pair.toml");
+    let Design::Pair(p) = d else { panic!("not a pair") };
+    assert_eq!((p.l, p.finger_w), (350, 1000));
+    let Design::Mim(m) = load("tests/cases/good_pump.toml") else { panic!("not a mim pair") };
+    assert_eq!(m.unit_w, 30_000);
+}
+
+#[test]
+fn narrow_finger_for_the_contacts_is_refused() {
+    let text = fs::read_to_string(root().join("tests/cases/good_pair.toml"))
+        .unwrap()
+        .replace("finger_w_um = 1.0", "finger_w_um = 0.995");
+    let err = design::parse(Path::new("x.toml"), &text).unwrap_err();
+    assert_eq!(err.key, "finger_w_um");
+    assert!(err.reason.contains("1 um least"), "{}", err.reason);
+}
+
+#[test]
+fn garbled_and_unknown_keys_are_refused() {
+    let good = fs::read_to_string(root().join("designs/nmos_pair.toml")).unwrap();
+    let err = design::parse(Path::new("g.toml"), "cell = \"x\"\nkind = [").unwrap_err();
+    assert_eq!(err.key, "(file)");
+    let err = design::parse(Path::new("g.toml"), &format!("{good}\nspare = 1\n")).unwrap_err();
+    assert_eq!((err.key.as_str(), err.reason.as_str()), ("spare", "unknown key"));
+    let err = design::parse(Path::new("g.toml"), &good.replace("fingers = 8", "fingers = 6")).unwrap_err();
+    assert_eq!(err.key, "placement");
+    let err = design::parse(Path::new("g.toml"), &good.replace("fingers = 8", "fingers = \"8\"")).unwrap_err();
+    assert_eq!(err.key, "fingers");
+}
+
+#[test]
+fn a_bad_description_leaves_earlier_output_untouched() {
+    let out = scratch("keep");
+    let (ok, err) = run_build(&["designs/nmos_pair.toml"], &out);
+    assert!(ok, "{err}");
+    let before = files_under(&out);
+    assert_eq!(before.len(), 2);
+    let (ok, _) = run_build(&["designs/pmos_pair.toml", "tests/cases/bad/off_grid.toml"], &out);
+    assert!(!ok);
+    assert_eq!(files_under(&out), before);
+    fs::remove_dir_all(out).unwrap();
+}
+
+#[test]
+fn pair_units_are_common_centroid() {
+    let Design::Pair(p) = load("designs/pmos_pair.toml") else { panic!() };
+    let units = p.units();
+    let centre = |want: bool| {
+        let idx: Vec<f64> = units.iter().enumerate().filter(|(_, &a)| a == want).map(|(i, _)| i as f64).collect();
+        (idx.len(), idx.iter().sum::<f64>() / idx.len() as f64)
+    };
+    let (na, ca) = centre(true);
+    let (nb, cb) = centre(false);
+    assert_eq!((na, nb), (8, 8));
+    assert_eq!(ca, cb);
+}

@@ -1,0 +1,42 @@
+# hue-ladder
+
+hue-ladder compiles multi-stage cross-coupled differential-drive (CCDD) rectifiers for sky130A and signs them
+off. A Rust compiler reads one TOML description per cell in `designs/` and writes its GDS and its SPICE netlist
+from the same data. The ladders are built from drawn primitives: cross-coupled NMOS and PMOS pairs and
+matched pairs of MIM pump capacitors.
+
+## Set-up
+
+On a machine with the tools below, two commands do all of it:
+
+    make          # builds every cell in designs/ into build/gds and build/netlists
+    make check    # Rust tests, own checks, and the whole signoff run
+
+`.ci/run` runs `make check` as CI does, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Rust (cargo 1.95) | the compiler, `hue-ladder` |
+| signoff | the sign-off of the project: DRC, LVS, extraction, benches, faults |
+| Magic, Netgen, KLayout, ngspice | run by signoff |
+| sky130A in `$PDK_ROOT` | devices, models and rule decks |
+| Python 3 | the project's own checks in `checks/` |
+| GNU make, patch, git | the build, the planted faults, the pending-history check |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/rectifier.toml` is signed off. SIGNOFF OPEN means
+that every failing item is on `signoff/pending`, which lists what is not built or not met yet.
+
+The GDS writer is the gds21 crate that the plan names. TOML is read with the toml crate.
+
+## Cells
+
+| cell | description | ports |
+|---|---|---|
+| nmos_pair | mn1 and mn2 of the conventional stage, 2 x 8 fingers of 2.5/0.5 um | a, b, vl |
+| pmos_pair | mp1 and mp2 of the conventional stage, 2 x 16 fingers of 2.5/0.5 um | a, b, vh |
+| pump_pair | Cpa (inp to a) and Cpb (inn to b), 2 x 6 units of 30 x 30 um cap_mim_m3_1 | inp, inn, a, b |
+
+`make netlists` copies the netlists that `make` writes into `netlists/`, where signoff's `[[rebuilt]]` keeps
+them equal to the build.

@@ -1,0 +1,28 @@
+# Review findings
+
+These tables track each finding of "Design review of the plan" and of the second review of the plan against the test or run that covers it. A finding counts as covered only where a test or run is named. Where none is named, nothing in the project checks the finding yet.
+
+## Design review of the plan
+
+| id | finding | what the plan does | covered by | status |
+|---|---|---|---|---|
+| R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | none yet (no split stage, steady bench, device-stress check or topology study) | open |
+| R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | none yet (hand model and model benches not built) | open |
+| R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | none yet (no ladder, reservoir array or steady bench) | open |
+| R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held at 1.8 V by an own check | none yet (no steady bench, device-stress check not written) | open |
+| R5 | Faults on the design end in an LVS error | The schematic that signoff reads is the netlist that `make` writes into `build/netlists/`, and `[[rebuilt]]` keeps `netlists/` equal to it | `signoff/rectifier.toml` names `build/netlists/{cell}.spice` as each cell's schematic and compares `netlists/*.spice` with `build/netlists/*.spice` under `[[rebuilt]]`, judged by `signoff run signoff/rectifier.toml` | covered for nmos_pair, pmos_pair and pump_pair, not yet for any stage or ladder |
+| R6 | CI past 60 minutes on two cores | Benches start from `.ic` near the settled state, faults have their own budget line and the smallest cell, and the budget is rewritten from the first extracted ladder | none yet (no bench, no extracted ladder timed) | open |
+| R7 | Units of work far beyond three hours | The order of work is cut into units of about three hours, each closed by its narrow flow | no test, answered by the order of work | answered in the plan |
+| R8 | Sweep points void at low drive | The sweep sets its period count from `{vdd}` and settles to 0.2 % or 1 mV, whichever is larger | none yet (sweep not built) | open |
+| R9 | Guard ring on the wrong net passes | The guard-ring check traces the ring's net without labels, its tests tie rings to gnd, vl and the next vh, and the ring_on_gnd fault is planted | none yet (guard-ring check, its tests and the fault not written) | open |
+| R10 | A met row can be listed again | An own CI step fails when `signoff/pending` holds a row that an earlier commit removed | `checks/pending_history.py` with its tests `tests/test_pending_history.py`, run by `make check` | covered |
+| R11 | nmos_width_cut misses or crashes | The cut removes fingers at a legal width, is chosen from a recorded sweep, and stays a listed miss if no legal cut fails PCE | none yet (ladder not sized, fault not planted) | open |
+
+## Second review of the plan
+
+| case | finding | rule | covered by | status |
+|---|---|---|---|---|
+| 1 | A clock driver on the 0.5 V harvester supply swings each pin from 0 to 0.5 V, which is 0.25 V peak per side, while every bench drives 0.5 V peak per side | The clock driver must give 0.5 V peak per side (1 V peak-to-peak on each pin) from the 0.5 V supply, so it is a boosted driver. A bench of driver and ladder at 50 kOhm is planned with it. | "Chopped drive study", run `ngspice -b ../../benches/study/chopped_drive.sp` in `build/study/` on 2026-12-23 at tt and 27 C (schematic, ideal capacitors). No driver or driver-and-ladder bench exists yet. | case held, rule open |
+| 2 | Device stress and well bias are checked only in steady state at 50 kOhm. At start-up a split stage's deep n-well tied to out stays near 0 V while the drive lifts the interstage p-wells, and unloaded the droop vanishes and the main PMOS may see up to 2.0 V. | The device-stress check must also read `stress_v` and `junction_mv` from the startup bench and from an unloaded steady run at every corner, held to the same limits (1.8 V, 200 mV of forward bias). Well ties must be chosen so that they pass from zero charge. | none yet (no split stage, startup bench or device-stress check) | open, not simulated |
+
+In the study for case 1, the conventional three-stage ladder gave a mean output of 2.052 V (VCR 4.10, PCE 74.0 %) from the specification's 0.5 V sine. It gave 0.595 V (VCR 1.19 over 0.5 V, 2.38 over its own 0.25 V peak, PCE 40.3 %) when each pin was driven by a square wave from 0 to 0.5 V. A 0.25 V sine gave 0.251 V (VCR 0.50, PCE 17.7 %). The ladder therefore misses the VCR row of 3.0 by a wide margin when it is driven over the 0.5 V supply alone.
