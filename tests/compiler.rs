@@ -22,8 +22,6 @@ fn all_designs() -> Vec<String> {
         .map(|e| format!("designs/{}", e.unwrap().file_name().to_string_lossy()))
         .filter(|n| n.ends_with(".toml"))
         .collect();
-    v.push("tests/cases/good_pair.toml".into());
-    v.push("tests/cases/good_pump.toml".into());
     v.sort();
     v
 }
@@ -179,16 +177,16 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
 #[test]
 fn limits_just_inside_are_accepted() {
     // 0.35 um L and a 1 um finger, the least that the generator draws
-    let d = load("tests/cases/good_pair.toml");
+    let d = load("designs/nmos_pair_short.toml");
     let Design::Pair(p) = d else { panic!("not a pair") };
     assert_eq!((p.l, p.finger_w), (350, 1000));
-    let Design::Mim(m) = load("tests/cases/good_pump.toml") else { panic!("not a mim pair") };
+    let Design::Mim(m) = load("designs/pump_pair_small.toml") else { panic!("not a mim pair") };
     assert_eq!(m.unit_w, 30_000);
 }
 
 #[test]
 fn narrow_finger_for_the_contacts_is_refused() {
-    let text = fs::read_to_string(root().join("tests/cases/good_pair.toml"))
+    let text = fs::read_to_string(root().join("designs/nmos_pair_short.toml"))
         .unwrap()
         .replace("finger_w_um = 1.0", "finger_w_um = 0.995");
     let err = design::parse(Path::new("x.toml"), &text).unwrap_err();

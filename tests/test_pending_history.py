@@ -57,6 +57,17 @@ class PendingHistory(unittest.TestCase):
                       output)
         self.assertNotIn("rectifier:spec:vcr", output)
 
+    def test_earliest_removal_is_named(self):
+        self.commit(ALPHA, BETA)
+        first = self.commit(ALPHA)
+        self.commit(ALPHA, BETA)
+        second = self.commit(ALPHA)
+        self.write(ALPHA, BETA)
+        code, output = self.run_check()
+        self.assertEqual(code, 1, output)
+        self.assertIn(f"removed in {first[:12]}", output)
+        self.assertNotIn(second[:12], output)
+
     def test_new_row_passes(self):
         self.commit(ALPHA)
         self.commit(ALPHA, BETA)

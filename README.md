@@ -37,6 +37,10 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | nmos_pair | mn1 and mn2 of the conventional stage, 2 x 8 fingers of 2.5/0.5 um | a, b, vl |
 | pmos_pair | mp1 and mp2 of the conventional stage, 2 x 16 fingers of 2.5/0.5 um | a, b, vh |
 | pump_pair | Cpa (inp to a) and Cpb (inn to b), 2 x 6 units of 30 x 30 um cap_mim_m3_1 | inp, inn, a, b |
+| nmos_pair_short, pmos_pair_short | the pairs at L = 0.35 um with 1 um fingers | as above |
+| pump_pair_small | 2 x 2 units with edge dummies | inp, inn, a, b |
+
+The cells are described in "Central cells of the stage" (`docs/cells.md`).
 
 `make netlists` copies the netlists that `make` writes into `netlists/`, where signoff's `[[rebuilt]]` keeps
 them equal to the build.

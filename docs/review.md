@@ -10,7 +10,7 @@ These tables track each finding of "Design review of the plan" and of the second
 | R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | none yet (hand model and model benches not built) | open |
 | R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | none yet (no ladder, reservoir array or steady bench) | open |
 | R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held at 1.8 V by an own check | none yet (no steady bench, device-stress check not written) | open |
-| R5 | Faults on the design end in an LVS error | The schematic that signoff reads is the netlist that `make` writes into `build/netlists/`, and `[[rebuilt]]` keeps `netlists/` equal to it | `signoff/rectifier.toml` names `build/netlists/{cell}.spice` as each cell's schematic and compares `netlists/*.spice` with `build/netlists/*.spice` under `[[rebuilt]]`, judged by `signoff run signoff/rectifier.toml` | covered for nmos_pair, pmos_pair and pump_pair, not yet for any stage or ladder |
+| R5 | Faults on the design end in an LVS error | The schematic that signoff reads is the netlist that `make` writes into `build/netlists/`, and `[[rebuilt]]` keeps `netlists/` equal to it | `signoff/rectifier.toml` names `build/netlists/{cell}.spice` as each cell's schematic and compares `netlists/*.spice` with `build/netlists/*.spice` under `[[rebuilt]]`, judged by `signoff run signoff/rectifier.toml` | in place for nmos_pair, pmos_pair, pump_pair and their three size variants; no fault on a description is planted yet, and no stage or ladder exists |
 | R6 | CI past 60 minutes on two cores | Benches start from `.ic` near the settled state, faults have their own budget line and the smallest cell, and the budget is rewritten from the first extracted ladder | none yet (no bench, no extracted ladder timed) | open |
 | R7 | Units of work far beyond three hours | The order of work is cut into units of about three hours, each closed by its narrow flow | no test, answered by the order of work | answered in the plan |
 | R8 | Sweep points void at low drive | The sweep sets its period count from `{vdd}` and settles to 0.2 % or 1 mV, whichever is larger | none yet (sweep not built) | open |

@@ -1,0 +1,62 @@
+# Central cells of the stage
+
+The conventional CCDD stage is assembled from three cells, each drawn and netlisted by `hue-ladder build` from
+its description in `designs/`. Device names follow the device table of the conventional stage in the plan.
+
+| cell | devices | ports | drawn area |
+|---|---|---|---|
+| nmos_pair | mn1 (drain a, gate b), mn2 (drain b, gate a), sky130_fd_pr__nfet_01v8_lvt, each W = 20 um as 8 fingers of 2.5 um, L = 0.5 um | a, b, vl | 56.1 um2 |
+| pmos_pair | mp1 (drain a, gate b), mp2 (drain b, gate a), sky130_fd_pr__pfet_01v8_lvt, each W = 40 um as 16 fingers of 2.5 um, L = 0.5 um | a, b, vh | 101.8 um2 |
+| pump_pair | Cpa (inp to a) and Cpb (inn to b), each 6 units of 30 x 30 um sky130_fd_pr__cap_mim_m3_1 | inp, inn, a, b | 12,593 um2 |
+
+The areas are signoff's `area_um2` figures from `signoff run signoff/rectifier.toml` on 2026-12-23.
+
+## Cross-coupled pairs
+
+Both devices of a pair share one diffusion. Each device is made of two-finger units around a shared drain, and
+the units are placed A B B A A B B A, so that both devices have the same centroid. Sources are shared between
+neighbouring units. One dummy finger at each end has its gate, source and drain on the rail, which keeps it off.
+
+The gates of mn1 (net b) are contacted above the diffusion and strapped in met1, and the drains of mn2 (also
+net b) run up in met1 into the same strap. The gates of mn2 and the drains of mn1 (net a) meet the same way in a
+strap below the diffusion. The cross-coupling is therefore closed in met1 inside the cell, and a and b are
+ports on their straps. The sources, the dummies and the body taps at both ends are joined by a met2 rail across
+the middle of the array.
+
+The NMOS pair has p-tap strips on the rail, so its body is the substrate or p-well under it, tied to vl. The
+PMOS pair sits in one n-well with n-tap strips on vh. The low-threshold implant covers every gate by 0.18 um.
+
+The netlister writes each device as one instance with `nf`. One nf = 8 device (W = 20 um) and eight separate
+2.5 um fingers, as Magic extracts them, gave the same drain current to 1 part in 10^6 at V_GS = 0.5 V and
+V_DS = 0.1 V (`benches/study/device_forms.sp`, run with the kit's `spinit` as `.spiceinit`, tt, 27 C,
+2026-12-23: 6.147274 uA and 6.147275 uA).
+
+## Pump capacitor pair
+
+The units stand in two rows of six around a routing channel, and the halves alternate along each row and
+between the rows (a checkerboard), so that Cpa and Cpb have the same centroid. The bottom plates (met3) are on
+the drive lines inp and inn, which keeps the substrate capacitance of the plates off the switching nodes. The top
+plates (capm, contacted to met4) are on a and b. Each unit reaches the channel with a met3 tab from its bottom
+plate and a met4 tab from its top plate, and four met2 buses in the channel carry inp, a, b and inn. The
+top-plate landings in met3 keep 1.34 um from every capm, as Magic's capm.11 rule asks. Neighbouring units are
+1.5 um apart, which meets capm.2b (1.2 um between bottom plates).
+
+One 30 x 30 um unit gives 1.818 pF at 12.5 MHz (`benches/study/device_forms.sp`, tt, 27 C, 2026-12-23), so
+each half is 10.9 pF at tt. The area term alone, 2 fF/um2 times 900 um2, gives 1.80 pF, and the rest is the
+perimeter term. The description may also ask for a dummy unit at each end of each row, with both plates on inp.
+The pump pair has none.
+
+## Size variants
+
+Three more cells hold the generators at their edges and are signed off with the others.
+
+| cell | contents |
+|---|---|
+| nmos_pair_short | NMOS pair at L = 0.35 um with 1 um fingers, 2 x 8 fingers |
+| pmos_pair_short | PMOS pair at L = 0.35 um with 1 um fingers, 2 x 8 fingers |
+| pump_pair_small | 2 x 2 units, interleaved, with a dummy unit at each end of each row |
+
+A finger narrower than 1 um leaves no room for the contact rows and via1 of the drawn column, so a description
+is refused below 1 um, although the device itself allows 0.42 um. At L = 0.35 um the column li is pulled in from
+the ends of the finger to keep li.3 from the gate pads. The dummy units of pump_pair_small are shorted, and
+signoff's lvs drops them, so the netlist does not carry them.
