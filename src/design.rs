@@ -246,8 +246,11 @@ fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {
         "interleaved" => mim::Placement::Interleaved,
         other => return Err(r.err("placement", format!("unknown placement '{other}' (common_centroid, interleaved)"))),
     };
-    if placement == mim::Placement::CommonCentroid && columns % 2 != 0 {
-        return Err(r.err("placement", format!("common_centroid needs an even column count, not {columns}")));
+    if columns % 2 != 0 {
+        return Err(r.err(
+            "columns",
+            format!("{columns} columns split unevenly between the halves; the count must be even"),
+        ));
     }
     let dummies = r.boolean("dummies")?;
     Ok(MimSpec {

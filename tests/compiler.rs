@@ -161,6 +161,7 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/off_grid.toml", "l_um", "off the 5 nm manufacturing grid"),
         ("tests/cases/bad/unknown_device.toml", "device", "unknown device"),
         ("tests/cases/bad/large_mim_unit.toml", "unit_w_um", "over the 30 um"),
+        ("tests/cases/bad/odd_mim_columns.toml", "columns", "split unevenly"),
     ];
     for (file, key, reason) in cases {
         let out = scratch("bad");
@@ -180,6 +181,7 @@ fn limits_just_inside_are_accepted() {
     let d = load("designs/nmos_pair_short.toml");
     let Design::Pair(p) = d else { panic!("not a pair") };
     assert_eq!((p.l, p.finger_w), (350, 1000));
+    assert_eq!(p.dummies, 2);
     let Design::Mim(m) = load("designs/pump_pair_small.toml") else { panic!("not a mim pair") };
     assert_eq!(m.unit_w, 30_000);
 }

@@ -199,12 +199,19 @@ impl MosArray {
                     widen(span, gx - half_licon - tech::M1_ENCL_MCON, gx + half_licon + tech::M1_ENCL_MCON);
                 }
                 Route::Rail => {
-                    let j = if i < n / 2 { i } else { i + 1 };
+                    // the bar runs out to the end column, so that the bars of
+                    // several dummies on one side merge with every column under them
+                    let (j, end) = if i < n / 2 { (i, 0) } else { (i + 1, n) };
                     let cx = self.column_x(j);
                     assert_eq!(self.columns[j], Route::Rail, "dummy beside a non-rail column");
-                    let bar = Rect::new(cx - half_licon, li.y0, cx + half_licon, li.y1).union(&li);
+                    let ex = self.column_x(end);
+                    let bar = Rect::new(ex - half_licon, li.y0, ex + half_licon, li.y1).union(&li);
                     cell.add(Layer::Li, bar);
-                    let reach = if top { Rect::new(cx - half_licon, li_y0, cx + half_licon, li.y1) } else { Rect::new(cx - half_licon, li.y0, cx + half_licon, li_y1) };
+                    let reach = if top {
+                        Rect::new(cx - half_licon, li_y0, cx + half_licon, li.y1)
+                    } else {
+                        Rect::new(cx - half_licon, li.y0, cx + half_licon, li_y1)
+                    };
                     cell.add(Layer::Li, reach);
                 }
             }

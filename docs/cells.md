@@ -52,11 +52,11 @@ Three more cells hold the generators at their edges and are signed off with the 
 
 | cell | contents |
 |---|---|
-| nmos_pair_short | NMOS pair at L = 0.35 um with 1 um fingers, 2 x 8 fingers |
+| nmos_pair_short | NMOS pair at L = 0.35 um with 1 um fingers, 2 x 8 fingers, two dummy fingers at each end |
 | pmos_pair_short | PMOS pair at L = 0.35 um with 1 um fingers, 2 x 8 fingers |
 | pump_pair_small | 2 x 2 units, interleaved, with a dummy unit at each end of each row |
 
 A finger narrower than 1 um leaves no room for the contact rows and via1 of the drawn column, so a description
 is refused below 1 um, although the device itself allows 0.42 um. At L = 0.35 um the column li is pulled in from
-the ends of the finger to keep li.3 from the gate pads. The dummy units of pump_pair_small are shorted, and
+the ends of the finger to keep li.3 from the gate pads. The li bars that tie the dummy gates run out to the end column, so that the bars of several dummies merge with the columns under them. A MIM array needs an even column count, so that each row holds as many units of one half as of the other. The dummy units of pump_pair_small are shorted, and
 signoff's lvs drops them, so the netlist does not carry them.
