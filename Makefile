@@ -1,5 +1,6 @@
 CARGO ?= cargo
-PYTHON ?= python3
+# the project's python runs under the interpreter that carries the klayout module
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 BIN := target/release/hue-ladder
 DESIGNS := $(sort $(wildcard designs/*.toml))
 

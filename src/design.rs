@@ -9,6 +9,7 @@ use crate::netlist::Subckt;
 use crate::prim::mim::{self, MimSpec};
 use crate::prim::mos::Polarity;
 use crate::prim::pair::{self, PairSpec};
+use crate::stage::SwitchesSpec;
 use crate::tech;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -30,6 +31,7 @@ impl std::error::Error for DesignError {}
 pub enum Design {
     Pair(PairSpec),
     Mim(MimSpec),
+    Switches(SwitchesSpec),
 }
 
 impl Design {
@@ -37,6 +39,7 @@ impl Design {
         match self {
             Design::Pair(p) => &p.cell,
             Design::Mim(m) => &m.cell,
+            Design::Switches(s) => &s.cell,
         }
     }
 
@@ -44,6 +47,7 @@ impl Design {
         match self {
             Design::Pair(p) => p.layout(),
             Design::Mim(m) => m.layout(),
+            Design::Switches(s) => s.layout(),
         }
     }
 
@@ -51,12 +55,15 @@ impl Design {
         match self {
             Design::Pair(p) => p.netlist(),
             Design::Mim(m) => m.netlist(),
+            Design::Switches(s) => s.netlist(),
         }
     }
 }
 
 struct Reader<'a> {
     file: &'a Path,
+    /// Dotted path of this table, empty at the top.
+    prefix: String,
     table: toml::Table,
     used: BTreeSet<String>,
 }
@@ -65,9 +72,30 @@ impl<'a> Reader<'a> {
     fn err(&self, key: &str, reason: impl Into<String>) -> DesignError {
         DesignError {
             file: self.file.to_path_buf(),
-            key: key.to_string(),
+            key: format!("{}{key}", self.prefix),
             reason: reason.into(),
         }
+    }
+
+    fn table(&mut self, key: &str) -> Result<Reader<'a>, DesignError> {
+        match self.get(key)? {
+            toml::Value::Table(table) => Ok(Reader {
+                file: self.file,
+                prefix: format!("{}{key}.", self.prefix),
+                table,
+                used: BTreeSet::new(),
+            }),
+            other => Err(self.err(key, format!("expected a table, found {}", other.type_str()))),
+        }
+    }
+
+    /// A net name: letters, digits and _.
+    fn net(&mut self, key: &str) -> Result<String, DesignError> {
+        let name = self.string(key)?;
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(self.err(key, format!("'{name}' is not a net name (letters, digits, _)")));
+        }
+        Ok(name)
     }
 
     fn get(&mut self, key: &str) -> Result<toml::Value, DesignError> {
@@ -143,6 +171,7 @@ pub fn parse(file: &Path, text: &str) -> Result<Design, DesignError> {
     })?;
     let mut r = Reader {
         file,
+        prefix: String::new(),
         table,
         used: BTreeSet::new(),
     };
@@ -154,7 +183,8 @@ pub fn parse(file: &Path, text: &str) -> Result<Design, DesignError> {
     let design = match kind.as_str() {
         "pair" => Design::Pair(parse_pair(&mut r, cell)?),
         "mim_pair" => Design::Mim(parse_mim(&mut r, cell)?),
-        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair)"))),
+        "switches" => Design::Switches(parse_switches(&mut r, cell)?),
+        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair, switches)"))),
     };
     r.finish()?;
     Ok(design)
@@ -207,7 +237,11 @@ fn parse_pair(r: &mut Reader, cell: String) -> Result<PairSpec, DesignError> {
         "interleaved" => pair::Placement::Interleaved,
         other => return Err(r.err("placement", format!("unknown placement '{other}' (common_centroid, interleaved)"))),
     };
-    Ok(PairSpec {
+    let body = r.net("body")?;
+    if body == "a" || body == "b" {
+        return Err(r.err("body", format!("'{body}' is a drain net of the pair")));
+    }
+    let spec = PairSpec {
         cell,
         polarity,
         l,
@@ -215,7 +249,37 @@ fn parse_pair(r: &mut Reader, cell: String) -> Result<PairSpec, DesignError> {
         fingers,
         dummies,
         placement,
-    })
+        body,
+    };
+    let key = if spec.body == spec.rail() { "finger_w_um" } else { "body" };
+    spec.array().check().map_err(|reason| r.err(key, reason))?;
+    Ok(spec)
+}
+
+fn parse_switches(r: &mut Reader, cell: String) -> Result<SwitchesSpec, DesignError> {
+    let mut pairs = Vec::new();
+    for (key, want) in [("nmos", Polarity::N), ("pmos", Polarity::P)] {
+        let mut sub = r.table(key)?;
+        let pair = parse_pair(&mut sub, format!("{cell}_{key}"))?;
+        if pair.polarity != want {
+            return Err(sub.err("device", format!("{} is not an {key} device", pair.polarity.model())));
+        }
+        sub.finish()?;
+        pairs.push(pair);
+    }
+    let pmos = pairs.pop().expect("two pairs");
+    let nmos = pairs.pop().expect("two pairs");
+
+    // a body on a net of the other pair would need a wire that this cell does not draw
+    for (key, pair, other) in [("nmos", &nmos, &pmos), ("pmos", &pmos, &nmos)] {
+        if pair.body != pair.rail() && (pair.body == other.rail() || pair.body == other.body) {
+            return Err(r.err(
+                &format!("{key}.body"),
+                format!("'{}' is a net of the other pair; a separate body needs a net of its own", pair.body),
+            ));
+        }
+    }
+    Ok(SwitchesSpec { cell, nmos, pmos })
 }
 
 fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {

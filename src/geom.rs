@@ -103,14 +103,19 @@ impl Cell {
         });
     }
 
-    /// Place every shape and port of `other` here, moved by (dx, dy).
+    /// Place every shape of `other` here, moved by (dx, dy).
+    ///
+    /// Labels stay behind: a sub-cell's port names mean nothing at this level,
+    /// and two sub-cells that share a name on separate nets would join them in
+    /// LVS. The parent labels its own ports, where `port` shows it the place.
     pub fn merge(&mut self, other: &Cell, dx: i64, dy: i64) {
         for s in &other.shapes {
             self.add(s.layer, s.rect.shift(dx, dy));
         }
-        for p in &other.ports {
-            self.add_port(&p.name, p.layer, p.rect.shift(dx, dy));
-        }
+    }
+
+    pub fn port(&self, name: &str) -> Option<&Port> {
+        self.ports.iter().find(|p| p.name == name)
     }
 
     pub fn bbox(&self) -> Option<Rect> {

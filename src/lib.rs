@@ -2,5 +2,6 @@ pub mod design;
 pub mod geom;
 pub mod netlist;
 pub mod prim;
+pub mod stage;
 pub mod tech;
 pub mod write;

@@ -73,15 +73,17 @@ fn off_grid_rectangle_is_caught() {
 }
 
 #[test]
-fn nmos_pair_netlist_matches_the_hand_written_one() {
-    let made = load("designs/nmos_pair.toml").netlist().to_spice();
-    let expected: String = fs::read_to_string(root().join("tests/cases/nmos_pair_expected.spice"))
-        .unwrap()
-        .lines()
-        .filter(|l| !l.starts_with('*'))
-        .map(|l| format!("{l}\n"))
-        .collect();
-    assert_eq!(made, expected);
+fn netlists_match_the_hand_written_ones() {
+    for cell in ["nmos_pair", "stage_switches"] {
+        let made = load(&format!("designs/{cell}.toml")).netlist().to_spice();
+        let expected: String = fs::read_to_string(root().join(format!("tests/cases/{cell}_expected.spice")))
+            .unwrap()
+            .lines()
+            .filter(|l| !l.starts_with('*'))
+            .map(|l| format!("{l}\n"))
+            .collect();
+        assert_eq!(made, expected, "{cell}");
+    }
 }
 
 #[test]
@@ -90,10 +92,18 @@ fn every_port_is_on_metal_in_the_top_cell() {
         ("designs/nmos_pair.toml", vec!["a", "b", "vl"]),
         ("designs/pmos_pair.toml", vec!["a", "b", "vh"]),
         ("designs/pump_pair.toml", vec!["inp", "inn", "a", "b"]),
+        ("designs/stage_switches.toml", vec!["a", "b", "vl", "vh"]),
+        ("designs/pmos_pair_well.toml", vec!["a", "b", "vh", "vw"]),
+        ("designs/nmos_pair_body.toml", vec!["a", "b", "vl", "vb"]),
     ] {
         let d = load(rel);
         let cell = d.layout();
         assert_eq!(d.netlist().ports, ports, "{rel}");
+        let mut labels: Vec<&str> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+        labels.sort();
+        let mut want = ports.clone();
+        want.sort();
+        assert_eq!(labels, want, "{rel}: one label a port, and no other");
         for name in ports {
             let port = cell.ports.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("{rel}: no port {name}"));
             let covered = cell.on_layer(port.layer).any(|r| {
@@ -162,6 +172,10 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/unknown_device.toml", "device", "unknown device"),
         ("tests/cases/bad/large_mim_unit.toml", "unit_w_um", "over the 30 um"),
         ("tests/cases/bad/odd_mim_columns.toml", "columns", "split unevenly"),
+        ("tests/cases/bad/short_body_column.toml", "body", "too short for a body track"),
+        ("tests/cases/bad/body_on_drain.toml", "body", "drain net"),
+        ("tests/cases/bad/body_on_other_rail.toml", "nmos.body", "net of the other pair"),
+        ("tests/cases/bad/swapped_pairs.toml", "nmos.device", "not an nmos device"),
     ];
     for (file, key, reason) in cases {
         let out = scratch("bad");
@@ -207,6 +221,16 @@ fn garbled_and_unknown_keys_are_refused() {
     assert_eq!(err.key, "placement");
     let err = design::parse(Path::new("g.toml"), &good.replace("fingers = 8", "fingers = \"8\"")).unwrap_err();
     assert_eq!(err.key, "fingers");
+
+    // keys inside a table are named with their table
+    let switches = fs::read_to_string(root().join("designs/stage_switches.toml")).unwrap();
+    let cut = &switches[..switches.find("[pmos]").unwrap()];
+    let err = design::parse(Path::new("g.toml"), cut).unwrap_err();
+    assert_eq!((err.key.as_str(), err.reason.as_str()), ("pmos", "missing"));
+    let err = design::parse(Path::new("g.toml"), &switches.replacen("dummies = 1", "dummies = 1\nspare = 1", 1)).unwrap_err();
+    assert_eq!((err.key.as_str(), err.reason.as_str()), ("nmos.spare", "unknown key"));
+    let err = design::parse(Path::new("g.toml"), &switches.replace("[nmos]", "nmos = 3\n[spare]")).unwrap_err();
+    assert_eq!(err.key, "nmos");
 }
 
 #[test]
@@ -234,4 +258,49 @@ fn pair_units_are_common_centroid() {
     let (nb, cb) = centre(false);
     assert_eq!((na, nb), (8, 8));
     assert_eq!(ca, cb);
+}
+
+#[test]
+fn merged_pairs_keep_only_the_parent_labels() {
+    let pair = load("designs/pmos_pair.toml").layout();
+    let width = pair.bbox().unwrap().width();
+    let mut parent = hue_ladder::geom::Cell::new("two_pairs");
+    parent.merge(&pair, 0, 0);
+    parent.merge(&pair, width + 2_000, 0);
+    let rail = pair.ports.iter().find(|p| p.name == "vh").unwrap();
+    parent.add_port("vdd", rail.layer, rail.rect);
+
+    let dir = scratch("merge");
+    let path = dir.join("two_pairs.gds");
+    fs::write(&path, write::gds_bytes(&parent).unwrap()).unwrap();
+    let back = write::read_cell(&path).unwrap();
+    let labels: Vec<&str> = back.ports.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(labels, ["vdd"], "labels of the sub-cells leaked into the parent");
+    assert_eq!(back.shapes.len(), 2 * pair.shapes.len());
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn body_net_comes_from_the_description() {
+    let text = fs::read_to_string(root().join("designs/pmos_pair_well.toml")).unwrap();
+    let d = design::parse(Path::new("designs/pmos_pair_well.toml"), &text).unwrap();
+    let subckt = d.netlist();
+    assert_eq!(subckt.ports, ["a", "b", "vh", "vw"]);
+    for device in &subckt.devices {
+        let hue_ladder::netlist::Device::Mos { source, body, .. } = device else { panic!("not a MOS") };
+        assert_eq!((source.as_str(), body.as_str()), ("vh", "vw"));
+    }
+
+    // the taps sit on their own track, and the rail track stays on the diffusion
+    let cell = d.layout();
+    let port = |name: &str| cell.ports.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("no port {name}"));
+    let (rail, well) = (port("vh").rect, port("vw").rect);
+    assert_ne!(rail.y0, well.y0);
+    let diff = cell.on_layer(hue_ladder::tech::Layer::Diff).next().unwrap();
+    for tap in cell.on_layer(hue_ladder::tech::Layer::Tap) {
+        assert!(tap.x1 <= diff.x0 || tap.x0 >= diff.x1);
+        assert!(rail.x1 < tap.x0 || rail.x0 > tap.x1, "the rail track reaches a body tap");
+        let centre = (tap.x0 + tap.x1) / 2;
+        assert!(well.x0 < centre && well.x1 > centre, "the body track misses a tap");
+    }
 }

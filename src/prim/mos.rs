@@ -1,9 +1,10 @@
 //! Multi-finger MOS arrays with end dummies, gate and diffusion straps, and body taps.
 //!
 //! Fingers run vertically on one diffusion, with a contacted column between
-//! every two gates. Three nets are routed: the top net on a met1 strap above
-//! the diffusion, the bottom net on a met1 strap below it, and the rail on a
-//! met2 track across the middle, which also carries the body taps at both ends.
+//! every two gates. The top net runs on a met1 strap above the diffusion, the
+//! bottom net on a met1 strap below it, and the rail on a met2 track across the
+//! middle. The body taps at both ends join the rail track, or, where the body
+//! is another net, a met2 track of their own along the foot of the columns.
 
 use crate::geom::{cut_row, Cell, Rect};
 use crate::tech::{self, Layer};
@@ -43,6 +44,27 @@ pub struct MosArray {
     pub top_net: String,
     pub bottom_net: String,
     pub rail_net: String,
+    /// The taps' net; when it differs from the rail the taps get a track of their own.
+    pub body_net: String,
+}
+
+/// Heights shared by every column of one array, nm from the bottom of the diffusion.
+struct Frame {
+    pad_lo: i64,
+    pad_hi: i64,
+    strap: (i64, i64),
+    n_licon: i64,
+    licon_y0: i64,
+    li_y0: i64,
+    li_y1: i64,
+    n_mcon: i64,
+    mcon_y0: i64,
+    m1_y0: i64,
+    m1_y1: i64,
+    /// Rail track: bottom, height, via count.
+    rail: (i64, i64, i64),
+    /// Body track, bottom and height, when the body is not the rail.
+    body: Option<(i64, i64)>,
 }
 
 const TAP_GAP: i64 = 500;
@@ -63,17 +85,12 @@ impl MosArray {
         j as i64 * self.pitch()
     }
 
-    pub fn draw(&self, name: &str) -> Cell {
-        assert_eq!(self.columns.len(), self.gates.len() + 1);
-        let mut cell = Cell::new(name);
-        let w = self.w;
-        let n = self.gates.len();
-        let half_licon = tech::LICON / 2;
+    fn separate_body(&self) -> bool {
+        self.body_net != self.rail_net
+    }
 
-        // diffusion, from the outer columns' contacts
-        let edge = half_licon + tech::DIFF_ENCL_LICON_END + 5;
-        let diff = Rect::new(-edge, 0, self.column_x(n) + edge, w);
-        cell.add(Layer::Diff, diff);
+    fn frame(&self) -> Result<Frame, String> {
+        let w = self.w;
 
         // gate pads sit above and below the diffusion
         let pad_lo = w + match self.polarity {
@@ -96,7 +113,9 @@ impl MosArray {
         // diffusion columns
         let licon_span = w - 2 * (tech::DIFF_ENCL_LICON_END + pull);
         let (n_licon, licon_off) = cut_row(licon_span, tech::LICON, tech::LICON_SPACE);
-        assert!(n_licon > 0, "finger too narrow for a contact");
+        if n_licon == 0 {
+            return Err("finger too narrow for a contact".into());
+        }
         let licon_y0 = tech::DIFF_ENCL_LICON_END + pull + licon_off;
         let licon_y1 = licon_y0 + n_licon * (tech::LICON + tech::LICON_SPACE) - tech::LICON_SPACE;
         let li_y0 = licon_y0 - tech::LI_ENCL_LICON_END;
@@ -105,23 +124,93 @@ impl MosArray {
         let mcon_lo = li_y0.max(-strap.0 + w + tech::M1_SPACE + tech::M1_ENCL_MCON_END);
         let mcon_hi = li_y1.min(strap.0 - tech::M1_SPACE - tech::M1_ENCL_MCON_END);
         let (n_mcon, mcon_off) = cut_row(mcon_hi - mcon_lo, tech::MCON, tech::MCON_SPACE);
-        assert!(n_mcon > 0, "finger too narrow for a met1 contact");
+        if n_mcon == 0 {
+            return Err("finger too narrow for a met1 contact".into());
+        }
         let mcon_y0 = mcon_lo + mcon_off;
         let mcon_y1 = mcon_y0 + n_mcon * (tech::MCON + tech::MCON_SPACE) - tech::MCON_SPACE;
         let m1_y0 = mcon_y0 - tech::M1_ENCL_MCON_END;
         let m1_y1 = mcon_y1 + tech::M1_ENCL_MCON_END;
 
-        // rail track across the middle
-        let track_h = 3 * tech::VIA1 + 2 * tech::VIA1_SPACE + 2 * tech::M2_ENCL_VIA1_END;
+        // a separate body track takes the foot of the columns, one via high
+        let body_h = tech::VIA1 + 2 * tech::M2_ENCL_VIA1_END;
+        let (body, rail_lo) = if self.separate_body() {
+            (Some((m1_y0, body_h)), m1_y0 + body_h + tech::M2_SPACE)
+        } else {
+            (None, m1_y0)
+        };
+
+        // rail track, up to three vias high
+        let most = 3 * tech::VIA1 + 2 * tech::VIA1_SPACE;
         let (n_via, _) = cut_row(
-            (m1_y1 - m1_y0 - 2 * tech::M1_ENCL_VIA1_END).min(track_h - 2 * tech::M2_ENCL_VIA1_END),
+            (m1_y1 - rail_lo - 2 * tech::M1_ENCL_VIA1_END).min(most),
             tech::VIA1,
             tech::VIA1_SPACE,
         );
+        if n_via == 0 {
+            let room = if self.separate_body() { "a body track beside the rail track" } else { "the rail track" };
+            return Err(format!(
+                "the columns are {} um high, too short for {room}",
+                crate::netlist::um(m1_y1 - m1_y0)
+            ));
+        }
         let via_span = n_via * (tech::VIA1 + tech::VIA1_SPACE) - tech::VIA1_SPACE;
         let track_h = via_span + 2 * tech::M2_ENCL_VIA1_END;
-        let track_y0 = crate::geom::snap_up((w - track_h) / 2);
+        let track_y0 = if self.separate_body() {
+            rail_lo + ((m1_y1 - rail_lo - track_h) / 2).div_euclid(tech::GRID) * tech::GRID
+        } else {
+            crate::geom::snap_up((w - track_h) / 2)
+        };
+        Ok(Frame {
+            pad_lo,
+            pad_hi,
+            strap,
+            n_licon,
+            licon_y0,
+            li_y0,
+            li_y1,
+            n_mcon,
+            mcon_y0,
+            m1_y0,
+            m1_y1,
+            rail: (track_y0, track_h, n_via),
+            body,
+        })
+    }
+
+    /// Whether the array can be drawn, with the reason where it can't.
+    pub fn check(&self) -> Result<(), String> {
+        self.frame().map(|_| ())
+    }
+
+    pub fn draw(&self, name: &str) -> Cell {
+        assert_eq!(self.columns.len(), self.gates.len() + 1);
+        let frame = self.frame().expect("a checked array");
+        let Frame {
+            pad_lo,
+            pad_hi,
+            strap,
+            n_licon,
+            licon_y0,
+            li_y0,
+            li_y1,
+            n_mcon,
+            mcon_y0,
+            m1_y0,
+            m1_y1,
+            rail: (track_y0, track_h, n_via),
+            body,
+        } = frame;
+        let mut cell = Cell::new(name);
+        let w = self.w;
+        let n = self.gates.len();
+        let half_licon = tech::LICON / 2;
         let via_y0 = track_y0 + tech::M2_ENCL_VIA1_END;
+
+        // diffusion, from the outer columns' contacts
+        let edge = half_licon + tech::DIFF_ENCL_LICON_END + 5;
+        let diff = Rect::new(-edge, 0, self.column_x(n) + edge, w);
+        cell.add(Layer::Diff, diff);
 
         let mut top_span: Option<(i64, i64)> = None;
         let mut bottom_span: Option<(i64, i64)> = None;
@@ -243,7 +332,7 @@ impl MosArray {
             cell.add_port(&self.bottom_net, Layer::Met1, r);
         }
 
-        // body taps at both ends, on the rail
+        // body taps at both ends, on the rail or on a track of their own
         let tap_x = [
             diff.x0 - TAP_GAP - TAP_WIDTH,
             diff.x1 + TAP_GAP,
@@ -266,14 +355,31 @@ impl MosArray {
                 cell.add(Layer::Mcon, Rect::new(cx - half_licon, y, cx + half_licon, y + tech::MCON));
             }
             cell.add(Layer::Met1, Rect::new(cx - M1_COLUMN / 2, m1_y0, cx + M1_COLUMN / 2, m1_y1));
-            self.rail_vias(&mut cell, cx, n_via, via_y0);
+            match body {
+                Some((body_y0, _)) => self.rail_vias(&mut cell, cx, 1, body_y0 + tech::M2_ENCL_VIA1_END),
+                None => self.rail_vias(&mut cell, cx, n_via, via_y0),
+            }
         }
-        let track = Rect::new(
-            tap_x[0] + TAP_WIDTH / 2 - M1_COLUMN / 2,
-            track_y0,
-            tap_x[1] + TAP_WIDTH / 2 + M1_COLUMN / 2,
-            track_y0 + track_h,
-        );
+        let tap_track = |y0: i64, h: i64| {
+            Rect::new(
+                tap_x[0] + TAP_WIDTH / 2 - M1_COLUMN / 2,
+                y0,
+                tap_x[1] + TAP_WIDTH / 2 + M1_COLUMN / 2,
+                y0 + h,
+            )
+        };
+        let track = match body {
+            Some((body_y0, body_h)) => {
+                let body_track = tap_track(body_y0, body_h);
+                cell.add(Layer::Met2, body_track);
+                cell.add_port(&self.body_net, Layer::Met2, body_track);
+                // the rail then joins the diffusion columns alone
+                let x0 = self.column_x(0) - M1_COLUMN / 2;
+                let x1 = self.column_x(n) + M1_COLUMN / 2;
+                Rect::new(x0, track_y0, x1, track_y0 + track_h)
+            }
+            None => tap_track(track_y0, track_h),
+        };
         cell.add(Layer::Met2, track);
         cell.add_port(&self.rail_net, Layer::Met2, track);
 

@@ -21,6 +21,8 @@ pub struct PairSpec {
     /// Dummy fingers at each end.
     pub dummies: u32,
     pub placement: Placement,
+    /// Net of the body taps, and of the n-well of a PMOS pair.
+    pub body: String,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -38,7 +40,11 @@ impl PairSpec {
     }
 
     pub fn ports(&self) -> Vec<String> {
-        vec!["a".into(), "b".into(), self.rail().into()]
+        let mut ports = vec!["a".into(), "b".into(), self.rail().to_string()];
+        if self.body != self.rail() {
+            ports.push(self.body.clone());
+        }
+        ports
     }
 
     /// Unit order, true for device A.
@@ -85,6 +91,7 @@ impl PairSpec {
             top_net: "b".into(),
             bottom_net: "a".into(),
             rail_net: self.rail().into(),
+            body_net: self.body.clone(),
         }
     }
 
@@ -104,7 +111,7 @@ impl PairSpec {
             drain: drain.into(),
             gate: gate.into(),
             source: rail.into(),
-            body: rail.into(),
+            body: self.body.clone(),
             w_nm: self.finger_w * self.fingers as i64,
             l_nm: self.l,
             fingers: self.fingers,

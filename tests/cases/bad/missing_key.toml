@@ -5,3 +5,4 @@ l_um = 0.5
 fingers = 8
 dummies = 1
 placement = "common_centroid"
+body = "vl"

@@ -6,3 +6,4 @@ finger_w_um = 0.415
 fingers = 8
 dummies = 1
 placement = "common_centroid"
+body = "vl"

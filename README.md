@@ -22,7 +22,7 @@ On a machine with the tools below, two commands do all of it:
 | signoff | the sign-off of the project: DRC, LVS, extraction, benches, faults |
 | Magic, Netgen, KLayout, ngspice | run by signoff |
 | sky130A in `$PDK_ROOT` | devices, models and rule decks |
-| Python 3 | the project's own checks in `checks/` |
+| Python 3 with the klayout module (`$PYTHON_EXE`, else `python3`) | the project's own checks in `checks/` |
 | GNU make, patch, git | the build, the planted faults, the pending-history check |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/rectifier.toml` is signed off. SIGNOFF OPEN means
@@ -39,6 +39,9 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | pump_pair | Cpa (inp to a) and Cpb (inn to b), 2 x 6 units of 30 x 30 um cap_mim_m3_1 | inp, inn, a, b |
 | nmos_pair_short, pmos_pair_short | the pairs at L = 0.35 um with 1 um fingers | as above |
 | pump_pair_small | 2 x 2 units with edge dummies | inp, inn, a, b |
+| stage_switches | nmos_pair beside pmos_pair, drains joined on a and b | a, b, vl, vh |
+| pmos_pair_well | pmos_pair with its n-well on its own net | a, b, vh, vw |
+| nmos_pair_body | the least NMOS pair with its body taps on their own net | a, b, vl, vb |
 
 The cells are described in "Central cells of the stage" (`docs/cells.md`).
 

@@ -1,15 +1,18 @@
 # Central cells of the stage
 
 The conventional CCDD stage is assembled from three cells, each drawn and netlisted by `hue-ladder build` from
-its description in `designs/`. Device names follow the device table of the conventional stage in the plan.
+its description in `designs/`. Device names follow the device table of the conventional stage in the plan. A
+fourth cell, stage_switches, joins the two pairs into the four switches of the stage.
 
 | cell | devices | ports | drawn area |
 |---|---|---|---|
 | nmos_pair | mn1 (drain a, gate b), mn2 (drain b, gate a), sky130_fd_pr__nfet_01v8_lvt, each W = 20 um as 8 fingers of 2.5 um, L = 0.5 um | a, b, vl | 56.1 um2 |
 | pmos_pair | mp1 (drain a, gate b), mp2 (drain b, gate a), sky130_fd_pr__pfet_01v8_lvt, each W = 40 um as 16 fingers of 2.5 um, L = 0.5 um | a, b, vh | 101.8 um2 |
 | pump_pair | Cpa (inp to a) and Cpb (inn to b), each 6 units of 30 x 30 um sky130_fd_pr__cap_mim_m3_1 | inp, inn, a, b | 12,593 um2 |
+| stage_switches | the NMOS pair and the PMOS pair above, side by side, with a and b joined in met1 | a, b, vl, vh | 164.65 um2 |
 
-The areas are signoff's `area_um2` figures from `signoff run signoff/rectifier.toml` on 2026-12-23.
+The areas are signoff's `area_um2` figures from `signoff run signoff/rectifier.toml --only drc,lvs,pex,rebuilt`
+on 2026-12-23.
 
 ## Cross-coupled pairs
 
@@ -23,8 +26,38 @@ strap below the diffusion. The cross-coupling is therefore closed in met1 inside
 ports on their straps. The sources, the dummies and the body taps at both ends are joined by a met2 rail across
 the middle of the array.
 
-The NMOS pair has p-tap strips on the rail, so its body is the substrate or p-well under it, tied to vl. The
-PMOS pair sits in one n-well with n-tap strips on vh. The low-threshold implant covers every gate by 0.18 um.
+Each pair has a body tap strip at both ends, p-tap for the NMOS pair and n-tap for the PMOS pair, which sits in
+one n-well. The low-threshold implant covers every gate by 0.18 um.
+
+## Body and well nets
+
+Every pair description names its body net with the key `body`, and both the netlist and the layout take it from
+there. Where the body is the pair's own rail (vl or vh), the taps are welded to the rail track, as in every
+central cell. Where it is another net, the taps are left off the rail and joined by a met2 track of their own,
+one via high, along the foot of the columns. The rail track then spans the diffusion alone and sits above the
+body track, and the body net becomes a port of the cell. A PMOS pair's n-well is on its body net. An NMOS pair
+outside a deep n-well has the substrate as its body, so a body other than the rail is only meaningful in a test
+cell until the deep n-well and its ring are drawn.
+
+This serves the upper stages, whose NMOS body is an isolated p-well, and the split stages, where each half needs
+its own well on its own net (design review finding R1). A split stage's two PMOS have their sources on different
+nodes, so they can't share a diffusion, and that form of the generator comes with the split stage.
+
+The body track needs columns tall enough for a one-via track and a one-via rail track side by side. NMOS fingers
+of 1.0 um at L = 0.35 um leave 0.65 um of column, which is too short, and the description is refused with the key
+`body`. Fingers of 1.1 um at L = 0.35 um fit, and nmos_pair_body holds that edge in signoff.
+
+## Stage switches
+
+stage_switches places the PMOS pair 1.5 um to the right of the NMOS pair's implant. The gate straps of each pair
+run out over its own end tap into that gap, where a met1 joint closes a to a and b to b. The vl and vh rail tracks
+stay apart. The description holds the two pair descriptions as the tables `[nmos]` and `[pmos]`, and a message
+about a key inside them names it with its table (for example `nmos.body`). A body of one pair may not be a rail or
+body of the other, because the cell draws no wire between the pairs' taps.
+
+Sub-cells are placed by copying their shapes only. Their labels stay behind, and the parent labels its own ports
+at the places that the sub-cells report. Two pairs that each carried a, b and a rail label would otherwise put
+same-named labels on separate nets.
 
 The netlister writes each device as one instance with `nf`. One nf = 8 device (W = 20 um) and eight separate
 2.5 um fingers, as Magic extracts them, gave the same drain current to 1 part in 10^6 at V_GS = 0.5 V and
@@ -48,13 +81,15 @@ The pump pair has none.
 
 ## Size variants
 
-Three more cells hold the generators at their edges and are signed off with the others.
+Five more cells hold the generators at their edges and are signed off with the others.
 
 | cell | contents |
 |---|---|
 | nmos_pair_short | NMOS pair at L = 0.35 um with 1 um fingers, 2 x 8 fingers, two dummy fingers at each end |
 | pmos_pair_short | PMOS pair at L = 0.35 um with 1 um fingers, 2 x 8 fingers |
 | pump_pair_small | 2 x 2 units, interleaved, with a dummy unit at each end of each row |
+| pmos_pair_well | the PMOS pair with its n-well on its own net, vw |
+| nmos_pair_body | NMOS pair at L = 0.35 um with 1.1 um fingers, 2 x 8 fingers, two dummy fingers at each end, body taps on their own net, vb |
 
 A finger narrower than 1 um leaves no room for the contact rows and via1 of the drawn column, so a description
 is refused below 1 um, although the device itself allows 0.42 um. At L = 0.35 um the column li is pulled in from

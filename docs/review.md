@@ -6,7 +6,7 @@ These tables track each finding of "Design review of the plan" and of the second
 
 | id | finding | what the plan does | covered by | status |
 |---|---|---|---|---|
-| R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | none yet (no split stage, steady bench, device-stress check or topology study) | open |
+| R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | in part: every pair description names its body net, which the netlist and the layout both take, held by the test `body_net_comes_from_the_description` and by signoff's drc and lvs of pmos_pair_well and nmos_pair_body; no split stage, steady bench, device-stress check or topology study yet | open |
 | R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | none yet (hand model and model benches not built) | open |
 | R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | none yet (no ladder, reservoir array or steady bench) | open |
 | R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held at 1.8 V by an own check | none yet (no steady bench, device-stress check not written) | open |
