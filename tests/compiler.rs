@@ -296,11 +296,18 @@ fn body_net_comes_from_the_description() {
     let port = |name: &str| cell.ports.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("no port {name}"));
     let (rail, well) = (port("vh").rect, port("vw").rect);
     assert_ne!(rail.y0, well.y0);
-    let diff = cell.on_layer(hue_ladder::tech::Layer::Diff).next().unwrap();
-    for tap in cell.on_layer(hue_ladder::tech::Layer::Tap) {
-        assert!(tap.x1 <= diff.x0 || tap.x0 >= diff.x1);
-        assert!(rail.x1 < tap.x0 || rail.x0 > tap.x1, "the rail track reaches a body tap");
-        let centre = (tap.x0 + tap.x1) / 2;
-        assert!(well.x0 < centre && well.x1 > centre, "the body track misses a tap");
+    let inside = |outer: &hue_ladder::geom::Rect, r: &hue_ladder::geom::Rect| {
+        outer.x0 <= r.x0 && outer.y0 <= r.y0 && outer.x1 >= r.x1 && outer.y1 >= r.y1
+    };
+    let taps: Vec<_> = cell.on_layer(hue_ladder::tech::Layer::Tap).collect();
+    let vias: Vec<_> = cell.on_layer(hue_ladder::tech::Layer::Via1).collect();
+    for via in &vias {
+        let over_tap = taps.iter().any(|t| inside(t, via));
+        assert!(!(over_tap && inside(&rail, via)), "the rail track reaches a body tap");
+    }
+    let columns: Vec<_> = taps.iter().filter(|t| t.height() > t.width()).collect();
+    assert_eq!(columns.len(), 2);
+    for tap in columns {
+        assert!(vias.iter().any(|v| inside(tap, v) && inside(&well, v)), "the body track misses a tap");
     }
 }

@@ -3,8 +3,9 @@
 //! Fingers run vertically on one diffusion, with a contacted column between
 //! every two gates. The top net runs on a met1 strap above the diffusion, the
 //! bottom net on a met1 strap below it, and the rail on a met2 track across the
-//! middle. The body taps at both ends join the rail track, or, where the body
-//! is another net, a met2 track of their own along the foot of the columns.
+//! middle. A tap ring closes round the array. Its two end columns join the
+//! rail track, or, where the body is another net, a met2 track of their own
+//! along the foot of the columns.
 
 use crate::geom::{cut_row, Cell, Rect};
 use crate::tech::{self, Layer};
@@ -69,6 +70,8 @@ struct Frame {
 
 const TAP_GAP: i64 = 500;
 const TAP_WIDTH: i64 = 410;
+// from the gate pads' poly to the tap ring
+const RING_CLEAR: i64 = 270;
 const M1_COLUMN: i64 = 290;
 const GATE_PAD_W: i64 = 250;
 
@@ -332,24 +335,25 @@ impl MosArray {
             cell.add_port(&self.bottom_net, Layer::Met1, r);
         }
 
-        // body taps at both ends, on the rail or on a track of their own
+        // body taps: a ring round the array, so that no diffusion lies far from a
+        // tap (LU.2, LU.3), joined to the metal at the two end columns
         let tap_x = [
             diff.x0 - TAP_GAP - TAP_WIDTH,
             diff.x1 + TAP_GAP,
         ];
+        let half_tap = TAP_WIDTH / 2;
+        let ring_top = crate::geom::snap_up(pad_hi + tech::POLY_ENCL_LICON_END + RING_CLEAR + half_tap);
+        let ring_bottom = w - ring_top;
+        let ring_x = [tap_x[0] + half_tap, tap_x[1] + half_tap];
         let (n_tap, tap_off) = cut_row(w - 2 * tech::TAP_ENCL_LICON_END, tech::LICON, tech::LICON_SPACE);
-        for &tx in &tap_x {
-            let tap = Rect::new(tx, 0, tx + TAP_WIDTH, w);
-            cell.add(Layer::Tap, tap);
-            let cx = tx + TAP_WIDTH / 2;
+        for cx in ring_x {
+            cell.add(Layer::Tap, Rect::new(cx - half_tap, ring_bottom - half_tap, cx + half_tap, ring_top + half_tap));
             let ty0 = tech::TAP_ENCL_LICON_END + tap_off;
             for k in 0..n_tap {
                 let y = ty0 + k * (tech::LICON + tech::LICON_SPACE);
                 cell.add(Layer::Licon, Rect::new(cx - half_licon, y, cx + half_licon, y + tech::LICON));
             }
-            let tap_li_y0 = li_y0.min(ty0 - tech::LI_ENCL_LICON_END);
-            let tap_li_y1 = li_y1.max(ty0 + n_tap * (tech::LICON + tech::LICON_SPACE) - tech::LICON_SPACE + tech::LI_ENCL_LICON_END);
-            cell.add(Layer::Li, Rect::new(cx - half_licon, tap_li_y0, cx + half_licon, tap_li_y1));
+            cell.add(Layer::Li, Rect::new(cx - half_licon, ring_bottom - half_licon, cx + half_licon, ring_top + half_licon));
             for k in 0..n_mcon {
                 let y = mcon_y0 + k * (tech::MCON + tech::MCON_SPACE);
                 cell.add(Layer::Mcon, Rect::new(cx - half_licon, y, cx + half_licon, y + tech::MCON));
@@ -358,6 +362,17 @@ impl MosArray {
             match body {
                 Some((body_y0, _)) => self.rail_vias(&mut cell, cx, 1, body_y0 + tech::M2_ENCL_VIA1_END),
                 None => self.rail_vias(&mut cell, cx, n_via, via_y0),
+            }
+        }
+        // the ring's contacts keep the li end enclosure (li.5) from the corners
+        let ring_span = ring_x[1] - ring_x[0] + tech::LICON - 2 * tech::LI_ENCL_LICON_END;
+        let (n_ring, ring_off) = cut_row(ring_span, tech::LICON, tech::LICON_SPACE);
+        for yc in [ring_bottom, ring_top] {
+            cell.add(Layer::Tap, Rect::new(ring_x[0] - half_tap, yc - half_tap, ring_x[1] + half_tap, yc + half_tap));
+            cell.add(Layer::Li, Rect::new(ring_x[0] - half_licon, yc - half_licon, ring_x[1] + half_licon, yc + half_licon));
+            for k in 0..n_ring {
+                let x = ring_x[0] - half_licon + tech::LI_ENCL_LICON_END + ring_off + k * (tech::LICON + tech::LICON_SPACE);
+                cell.add(Layer::Licon, Rect::new(x, yc - half_licon, x + tech::LICON, yc + half_licon));
             }
         }
         let tap_track = |y0: i64, h: i64| {
@@ -390,9 +405,13 @@ impl MosArray {
         };
         let e = tech::IMPLANT_ENCL_DIFF;
         let split = TAP_GAP / 2;
+        let (ring_y0, ring_y1) = (ring_bottom - half_tap, ring_top + half_tap);
         cell.add(dev_implant, Rect::new(diff.x0 - split, -e, diff.x1 + split, w + e));
-        cell.add(tap_implant, Rect::new(tap_x[0] - e, -e, diff.x0 - split, w + e));
-        cell.add(tap_implant, Rect::new(diff.x1 + split, -e, tap_x[1] + TAP_WIDTH + e, w + e));
+        cell.add(tap_implant, Rect::new(tap_x[0] - e, ring_y0 - e, diff.x0 - split, ring_y1 + e));
+        cell.add(tap_implant, Rect::new(diff.x1 + split, ring_y0 - e, tap_x[1] + TAP_WIDTH + e, ring_y1 + e));
+        for yc in [ring_bottom, ring_top] {
+            cell.add(tap_implant, Rect::new(tap_x[0] - e, yc - half_tap - e, tap_x[1] + TAP_WIDTH + e, yc + half_tap + e));
+        }
 
         // low-threshold implant over every gate
         let lv = tech::LVTN_ENCL_GATE;
@@ -402,11 +421,10 @@ impl MosArray {
         );
 
         if self.polarity == Polarity::P {
-            let bb = cell.bbox().expect("shapes");
-            let e = tech::NWELL_ENCL_NTAP.max(tech::NWELL_ENCL_PDIFF);
+            let e = tech::NWELL_ENCL_NTAP;
             cell.add(
                 Layer::Nwell,
-                Rect::new(tap_x[0] - e, bb.y0.min(-e), tap_x[1] + TAP_WIDTH + e, bb.y1.max(w + e)),
+                Rect::new(tap_x[0] - e, ring_y0 - e, tap_x[1] + TAP_WIDTH + e, ring_y1 + e),
             );
         }
         cell

@@ -26,8 +26,11 @@ strap below the diffusion. The cross-coupling is therefore closed in met1 inside
 ports on their straps. The sources, the dummies and the body taps at both ends are joined by a met2 rail across
 the middle of the array.
 
-Each pair has a body tap strip at both ends, p-tap for the NMOS pair and n-tap for the PMOS pair, which sits in
-one n-well. The low-threshold implant covers every gate by 0.18 um.
+Each pair is closed by a tap ring, p-tap for the NMOS pair and n-tap for the PMOS pair, which sits in one n-well.
+The ring runs 0.27 um outside the gate pads' poly, with li and contacts all round, and its two end columns carry
+met1 and via1 to the body's track. Taps at the ends alone left the middle of a long array too far from a tap: a
+PMOS pair of 2 x 16 fingers at L = 1.0 um broke Magic's LU.3 (p-diffusion within 15 um of an n-tap) in a scratch
+signoff run outside CI, and passes with the ring. The low-threshold implant covers every gate by 0.18 um.
 
 ## Body and well nets
 
