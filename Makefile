@@ -27,3 +27,24 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# schematic studies, outside CI
+STUDY := build/study
+STUDY_KIT = $(PDK_ROOT)/sky130A/libs.tech/combined
+
+.PHONY: study study-models study-decks study-length
+
+study: study-decks study-length
+
+study-models:
+	@if [ -z "$(PDK_ROOT)" ]; then echo "study: PDK_ROOT is not set" >&2; exit 1; fi
+	@if [ ! -f "$(STUDY_KIT)/sky130.lib.spice" ]; then \
+	  echo "study: $(STUDY_KIT)/sky130.lib.spice not found, check PDK_ROOT" >&2; exit 1; fi
+	sh benches/study/models.sh "$(STUDY_KIT)" $(STUDY)
+
+study-decks: study-models
+	sh benches/study/run.sh $(STUDY)/chopped_drive benches/study/chopped_drive.sp
+	sh benches/study/run.sh $(STUDY)/device_forms benches/study/device_forms.sp
+
+study-length: study-models
+	sh benches/study/lengths.sh $(STUDY)

@@ -1,6 +1,6 @@
 chopped drive study: conventional three-stage ccdd ladder, ideal capacitors
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../models_tt.spice
 .temp 27
 
 .param period=80n

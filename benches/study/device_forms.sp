@@ -1,5 +1,5 @@
 * device forms: one nf=8 device against eight single fingers, and one 30 x 30 um MIM unit
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../models_tt.spice
 .option temp=27
 
 * nf form as written by the netlister, finger form as extracted by Magic

@@ -13,6 +13,8 @@ On a machine with the tools below, two commands do all of it:
     make check    # Rust tests, own checks, and the whole signoff run
 
 `.ci/run` runs `make check` as CI does, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+`make study` runs the schematic studies under `benches/study/`, outside CI. It takes the models from
+`$PDK_ROOT` and writes every run into `build/study/`.
 
 ## Tools
 
@@ -39,7 +41,7 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | pump_pair | Cpa (inp to a) and Cpb (inn to b), 2 x 6 units of 30 x 30 um cap_mim_m3_1 | inp, inn, a, b |
 | nmos_pair_short, pmos_pair_short | the pairs at L = 0.35 um with 1 um fingers | as above |
 | pump_pair_small | 2 x 2 units with edge dummies | inp, inn, a, b |
-| stage_switches | nmos_pair beside pmos_pair, drains joined on a and b | a, b, vl, vh |
+| stage_switches | the two pairs at L = 1.0 um side by side, drains joined on a and b | a, b, vl, vh |
 | pmos_pair_well | pmos_pair with its n-well on its own net | a, b, vh, vw |
 | nmos_pair_body | the least NMOS pair with its body taps on their own net | a, b, vl, vb |
 

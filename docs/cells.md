@@ -6,10 +6,10 @@ fourth cell, stage_switches, joins the two pairs into the four switches of the s
 
 | cell | devices | ports | drawn area |
 |---|---|---|---|
-| nmos_pair | mn1 (drain a, gate b), mn2 (drain b, gate a), sky130_fd_pr__nfet_01v8_lvt, each W = 20 um as 8 fingers of 2.5 um, L = 0.5 um | a, b, vl | 56.1 um2 |
-| pmos_pair | mp1 (drain a, gate b), mp2 (drain b, gate a), sky130_fd_pr__pfet_01v8_lvt, each W = 40 um as 16 fingers of 2.5 um, L = 0.5 um | a, b, vh | 101.8 um2 |
+| nmos_pair | mn1 (drain a, gate b), mn2 (drain b, gate a), sky130_fd_pr__nfet_01v8_lvt, each W = 20 um as 8 fingers of 2.5 um, L = 0.5 um | a, b, vl | 81.9 um2 |
+| pmos_pair | mp1 (drain a, gate b), mp2 (drain b, gate a), sky130_fd_pr__pfet_01v8_lvt, each W = 40 um as 16 fingers of 2.5 um, L = 0.5 um | a, b, vh | 150.5 um2 |
 | pump_pair | Cpa (inp to a) and Cpb (inn to b), each 6 units of 30 x 30 um sky130_fd_pr__cap_mim_m3_1 | inp, inn, a, b | 12,593 um2 |
-| stage_switches | the NMOS pair and the PMOS pair above, side by side, with a and b joined in met1 | a, b, vl, vh | 164.65 um2 |
+| stage_switches | the NMOS pair and the PMOS pair above at L = 1.0 um, side by side, with a and b joined in met1 | a, b, vl, vh | 378.4 um2 |
 
 The areas are signoff's `area_um2` figures from `signoff run signoff/rectifier.toml --only drc,lvs,pex,rebuilt`
 on 2026-12-23.
@@ -64,7 +64,7 @@ same-named labels on separate nets.
 
 The netlister writes each device as one instance with `nf`. One nf = 8 device (W = 20 um) and eight separate
 2.5 um fingers, as Magic extracts them, gave the same drain current to 1 part in 10^6 at V_GS = 0.5 V and
-V_DS = 0.1 V (`benches/study/device_forms.sp`, run with the kit's `spinit` as `.spiceinit`, tt, 27 C,
+V_DS = 0.1 V (`benches/study/device_forms.sp`, run by `make study` from a clean clone, tt, 27 C,
 2026-12-23: 6.147274 uA and 6.147275 uA).
 
 ## Pump capacitor pair
@@ -77,10 +77,26 @@ plate and a met4 tab from its top plate, and four met2 buses in the channel carr
 top-plate landings in met3 keep 1.34 um from every capm, as Magic's capm.11 rule asks. Neighbouring units are
 1.5 um apart, which meets capm.2b (1.2 um between bottom plates).
 
-One 30 x 30 um unit gives 1.818 pF at 12.5 MHz (`benches/study/device_forms.sp`, tt, 27 C, 2026-12-23), so
+One 30 x 30 um unit gives 1.818 pF at 12.5 MHz (`benches/study/device_forms.sp`, the same run), so
 each half is 10.9 pF at tt. The area term alone, 2 fF/um2 times 900 um2, gives 1.80 pF, and the rest is the
 perimeter term. The description may also ask for a dummy unit at each end of each row, with both plates on inp.
 The pump pair has none.
+
+## Channel length of the stages
+
+The stage descriptions start from L = 1.0 um for both pairs, with the widths of the central cells (W = 20 um for
+each NMOS and 40 um for each PMOS). stage_switches is drawn at that length. The central pairs stay at 0.5 um as
+the cells that the generators were first signed off with.
+
+The choice rests on the "Channel-length study", a schematic estimate of the conventional three-stage ladder with
+drawn pump capacitors and ideal storage, run by `make study` on 2026-12-23. At ff_hot the reverse leakage with the
+output held at 1.5 V was 552.9 nA at L = 0.5 um, 129.6 nA at 0.75 um and 65.4 nA at 1.0 um, against the
+specification's 200 nA. The VCR at ss_cold fell from 4.28 to 3.94 and 3.62 over the same lengths, still above
+3.0. L = 0.75 um meets the leakage row with 35 % of margin in that estimate, which leaves too little for what the
+estimate leaves out: the auxiliary PMOS of the product's stages, which add reverse paths of their own, the well
+and deep n-well junctions, which leak most at 85 C, and the extracted wiring. L = 1.0 um keeps 67 % of margin at
+a cost of 0.32 in VCR at ss_cold against 0.75 um. This is a starting point for the stages. The sizing of the
+product is set on the extracted ladder over corners and mismatch.
 
 ## Size variants
 

@@ -15,7 +15,7 @@ The deck `benches/study/chopped_drive.sp` holds a conventional three-stage CCDD 
 | output reservoir | 80 pF ideal, out to gnd |
 | load | 50 kOhm, out to gnd |
 | source | one generator per pin, each behind 25 Ohm |
-| models | `.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt`, 27 C |
+| models | tt section of the kit's combined `sky130.lib.spice` under `$PDK_ROOT`, 27 C |
 
 Three drives were run, each in antiphase on inp and inn.
 
@@ -35,15 +35,19 @@ VCR is the mean output over 0.5 V, and is also given over the case's own peak pe
 
 ## Run
 
-The run was made on 2026-12-23 at tt and 27 C with ngspice-45, one thread (`set num_threads=1`), from the root of the repository:
+The run was made on 2026-12-23 at tt and 27 C with ngspice-45 on one thread (`set num_threads=1`). It was started from the root of a clean clone of the repository that held the study files of this change, by
 
 ```
-mkdir -p build/study
-cp /opt/pdk/sky130A/libs.tech/combined/spinit build/study/.spiceinit
-cd build/study && /usr/bin/time -f "wall %e s" ngspice -b ../../benches/study/chopped_drive.sp > chopped_drive.log
+make study
 ```
 
-The copied `.spiceinit` is the kit's own and sets `ngbehavior=hsa`, which the kit needs for `nf`. The run exited with status 0 in 33.7 s of wall time. The transient analyses took 10.5 s (sine500), 7.8 s (square500) and 10.3 s (sine250).
+The `study-models` step of that target writes `build/study/models_tt.spice`, which names the tt section of the kit under `$PDK_ROOT`, and a `.spiceinit` that sets `ngbehavior=hsa` (the kit needs it for `nf`) and `ng_nomodcheck`. The `study-decks` step then runs this deck in its own folder, `build/study/chopped_drive`, where it reads the models as `../models_tt.spice`.
+
+```
+sh benches/study/run.sh build/study/chopped_drive benches/study/chopped_drive.sp
+```
+
+The run exited with status 0 in 36.4 s of wall time. The transient analyses took 11.5 s (sine500), 9.0 s (square500) and 10.7 s (sine250). Every figure below is equal, to the digits given, to that of the earlier run of this deck, which named the models by a fixed path.
 
 ## Results
 
