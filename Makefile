@@ -38,8 +38,6 @@ study: study-decks study-length
 
 study-models:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "study: PDK_ROOT is not set" >&2; exit 1; fi
-	@if [ ! -f "$(STUDY_KIT)/sky130.lib.spice" ]; then \
-	  echo "study: $(STUDY_KIT)/sky130.lib.spice not found, check PDK_ROOT" >&2; exit 1; fi
 	sh benches/study/models.sh "$(STUDY_KIT)" $(STUDY)
 
 study-decks: study-models

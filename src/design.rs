@@ -252,7 +252,7 @@ fn parse_pair(r: &mut Reader, cell: String) -> Result<PairSpec, DesignError> {
         body,
     };
     let key = if spec.body == spec.rail() { "finger_w_um" } else { "body" };
-    spec.array().check().map_err(|reason| r.err(key, reason))?;
+    spec.array().try_draw(&spec.cell).map_err(|reason| r.err(key, reason))?;
     Ok(spec)
 }
 

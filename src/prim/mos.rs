@@ -49,25 +49,6 @@ pub struct MosArray {
     pub body_net: String,
 }
 
-/// Heights shared by every column of one array, nm from the bottom of the diffusion.
-struct Frame {
-    pad_lo: i64,
-    pad_hi: i64,
-    strap: (i64, i64),
-    n_licon: i64,
-    licon_y0: i64,
-    li_y0: i64,
-    li_y1: i64,
-    n_mcon: i64,
-    mcon_y0: i64,
-    m1_y0: i64,
-    m1_y1: i64,
-    /// Rail track: bottom, height, via count.
-    rail: (i64, i64, i64),
-    /// Body track, bottom and height, when the body is not the rail.
-    body: Option<(i64, i64)>,
-}
-
 const TAP_GAP: i64 = 500;
 const TAP_WIDTH: i64 = 410;
 // from the gate pads' poly to the tap ring
@@ -92,7 +73,9 @@ impl MosArray {
         self.body_net != self.rail_net
     }
 
-    fn frame(&self) -> Result<Frame, String> {
+    /// The array's cell, or the reason why it can't be drawn.
+    pub fn try_draw(&self, name: &str) -> Result<Cell, String> {
+        assert_eq!(self.columns.len(), self.gates.len() + 1);
         let w = self.w;
 
         // gate pads sit above and below the diffusion
@@ -164,51 +147,10 @@ impl MosArray {
         } else {
             crate::geom::snap_up((w - track_h) / 2)
         };
-        Ok(Frame {
-            pad_lo,
-            pad_hi,
-            strap,
-            n_licon,
-            licon_y0,
-            li_y0,
-            li_y1,
-            n_mcon,
-            mcon_y0,
-            m1_y0,
-            m1_y1,
-            rail: (track_y0, track_h, n_via),
-            body,
-        })
-    }
-
-    /// Whether the array can be drawn, with the reason where it can't.
-    pub fn check(&self) -> Result<(), String> {
-        self.frame().map(|_| ())
-    }
-
-    pub fn draw(&self, name: &str) -> Cell {
-        assert_eq!(self.columns.len(), self.gates.len() + 1);
-        let frame = self.frame().expect("a checked array");
-        let Frame {
-            pad_lo,
-            pad_hi,
-            strap,
-            n_licon,
-            licon_y0,
-            li_y0,
-            li_y1,
-            n_mcon,
-            mcon_y0,
-            m1_y0,
-            m1_y1,
-            rail: (track_y0, track_h, n_via),
-            body,
-        } = frame;
+        let via_y0 = track_y0 + tech::M2_ENCL_VIA1_END;
         let mut cell = Cell::new(name);
-        let w = self.w;
         let n = self.gates.len();
         let half_licon = tech::LICON / 2;
-        let via_y0 = track_y0 + tech::M2_ENCL_VIA1_END;
 
         // diffusion, from the outer columns' contacts
         let edge = half_licon + tech::DIFF_ENCL_LICON_END + 5;
@@ -427,7 +369,11 @@ impl MosArray {
                 Rect::new(tap_x[0] - e, ring_y0 - e, tap_x[1] + TAP_WIDTH + e, ring_y1 + e),
             );
         }
-        cell
+        Ok(cell)
+    }
+
+    pub fn draw(&self, name: &str) -> Cell {
+        self.try_draw(name).expect("an array checked when its description was read")
     }
 
     fn rail_vias(&self, cell: &mut Cell, cx: i64, n_via: i64, via_y0: i64) {
