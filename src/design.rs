@@ -9,7 +9,7 @@ use crate::netlist::Subckt;
 use crate::prim::mim::{self, MimSpec};
 use crate::prim::mos::Polarity;
 use crate::prim::pair::{self, PairSpec};
-use crate::stage::SwitchesSpec;
+use crate::stage::{ConvStageSpec, DeepWellSpec, SwitchesSpec};
 use crate::tech;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -32,6 +32,7 @@ pub enum Design {
     Pair(PairSpec),
     Mim(MimSpec),
     Switches(SwitchesSpec),
+    ConvStage(ConvStageSpec),
 }
 
 impl Design {
@@ -40,6 +41,7 @@ impl Design {
             Design::Pair(p) => &p.cell,
             Design::Mim(m) => &m.cell,
             Design::Switches(s) => &s.cell,
+            Design::ConvStage(s) => &s.cell,
         }
     }
 
@@ -48,6 +50,7 @@ impl Design {
             Design::Pair(p) => p.layout(),
             Design::Mim(m) => m.layout(),
             Design::Switches(s) => s.layout(),
+            Design::ConvStage(s) => s.layout(),
         }
     }
 
@@ -56,6 +59,7 @@ impl Design {
             Design::Pair(p) => p.netlist(),
             Design::Mim(m) => m.netlist(),
             Design::Switches(s) => s.netlist(),
+            Design::ConvStage(s) => s.netlist(),
         }
     }
 }
@@ -181,16 +185,26 @@ pub fn parse(file: &Path, text: &str) -> Result<Design, DesignError> {
     }
     let kind = r.string("kind")?;
     let design = match kind.as_str() {
-        "pair" => Design::Pair(parse_pair(&mut r, cell)?),
+        "pair" => Design::Pair(parse_pair(&mut r, cell, Rail::Own)?),
         "mim_pair" => Design::Mim(parse_mim(&mut r, cell)?),
         "switches" => Design::Switches(parse_switches(&mut r, cell)?),
-        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair, switches)"))),
+        "conv_stage" => Design::ConvStage(parse_conv_stage(&mut r, cell)?),
+        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair, switches, conv_stage)"))),
     };
     r.finish()?;
     Ok(design)
 }
 
-fn parse_pair(r: &mut Reader, cell: String) -> Result<PairSpec, DesignError> {
+/// Where a pair's sources go.
+#[derive(Clone, Copy)]
+enum Rail {
+    /// vl for NMOS, vh for PMOS
+    Own,
+    /// the body net
+    Body,
+}
+
+fn parse_pair(r: &mut Reader, cell: String, rail: Rail) -> Result<PairSpec, DesignError> {
     let device = r.string("device")?;
     let polarity = match device.as_str() {
         "sky130_fd_pr__nfet_01v8_lvt" => Polarity::N,
@@ -241,6 +255,12 @@ fn parse_pair(r: &mut Reader, cell: String) -> Result<PairSpec, DesignError> {
     if body == "a" || body == "b" {
         return Err(r.err("body", format!("'{body}' is a drain net of the pair")));
     }
+    // a stage's NMOS pair has its sources on its body net: vl, or gnd in the first stage
+    let rail = match (rail, polarity) {
+        (Rail::Body, _) => body.clone(),
+        (Rail::Own, Polarity::N) => "vl".into(),
+        (Rail::Own, Polarity::P) => "vh".into(),
+    };
     let spec = PairSpec {
         cell,
         polarity,
@@ -249,6 +269,7 @@ fn parse_pair(r: &mut Reader, cell: String) -> Result<PairSpec, DesignError> {
         fingers,
         dummies,
         placement,
+        rail,
         body,
     };
     let key = if spec.body == spec.rail() { "finger_w_um" } else { "body" };
@@ -260,7 +281,7 @@ fn parse_switches(r: &mut Reader, cell: String) -> Result<SwitchesSpec, DesignEr
     let mut pairs = Vec::new();
     for (key, want) in [("nmos", Polarity::N), ("pmos", Polarity::P)] {
         let mut sub = r.table(key)?;
-        let pair = parse_pair(&mut sub, format!("{cell}_{key}"))?;
+        let pair = parse_pair(&mut sub, format!("{cell}_{key}"), Rail::Own)?;
         if pair.polarity != want {
             return Err(sub.err("device", format!("{} is not an {key} device", pair.polarity.model())));
         }
@@ -280,6 +301,71 @@ fn parse_switches(r: &mut Reader, cell: String) -> Result<SwitchesSpec, DesignEr
         }
     }
     Ok(SwitchesSpec { cell, nmos, pmos })
+}
+
+fn parse_conv_stage(r: &mut Reader, cell: String) -> Result<ConvStageSpec, DesignError> {
+    // the deep n-well decides where the NMOS body may go
+    let deep_well = if r.table.contains_key("dnwell") {
+        let mut sub = r.table("dnwell")?;
+        let ring = sub.net("ring")?;
+        if ring != "vh" {
+            return Err(sub.err(
+                "ring",
+                format!("'{ring}' is not vh; the ring must stay above both the p-well at vl and the substrate at every phase, and vh is the net that the stage draws to it"),
+            ));
+        }
+        let guard = sub.net("guard")?;
+        if guard != "gnd" {
+            return Err(sub.err("guard", format!("'{guard}' is not gnd; a p-tap outside the deep n-well is on the substrate, which is gnd")));
+        }
+        sub.finish()?;
+        Some(DeepWellSpec { ring, guard })
+    } else {
+        None
+    };
+
+    let mut sub = r.table("nmos")?;
+    let nmos = parse_pair(&mut sub, format!("{cell}_nmos"), Rail::Body)?;
+    if nmos.polarity != Polarity::N {
+        return Err(sub.err("device", format!("{} is not an nmos device", nmos.polarity.model())));
+    }
+    match (&deep_well, nmos.body.as_str()) {
+        (None, "gnd") | (Some(_), "vl") => {}
+        (None, other) => {
+            return Err(sub.err(
+                "body",
+                format!("'{other}' is not gnd; without a [dnwell] table the NMOS sits on the substrate, which is gnd, and its sources go there too"),
+            ))
+        }
+        (Some(_), other) => {
+            return Err(sub.err("body", format!("'{other}' is not vl; the isolated p-well of an upper stage is tied to its vl")))
+        }
+    }
+    sub.finish()?;
+
+    let mut sub = r.table("pmos")?;
+    let pmos = parse_pair(&mut sub, format!("{cell}_pmos"), Rail::Own)?;
+    if pmos.polarity != Polarity::P {
+        return Err(sub.err("device", format!("{} is not a pmos device", pmos.polarity.model())));
+    }
+    if pmos.body != "vh" {
+        return Err(sub.err("body", format!("'{}' is not vh; the n-well of a conventional stage's PMOS is on vh", pmos.body)));
+    }
+    sub.finish()?;
+
+    let mut sub = r.table("pump")?;
+    let pump = parse_mim(&mut sub, format!("{cell}_pump"))?;
+    sub.finish()?;
+
+    let spec = ConvStageSpec {
+        cell,
+        nmos,
+        pmos,
+        pump,
+        deep_well,
+    };
+    spec.check_fit().map_err(|(key, reason)| r.err(&format!("pump.{key}"), reason))?;
+    Ok(spec)
 }
 
 fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {

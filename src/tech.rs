@@ -3,6 +3,7 @@
 /// A drawn layer with its GDS layer and datatype.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
+    Dnwell,
     Nwell,
     Diff,
     Tap,
@@ -25,7 +26,8 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 19] = [
+    pub const ALL: [Layer; 20] = [
+        Layer::Dnwell,
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -49,6 +51,7 @@ impl Layer {
 
     pub fn gds(self) -> (i16, i16) {
         match self {
+            Layer::Dnwell => (64, 18),
             Layer::Nwell => (64, 20),
             Layer::Diff => (65, 20),
             Layer::Tap => (65, 44),
@@ -108,6 +111,14 @@ pub const DIFF_SPACE: i64 = 270; // difftap.3
 pub const NWELL_ENCL_PDIFF: i64 = 180; // difftap.8
 pub const NWELL_ENCL_NTAP: i64 = 180; // difftap.10
 pub const NWELL_WIDTH: i64 = 840; // nwell.1
+pub const NDIFF_TO_NWELL: i64 = 340; // difftap.9
+pub const PTAP_TO_NWELL: i64 = 130; // difftap.11
+
+pub const DNWELL_WIDTH: i64 = 3000; // dnwell.2
+pub const DNWELL_SPACE: i64 = 6300; // dnwell.3
+pub const NWELL_ENCL_DNWELL: i64 = 400; // nwell.5a
+pub const DNWELL_ENCL_NWELL_HOLE: i64 = 1030; // nwell.6
+pub const DNWELL_TO_NWELL: i64 = 4500; // nwell.7
 
 pub const POLY_WIDTH: i64 = 150; // poly.1a
 pub const POLY_SPACE: i64 = 210; // poly.2

@@ -176,6 +176,13 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/body_on_drain.toml", "body", "drain net"),
         ("tests/cases/bad/body_on_other_rail.toml", "nmos.body", "net of the other pair"),
         ("tests/cases/bad/swapped_pairs.toml", "nmos.device", "not an nmos device"),
+        ("tests/cases/bad/stage_ring_on_vl.toml", "dnwell.ring", "'vl' is not vh"),
+        ("tests/cases/bad/stage_guard_on_vh.toml", "dnwell.guard", "'vh' is not gnd"),
+        ("tests/cases/bad/stage_body_without_well.toml", "nmos.body", "sits on the substrate"),
+        ("tests/cases/bad/stage_body_gnd_in_well.toml", "nmos.body", "'gnd' is not vl"),
+        ("tests/cases/bad/stage_pmos_well.toml", "pmos.body", "'vw' is not vh"),
+        ("tests/cases/bad/stage_small_pump.toml", "pump.unit_w_um", "do not fit under the lower row"),
+        ("tests/cases/bad/stage_ring_spare_key.toml", "dnwell.width_um", "unknown key"),
     ];
     for (file, key, reason) in cases {
         let out = scratch("bad");
@@ -310,4 +317,48 @@ fn body_net_comes_from_the_description() {
     for tap in columns {
         assert!(vias.iter().any(|v| inside(tap, v) && inside(&well, v)), "the body track misses a tap");
     }
+}
+
+#[test]
+fn switches_fit_under_the_pump_row_just_inside() {
+    // the switches' height, read from a refusal, then the unit length on either side of it
+    let text = fs::read_to_string(root().join("designs/conv_stage_upper.toml")).unwrap();
+    let with_l = |um: &str| text.replace("unit_l_um = 30", &format!("unit_l_um = {um}"));
+    let err = design::parse(Path::new("u.toml"), &with_l("8")).unwrap_err();
+    assert_eq!(err.key, "pump.unit_l_um", "{}", err.reason);
+    let height: f64 = err.reason.split(" x ").nth(1).unwrap().split(' ').next().unwrap().parse().unwrap();
+    let least = ((height + 1.0) * 1000.0).round() as i64;
+    let um = |nm: i64| format!("{}.{:03}", nm / 1000, nm % 1000);
+    assert!(design::parse(Path::new("u.toml"), &with_l(&um(least))).is_ok());
+    let err = design::parse(Path::new("u.toml"), &with_l(&um(least - 5))).unwrap_err();
+    assert_eq!(err.key, "pump.unit_l_um");
+}
+
+#[test]
+fn stage_netlists_take_every_well_from_the_description() {
+    let mos = |d: &Design| -> Vec<(String, String, String)> {
+        d.netlist()
+            .devices
+            .iter()
+            .filter_map(|dev| match dev {
+                hue_ladder::netlist::Device::Mos { name, source, body, .. } => Some((name.clone(), source.clone(), body.clone())),
+                _ => None,
+            })
+            .collect()
+    };
+    let upper = load("designs/conv_stage_upper.toml");
+    assert_eq!(upper.netlist().ports, ["inp", "inn", "vl", "vh", "gnd"]);
+    let first = load("designs/conv_stage_first.toml");
+    assert_eq!(first.netlist().ports, ["inp", "inn", "vh", "gnd"]);
+    for (d, lower) in [(&upper, "vl"), (&first, "gnd")] {
+        for (name, source, body) in mos(d) {
+            let rail = if name.starts_with("mn") { lower } else { "vh" };
+            assert_eq!((source.as_str(), body.as_str()), (rail, rail), "{name}");
+        }
+    }
+
+    // one deep n-well in the upper stage and none in the first
+    use hue_ladder::tech::Layer;
+    assert_eq!(upper.layout().on_layer(Layer::Dnwell).count(), 1);
+    assert_eq!(first.layout().on_layer(Layer::Dnwell).count(), 0);
 }

@@ -21,6 +21,8 @@ pub struct PairSpec {
     /// Dummy fingers at each end.
     pub dummies: u32,
     pub placement: Placement,
+    /// Net of the sources and the end dummies.
+    pub rail: String,
     /// Net of the body taps, and of the n-well of a PMOS pair.
     pub body: String,
 }
@@ -32,11 +34,8 @@ pub enum Placement {
 }
 
 impl PairSpec {
-    pub fn rail(&self) -> &'static str {
-        match self.polarity {
-            Polarity::N => "vl",
-            Polarity::P => "vh",
-        }
+    pub fn rail(&self) -> &str {
+        &self.rail
     }
 
     pub fn ports(&self) -> Vec<String> {
@@ -100,7 +99,7 @@ impl PairSpec {
     }
 
     pub fn netlist(&self) -> Subckt {
-        let rail = self.rail();
+        let rail = self.rail.as_str();
         let prefix = match self.polarity {
             Polarity::N => "mn",
             Polarity::P => "mp",

@@ -1,0 +1,34 @@
+# an NMOS body on gnd inside a deep n-well
+cell = "body_gnd_in_well"
+kind = "conv_stage"
+
+[nmos]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+l_um = 1.0
+finger_w_um = 2.5
+fingers = 8
+dummies = 1
+placement = "common_centroid"
+body = "gnd"
+
+[pmos]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+l_um = 1.0
+finger_w_um = 2.5
+fingers = 16
+dummies = 1
+placement = "common_centroid"
+body = "vh"
+
+[pump]
+device = "sky130_fd_pr__cap_mim_m3_1"
+unit_w_um = 30
+unit_l_um = 30
+units = 6
+columns = 6
+placement = "common_centroid"
+dummies = false
+
+[dnwell]
+ring = "vh"
+guard = "gnd"

@@ -1,0 +1,34 @@
+# pump units too small for the switches to fit under the lower row
+cell = "small_pump"
+kind = "conv_stage"
+
+[nmos]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+l_um = 1.0
+finger_w_um = 2.5
+fingers = 8
+dummies = 1
+placement = "common_centroid"
+body = "vl"
+
+[pmos]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+l_um = 1.0
+finger_w_um = 2.5
+fingers = 16
+dummies = 1
+placement = "common_centroid"
+body = "vh"
+
+[pump]
+device = "sky130_fd_pr__cap_mim_m3_1"
+unit_w_um = 10
+unit_l_um = 10
+units = 2
+columns = 2
+placement = "common_centroid"
+dummies = false
+
+[dnwell]
+ring = "vh"
+guard = "gnd"

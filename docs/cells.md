@@ -39,8 +39,8 @@ there. Where the body is the pair's own rail (vl or vh), the taps are welded to 
 central cell. Where it is another net, the taps are left off the rail and joined by a met2 track of their own,
 one via high, along the foot of the columns. The rail track then spans the diffusion alone and sits above the
 body track, and the body net becomes a port of the cell. A PMOS pair's n-well is on its body net. An NMOS pair
-outside a deep n-well has the substrate as its body, so a body other than the rail is only meaningful in a test
-cell until the deep n-well and its ring are drawn.
+outside a deep n-well has the substrate as its body, so nmos_pair_body is a test cell of the separate track. The
+stages of "Conventional stages" put the NMOS body on the substrate or in a deep n-well.
 
 This serves the upper stages, whose NMOS body is an isolated p-well, and the split stages, where each half needs
 its own well on its own net (design review finding R1). A split stage's two PMOS have their sources on different
