@@ -1,0 +1,438 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+import tomllib
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+# rule values in um
+RING_OUTSIDE = 0.4      # nwell.5a
+RING_INSIDE = 1.03      # nwell.6
+TAP_ENCLOSURE = 0.18    # difftap.10
+LICON_REACH = 1.0
+SUBSTRATE_MARGIN = 1.0
+
+RING_ROLE = "vh"
+
+
+class Refused(Exception):
+    pass
+
+
+def expected_dnwells(description):
+    return 1 if "dnwell" in description else 0
+
+
+def read_description(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise Refused(f"cannot read the description: {error.strerror or error}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise Refused(f"cannot parse the description: {error}")
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell:
+        raise Refused("the description has no cell name")
+    if os.sep in cell or cell in (os.curdir, os.pardir):
+        raise Refused(f"cell name {cell!r} is not a file name")
+    description = {"cell": cell}
+    if "dnwell" in data:
+        table = data["dnwell"]
+        if not isinstance(table, dict):
+            raise Refused("[dnwell] is not a table")
+        ring = table.get("ring")
+        if not isinstance(ring, str) or not ring:
+            raise Refused("[dnwell] names no ring net")
+        description["dnwell"] = {"ring": ring}
+    return description
+
+
+def um(value, dbu):
+    return int(round(value / dbu))
+
+
+def place(point, dbu):
+    return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
+
+
+def first_point(region):
+    # lowest-left vertex of the region, a point that lies on it
+    best = None
+    for polygon in region.each():
+        for point in polygon.each_point_hull():
+            if best is None or (point.x, point.y) < (best.x, best.y):
+                best = point
+    return best
+
+
+def inner_point(polygon):
+    trapezoid = polygon.decompose_trapezoids()[0]
+    points = list(trapezoid.each_point())
+    x = sum(p.x for p in points) / len(points)
+    y = sum(p.y for p in points) / len(points)
+    return db.Point(int(round(x)), int(round(y)))
+
+
+def disc(radius, vertices=128):
+    return db.Polygon([db.Point(int(round(radius * math.cos(2 * math.pi * k / vertices))),
+                                int(round(radius * math.sin(2 * math.pi * k / vertices))))
+                       for k in range(vertices)])
+
+
+def load_layout(path, cell_name):
+    if not os.path.isfile(path):
+        raise Refused("no such file")
+    if os.path.getsize(path) == 0:
+        raise Refused("the file is empty")
+    source = db.Layout()
+    try:
+        source.read(path)
+    except RuntimeError as error:
+        raise Refused(f"cannot read the GDS: {str(error).split(' in Layout.read')[0]}")
+    cell = source.cell(cell_name)
+    if cell is None:
+        raise Refused(f"the GDS has no cell {cell_name}")
+
+    # flat copy of the drawn layers, polygons only, so that no text reaches the extraction
+    work = db.Layout()
+    work.dbu = source.dbu
+    top = work.create_cell(cell_name)
+    for layer, datatype in LAYERS.values():
+        target = work.layer(layer, datatype)
+        index = source.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths
+        top.shapes(target).insert(db.Region(shapes))
+    if top.bbox().empty():
+        raise Refused(f"cell {cell_name} holds no shapes on the drawn layers")
+    return work, top
+
+
+class Stage:
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self.flat = {name: db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+                     for name, pair in LAYERS.items()}
+        self.l2n = None
+
+    def dnwells(self):
+        polygons = list(self.flat["dnwell"].each())
+        polygons.sort(key=lambda p: (p.bbox().left, p.bbox().bottom))
+        return polygons
+
+    # net tracing
+    def extract(self):
+        layout, top = self.layout, self.top
+        area = layout.insert_layer(db.LayerInfo())
+        margin = um(SUBSTRATE_MARGIN, self.dbu)
+        corner = top.bbox().p1 - db.Vector(margin // 2, margin // 2)
+        top.shapes(area).insert(top.bbox().enlarged(margin, margin))
+
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        drawn = {name: l2n.make_polygon_layer(layout.layer(*pair), name)
+                 for name, pair in LAYERS.items()}
+        extent = l2n.make_polygon_layer(area, "extent")
+
+        nwell, dnwell, tap, diff = drawn["nwell"], drawn["dnwell"], drawn["tap"], drawn["diff"]
+        poly, nsdm, psdm = drawn["poly"], drawn["nsdm"], drawn["psdm"]
+        layers = dict(drawn)
+        layers["pwell"] = dnwell - nwell
+        layers["substrate"] = extent - nwell - dnwell
+        layers["pbody"] = extent - nwell
+        layers["ntap"] = tap & nsdm
+        layers["ptap"] = tap & psdm
+        gate = diff & poly
+        layers["ngate"] = gate & nsdm
+        layers["pgate"] = gate & psdm
+        layers["nsd"] = (diff & nsdm) - poly
+        layers["psd"] = (diff & psdm) - poly
+        # via3 over capm joins the top plate to met4, elsewhere it joins met3 to met4
+        layers["via3_capm"] = drawn["via3"] & drawn["capm"]
+        layers["via3_met3"] = drawn["via3"] - drawn["capm"]
+        for name in ("pwell", "substrate", "pbody", "ntap", "ptap", "ngate", "pgate",
+                     "nsd", "psd", "via3_capm", "via3_met3"):
+            l2n.register(layers[name], name)
+
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"),
+                            {"SD": layers["nsd"], "G": layers["ngate"], "P": poly,
+                             "W": layers["pbody"]})
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
+                            {"SD": layers["psd"], "G": layers["pgate"], "P": poly, "W": nwell})
+
+        joins = [
+            ("nwell", "dnwell"), ("ntap", "nwell"),
+            ("pbody", "pwell"), ("pbody", "substrate"), ("ptap", "pbody"),
+            ("licon", "ntap"), ("licon", "ptap"), ("licon", "nsd"), ("licon", "psd"),
+            ("licon", "poly"), ("li", "licon"), ("mcon", "li"), ("met1", "mcon"),
+            ("via1", "met1"), ("met2", "via1"), ("via2", "met2"), ("met3", "via2"),
+            ("via3_met3", "met3"), ("met4", "via3_met3"),
+            ("via3_capm", "capm"), ("met4", "via3_capm"),
+        ]
+        for name in {name for pair in joins for name in pair}:
+            l2n.connect(layers[name])
+        for first, second in joins:
+            l2n.connect(layers[first], layers[second])
+        l2n.connect_global(layers["substrate"], "gnd")
+        l2n.extract_netlist()
+        netlist = l2n.netlist()
+        netlist.combine_devices()
+
+        self.l2n = l2n
+        self.layers = layers
+        self.circuit = netlist.circuit_by_name(top.name)
+        self.substrate = self.probe("pbody", corner)
+        if self.substrate is None:
+            raise Refused("the substrate could not be traced")
+        self.devices = []
+        for device in self.circuit.each_device():
+            kind = device.device_class().name
+            terminals = {}
+            for terminal in ("S", "D", "G", "B"):
+                index = device.device_class().terminal_id(terminal)
+                net = device.net_for_terminal(index)
+                terminals[terminal] = net.cluster_id if net is not None else None
+            self.devices.append((kind, terminals))
+
+    def probe(self, layer, point):
+        net = self.l2n.probe_net(self.layers[layer], point)
+        return None if net is None else net.cluster_id
+
+    def terminal_count(self, net):
+        return self.circuit.net_by_cluster_id(net).terminal_count()
+
+
+def resolve_roles(stage, pwell_nets):
+    def active(kind):
+        found = []
+        for device_kind, terminals in stage.devices:
+            if device_kind != kind:
+                continue
+            channel = {terminals["S"], terminals["D"]}
+            if None in channel or terminals["G"] in channel:
+                continue
+            found.append((terminals, channel))
+        return found
+
+    nmos = [(t, c) for t, c in active("NMOS") if t["B"] in pwell_nets]
+    if not nmos:
+        raise Refused("cannot resolve vl: no NMOS in the isolated p-well")
+    common = set.intersection(*(channel for _, channel in nmos))
+    if len(common) != 1:
+        count = "no" if not common else "two" if len(common) == 2 else str(len(common))
+        raise Refused(f"cannot resolve vl: {count} source or drain nets common to "
+                      f"the {len(nmos)} NMOS of the isolated p-well")
+    vl = common.pop()
+    drains = set.union(*(channel for _, channel in nmos)) - {vl}
+    if not drains:
+        raise Refused("cannot resolve the drains: the NMOS of the isolated p-well have "
+                      "every source and drain on vl")
+
+    candidates = set()
+    for _, channel in active("PMOS"):
+        if channel & drains:
+            candidates |= channel - drains
+    if len(candidates) != 1:
+        count = "no" if not candidates else "two" if len(candidates) == 2 else str(len(candidates))
+        raise Refused(f"cannot resolve vh: {count} candidate nets among the PMOS on the drains")
+    return {"vl": vl, "drains": drains, "vh": candidates.pop()}
+
+
+def check_dnwell(stage, dnwell, role):
+    dbu = stage.dbu
+    flat = stage.flat
+    nwell = flat["nwell"]
+    well = db.Region(dnwell)
+    reasons = []
+
+    # n-well ring over the edge
+    band = well.sized(um(RING_OUTSIDE, dbu)) - well.sized(-um(RING_INSIDE, dbu))
+    ring_well = nwell.interacting(db.Edges(dnwell))
+    if ring_well.is_empty():
+        return ["no closed n-well ring over its edge: no n-well over the edge"]
+    uncovered = band - nwell
+    if not uncovered.is_empty():
+        point = first_point(uncovered)
+        piece = uncovered.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+        inside = not (piece & well).is_empty()
+        outside = not (piece - well).is_empty()
+        if inside and outside:
+            what = "gap in the n-well"
+        elif outside:
+            what = f"n-well reaches less than {RING_OUTSIDE:.2f} um outside the edge (nwell.5a)"
+        else:
+            what = f"n-well reaches less than {RING_INSIDE:.2f} um inside the edge (nwell.6)"
+        reasons.append(f"no closed n-well ring over its edge: {what} at {place(point, dbu)}")
+
+    # n-tap loop in the ring n-well
+    pwell = well - nwell
+    ring_tap = (flat["tap"] & flat["nsdm"]).merged().interacting(ring_well)
+    if ring_tap.is_empty():
+        reasons.append("no n-tap in the ring n-well")
+    else:
+        short = ring_tap - ring_well.sized(-um(TAP_ENCLOSURE, dbu))
+        if not short.is_empty():
+            reasons.append(f"n-tap enclosed by the ring n-well by less than {TAP_ENCLOSURE:.2f} um "
+                           f"(difftap.10) at {place(first_point(short), dbu)}")
+        holes = ring_tap.holes()
+        if holes.is_empty() or not (pwell - holes).is_empty():
+            gap = locate_gap(ring_tap, pwell, holes.is_empty())
+            where = f" (gap at {place(gap, dbu)})" if gap is not None else ""
+            reasons.append(f"n-tap of the ring does not close round the isolated p-well{where}")
+
+        # contacts along the ring n-tap
+        contacts = flat["licon"] & ring_tap
+        if contacts.is_empty():
+            reasons.append("no licon on the ring n-tap")
+        else:
+            reach = contacts.minkowski_sum(disc(um(LICON_REACH, dbu)))
+            far = ring_tap - reach
+            if not far.is_empty():
+                reasons.append(f"ring n-tap more than {LICON_REACH:.1f} um from a licon "
+                               f"at {place(first_point(far), dbu)}")
+
+    # ring net against the named role
+    if role is None:
+        return reasons
+    ring = stage.probe("dnwell", inner_point(dnwell))
+    if ring is None:
+        reasons.append("the deep n-well could not be traced")
+        return reasons
+    if ring == stage.substrate:
+        reasons.append(f"ring is on gnd (the substrate), the description names {role}")
+        return reasons
+    if stage.terminal_count(ring) == 0:
+        reasons.append(f"ring is floating, the description names {role}")
+        return reasons
+    pwell_nets = {stage.probe("pbody", inner_point(p)) for p in pwell.each()} - {None}
+    try:
+        roles = resolve_roles(stage, pwell_nets)
+    except Refused as refusal:
+        reasons.append(str(refusal))
+        return reasons
+    if ring == roles[role]:
+        return reasons
+    if ring == roles["vl"]:
+        where = "on vl"
+    elif ring in roles["drains"]:
+        where = "on a drain"
+    else:
+        where = "on another net"
+    reasons.append(f"ring is {where}, the description names {role}")
+    return reasons
+
+
+def locate_gap(tap, pwell, open_loop):
+    # close the tap with growing sizes until it rings the p-well, the filler is the gap
+    if not open_loop and pwell.is_empty():
+        return None
+    size = 250
+    while size <= 16000:
+        closed = tap.sized(size).sized(-size)
+        holes = closed.holes()
+        if not holes.is_empty() and (pwell - holes).is_empty():
+            filler = closed - tap
+            return first_point(filler) if not filler.is_empty() else None
+        size *= 2
+    return None
+
+
+def check_file(description_path, gds_dir):
+    failures = []
+    try:
+        description = read_description(description_path)
+    except Refused as refusal:
+        return [f"FAIL {description_path}: {refusal}"], None
+    except Exception as error:
+        return [f"FAIL {description_path}: check error, {type(error).__name__}: {error}"], None
+    gds = os.path.join(gds_dir, description["cell"] + ".gds")
+
+    try:
+        layout, top = load_layout(gds, description["cell"])
+        stage = Stage(layout, top)
+        wells = stage.dnwells()
+        expected = expected_dnwells(description)
+        if len(wells) != expected:
+            failures.append(f"FAIL {gds}: {count_text(len(wells))}, the description expects {expected}")
+
+        role = None
+        if "dnwell" in description:
+            role = description["dnwell"]["ring"]
+            if role != RING_ROLE:
+                failures.append(f"FAIL {description_path}: [dnwell] ring names {role}, "
+                                f"but a ring can only be on {RING_ROLE}")
+                role = None
+        elif wells:
+            failures.append(f"FAIL {gds}: the description has no [dnwell], so no ring net to check")
+
+        if wells and role is not None:
+            stage.extract()
+        for dnwell in wells:
+            corner = dnwell.bbox().p1
+            for reason in check_dnwell(stage, dnwell, role):
+                failures.append(f"FAIL {gds}: deep n-well at {place(corner, stage.dbu)}: {reason}")
+    except Refused as refusal:
+        failures.append(f"FAIL {gds}: {refusal}")
+        return failures, None
+    except Exception as error:
+        failures.append(f"FAIL {gds}: check error, {type(error).__name__}: {error}")
+        return failures, None
+    if failures:
+        return failures, None
+    return [], f"ok {gds}: {count_text(len(wells))}"
+
+
+def count_text(count):
+    return f"{count} deep n-well" + ("" if count == 1 else "s")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("descriptions", nargs="+")
+    parser.add_argument("--gds-dir", required=True)
+    args = parser.parse_args()
+
+    total = 0
+    for path in args.descriptions:
+        failures, passed = check_file(path, args.gds_dir)
+        for line in failures:
+            print(line)
+        total += len(failures)
+        if passed:
+            print(passed)
+    if total:
+        print(f"guard rings: FAIL ({total} failure{'' if total == 1 else 's'})")
+        return 1
+    print("guard rings: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import klayout.db as db
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir)
+CHECK = os.path.join(ROOT, "checks", "guard_ring.py")
+DRAW = os.path.join(ROOT, "tests", "cases", "guard_ring", "draw_cases.py")
+
+REQUIRED = {
+    "clean", "ring_out_400", "ring_out_395", "ring_in_1030", "ring_in_1025",
+    "tap_out_180", "tap_out_175", "nwell_gap", "tap_gap", "bare_side", "no_ring",
+    "ring_floating", "ring_on_gnd", "ring_on_vl", "ring_on_next_vh",
+    "two_dnwells", "no_dnwell", "role_vl",
+}
+
+
+def run_check(*descriptions, gds_dir):
+    result = subprocess.run([sys.executable, CHECK, *descriptions, "--gds-dir", gds_dir],
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+class GuardRing(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        build = os.path.join(ROOT, "build")
+        os.makedirs(build, exist_ok=True)
+        cls.folder = tempfile.mkdtemp(prefix="guard_ring_", dir=build)
+        subprocess.run([sys.executable, DRAW, cls.folder], check=True)
+        cls.cases = []
+        with open(os.path.join(cls.folder, "cases.tsv")) as handle:
+            for line in handle:
+                name, outcome, phrase = line.rstrip("\n").split("\t")
+                gds = os.path.join(cls.folder, name + ".gds")
+                cls.cases.append((name, outcome, phrase.replace("{gds}", gds)))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def description(self, name):
+        return os.path.join(self.folder, name + ".toml")
+
+    def write(self, name, text):
+        path = os.path.join(self.folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def assertFails(self, code, output, phrase):
+        self.assertEqual(code, 1, output)
+        self.assertIn(phrase, output)
+        self.assertRegex(output.rstrip().splitlines()[-1], r"^guard rings: FAIL \(\d+ failures?\)$")
+        self.assertNotIn("guard rings: PASS", output)
+
+    def test_case_list_is_whole(self):
+        names = {name for name, _, _ in self.cases}
+        self.assertLessEqual(REQUIRED, names)
+
+    def test_each_case(self):
+        for name, outcome, phrase in self.cases:
+            with self.subTest(case=name):
+                code, output = run_check(self.description(name), gds_dir=self.folder)
+                if outcome == "pass":
+                    self.assertEqual(code, 0, output)
+                    self.assertIn(phrase, output)
+                    self.assertEqual(output.splitlines()[-1], "guard rings: PASS")
+                    self.assertNotIn("FAIL", output)
+                else:
+                    self.assertEqual(outcome, "fail")
+                    self.assertFails(code, output, phrase)
+
+    def test_clean_beside_bad_fails_whole_run(self):
+        code, output = run_check(self.description("clean"), self.description("ring_on_gnd"),
+                                 gds_dir=self.folder)
+        self.assertFails(code, output, "ring is on gnd")
+        self.assertIn(f"ok {os.path.join(self.folder, 'clean.gds')}: 1 deep n-well", output)
+        self.assertEqual(output.splitlines()[-1], "guard rings: FAIL (1 failure)")
+
+    def test_missing_gds_fails(self):
+        path = self.write("absent.toml", 'cell = "absent"\n\n[dnwell]\nring = "vh"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, "absent.gds: no such file")
+
+    def test_empty_gds_fails(self):
+        self.write("hollow.gds", "")
+        path = self.write("hollow.toml", 'cell = "hollow"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, "hollow.gds: the file is empty")
+
+    def test_truncated_gds_fails(self):
+        with open(os.path.join(self.folder, "clean.gds"), "rb") as handle:
+            data = handle.read()
+        with open(os.path.join(self.folder, "cut.gds"), "wb") as handle:
+            handle.write(data[: len(data) // 2])
+        path = self.write("cut.toml", 'cell = "cut"\n\n[dnwell]\nring = "vh"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, "cut.gds: cannot read the GDS")
+
+    def test_gds_without_cell_fails(self):
+        shutil.copy(os.path.join(self.folder, "clean.gds"), os.path.join(self.folder, "renamed.gds"))
+        path = self.write("renamed.toml", 'cell = "renamed"\n\n[dnwell]\nring = "vh"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, "renamed.gds: the GDS has no cell renamed")
+
+    def test_cell_without_shapes_fails(self):
+        layout = db.Layout()
+        layout.create_cell("blank")
+        layout.write(os.path.join(self.folder, "blank.gds"))
+        path = self.write("blank.toml", 'cell = "blank"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, "cell blank holds no shapes")
+
+    def test_missing_description_fails(self):
+        path = os.path.join(self.folder, "nowhere.toml")
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, f"FAIL {path}: cannot read the description")
+
+    def test_garbled_description_fails(self):
+        path = self.write("garbled.toml", 'cell = "clean\n[dnwell\nring = vh\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, f"FAIL {path}: cannot parse the description")
+
+    def test_description_without_cell_fails(self):
+        path = self.write("nameless.toml", 'kind = "conv_stage"\n\n[dnwell]\nring = "vh"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, f"FAIL {path}: the description has no cell name")
+
+    def test_dnwell_without_ring_fails(self):
+        path = self.write("ringless.toml", 'cell = "clean"\n\n[dnwell]\nguard = "gnd"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, f"FAIL {path}: [dnwell] names no ring net")
+
+    def test_missing_gds_folder_fails(self):
+        code, output = run_check(self.description("clean"),
+                                 gds_dir=os.path.join(self.folder, "nothing"))
+        self.assertFails(code, output, "clean.gds: no such file")
+
+
+if __name__ == "__main__":
+    unittest.main()
