@@ -4,7 +4,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 BIN := target/release/hue-ladder
 DESIGNS := $(sort $(wildcard designs/*.toml))
 
-.PHONY: all check test signoff netlists clean
+.PHONY: all check test signoff netlists clean guard-rings reference
 
 all:
 	$(CARGO) build --release --locked
@@ -18,12 +18,26 @@ netlists: all
 test: all
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest tests/test_pending_history.py
+	$(PYTHON) -m unittest tests/test_guard_ring.py
+	$(PYTHON) -m unittest tests/test_reference.py
 	$(PYTHON) checks/pending_history.py
+
+# every deep n-well closed by its tapped ring on the net that its description names
+guard-rings: all
+	$(PYTHON) checks/guard_ring.py $(DESIGNS) --gds-dir build/gds
+
+# netgen comparison of the committed netlists with the hand-written references
+REFERENCE_CELLS := conv_stage_first conv_stage_upper
+
+reference: all
+	@status=0; for cell in $(REFERENCE_CELLS); do \
+		sh checks/netgen_compare.sh netlists/$$cell.spice reference/conv_stage.spice $$cell || status=1; \
+	done; exit $$status
 
 signoff: all
 	signoff run signoff/rectifier.toml
 
-check: test signoff
+check: test guard-rings reference signoff
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ matched pairs of MIM pump capacitors.
 On a machine with the tools below, two commands do all of it:
 
     make          # builds every cell in designs/ into build/gds and build/netlists
-    make check    # Rust tests, own checks, and the whole signoff run
+    make check    # Rust tests, own checks, the reference comparison, and the whole signoff run
 
 `.ci/run` runs `make check` as CI does, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 `make study` runs the schematic studies under `benches/study/`, outside CI. It takes the models from
@@ -22,7 +22,7 @@ On a machine with the tools below, two commands do all of it:
 |---|---|
 | Rust (cargo 1.95) | the compiler, `hue-ladder` |
 | signoff | the sign-off of the project: DRC, LVS, extraction, benches, faults |
-| Magic, Netgen, KLayout, ngspice | run by signoff |
+| Magic, Netgen, KLayout, ngspice | run by signoff; Netgen also by `make reference` |
 | sky130A in `$PDK_ROOT` | devices, models and rule decks |
 | Python 3 with the klayout module (`$PYTHON_EXE`, else `python3`) | the project's own checks in `checks/` |
 | GNU make, patch, git | the build, the planted faults, the pending-history check |
@@ -42,10 +42,17 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | nmos_pair_short, pmos_pair_short | the pairs at L = 0.35 um with 1 um fingers | as above |
 | pump_pair_small | 2 x 2 units with edge dummies | inp, inn, a, b |
 | stage_switches | the two pairs at L = 1.0 um side by side, drains joined on a and b | a, b, vl, vh |
+| conv_stage_first | first conventional stage: NMOS on the substrate, pump pair above the switches | inp, inn, vh, gnd |
+| conv_stage_upper | upper conventional stage: NMOS in its own deep n-well with its ring on vh | inp, inn, vl, vh, gnd |
 | pmos_pair_well | pmos_pair with its n-well on its own net | a, b, vh, vw |
 | nmos_pair_body | the least NMOS pair with its body taps on their own net | a, b, vl, vb |
 
-The cells are described in "Central cells of the stage" (`docs/cells.md`).
+The pairs and the pump pair are described in "Central cells of the stage" (`docs/cells.md`), and the stages,
+their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`).
+
+`make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the
+committed stage netlists with the hand-written ones in `reference/` through netgen. Both are part of
+`make check`.
 
 `make netlists` copies the netlists that `make` writes into `netlists/`, where signoff's `[[rebuilt]]` keeps
 them equal to the build.

@@ -6,7 +6,7 @@ These tables track each finding of "Design review of the plan" and of the second
 
 | id | finding | what the plan does | covered by | status |
 |---|---|---|---|---|
-| R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | in part: every pair description names its body net, which the netlist and the layout both take, held by the test `body_net_comes_from_the_description` and by signoff's drc and lvs of pmos_pair_well and nmos_pair_body; no split stage, steady bench, device-stress check or topology study yet | open |
+| R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | in part: every pair and stage description names the net of each well and ring, and the netlist and the layout both take it from there. Held by the tests `body_net_comes_from_the_description` and `stage_netlists_take_every_well_from_the_description`, by the refused descriptions `stage_ring_on_vl`, `stage_guard_on_vh`, `stage_body_without_well`, `stage_body_gnd_in_well` and `stage_pmos_well`, by signoff's drc and lvs of pmos_pair_well, nmos_pair_body, conv_stage_first and conv_stage_upper, and by `make guard-rings`, which finds the upper stage's ring on vh. No split stage, steady bench, device-stress check or topology study yet | open |
 | R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | none yet (hand model and model benches not built) | open |
 | R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | none yet (no ladder, reservoir array or steady bench) | open |
 | R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held at 1.8 V by an own check | none yet (no steady bench, device-stress check not written) | open |
@@ -14,7 +14,7 @@ These tables track each finding of "Design review of the plan" and of the second
 | R6 | CI past 60 minutes on two cores | Benches start from `.ic` near the settled state, faults have their own budget line and the smallest cell, and the budget is rewritten from the first extracted ladder | none yet (no bench, no extracted ladder timed) | open |
 | R7 | Units of work far beyond three hours | The order of work is cut into units of about three hours, each closed by its narrow flow | no test, answered by the order of work | answered in the plan |
 | R8 | Sweep points void at low drive | The sweep sets its period count from `{vdd}` and settles to 0.2 % or 1 mV, whichever is larger | none yet (sweep not built) | open |
-| R9 | Guard ring on the wrong net passes | The guard-ring check traces the ring's net without labels, its tests tie rings to gnd, vl and the next vh, and the ring_on_gnd fault is planted | none yet (guard-ring check, its tests and the fault not written) | open |
+| R9 | Guard ring on the wrong net passes | The guard-ring check traces the ring's net without labels, its tests tie rings to gnd, vl and the next vh, and the ring_on_gnd fault is planted | `checks/guard_ring.py`, run on every built GDS by `make guard-rings`, with its tests in `tests/test_guard_ring.py` (rings tied to gnd, to the stage's vl, to a drain and to the next stage's vh, a floating ring and a floating ring with a vh label, each of which fails), and the faults dnwell_no_ring and ring_on_gnd in `signoff/rectifier.toml`, both caught by `signoff run signoff/rectifier.toml --only faults` on 2026-12-23. With ring_on_gnd applied, drc and lvs both passed in a scratch run, as the finding says | covered for the conventional upper stage; the ladders are not built yet |
 | R10 | A met row can be listed again | An own CI step fails when `signoff/pending` holds a row that an earlier commit removed | `checks/pending_history.py` with its tests `tests/test_pending_history.py`, run by `make check` | covered |
 | R11 | nmos_width_cut misses or crashes | The cut removes fingers at a legal width, is chosen from a recorded sweep, and stays a listed miss if no legal cut fails PCE | none yet (ladder not sized, fault not planted) | open |
 
