@@ -43,7 +43,12 @@ class Refused(Exception):
 
 
 def expected_dnwells(description):
-    return 1 if "dnwell" in description else 0
+    # a ladder has one deep n-well in every stage but the first
+    if "dnwell" not in description:
+        return 0
+    if description["kind"] == "conv_ladder":
+        return description["stages"] - 1
+    return 1
 
 
 def read_description(path):
@@ -59,7 +64,12 @@ def read_description(path):
         raise Refused("the description has no cell name")
     if os.sep in cell or cell in (os.curdir, os.pardir):
         raise Refused(f"cell name {cell!r} is not a file name")
-    description = {"cell": cell}
+    description = {"cell": cell, "kind": data.get("kind")}
+    if description["kind"] == "conv_ladder":
+        stages = data.get("stages")
+        if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
+            raise Refused("the ladder description gives no stage count")
+        description["stages"] = stages
     if "dnwell" in data:
         table = data["dnwell"]
         if not isinstance(table, dict):

@@ -9,6 +9,8 @@ use crate::netlist::Subckt;
 use crate::prim::mim::{self, MimSpec};
 use crate::prim::mos::Polarity;
 use crate::prim::pair::{self, PairSpec};
+use crate::prim::stack::{self, StackSpec};
+use crate::ladder::LadderSpec;
 use crate::stage::{ConvStageSpec, DeepWellSpec, SwitchesSpec};
 use crate::tech;
 
@@ -33,6 +35,8 @@ pub enum Design {
     Mim(MimSpec),
     Switches(SwitchesSpec),
     ConvStage(ConvStageSpec),
+    Ladder(LadderSpec),
+    Stack(StackSpec),
 }
 
 impl Design {
@@ -42,6 +46,8 @@ impl Design {
             Design::Mim(m) => &m.cell,
             Design::Switches(s) => &s.cell,
             Design::ConvStage(s) => &s.cell,
+            Design::Ladder(l) => &l.cell,
+            Design::Stack(s) => &s.cell,
         }
     }
 
@@ -51,6 +57,16 @@ impl Design {
             Design::Mim(m) => m.layout(),
             Design::Switches(s) => s.layout(),
             Design::ConvStage(s) => s.layout(),
+            Design::Ladder(l) => l.layout(),
+            Design::Stack(s) => s.layout(),
+        }
+    }
+
+    /// Every subcircuit of the cell's netlist file, the cell itself last.
+    pub fn subckts(&self) -> Vec<Subckt> {
+        match self {
+            Design::Ladder(l) => l.subckts(),
+            other => vec![other.netlist()],
         }
     }
 
@@ -60,6 +76,8 @@ impl Design {
             Design::Mim(m) => m.netlist(),
             Design::Switches(s) => s.netlist(),
             Design::ConvStage(s) => s.netlist(),
+            Design::Ladder(l) => l.netlist(),
+            Design::Stack(s) => s.netlist(),
         }
     }
 }
@@ -189,7 +207,9 @@ pub fn parse(file: &Path, text: &str) -> Result<Design, DesignError> {
         "mim_pair" => Design::Mim(parse_mim(&mut r, cell)?),
         "switches" => Design::Switches(parse_switches(&mut r, cell)?),
         "conv_stage" => Design::ConvStage(parse_conv_stage(&mut r, cell)?),
-        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair, switches, conv_stage)"))),
+        "conv_ladder" => Design::Ladder(parse_ladder(&mut r, cell)?),
+        "mim_stack" => Design::Stack(parse_stack(&mut r, cell)?),
+        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair, switches, conv_stage, mim_stack, conv_ladder)"))),
     };
     r.finish()?;
     Ok(design)
@@ -305,44 +325,62 @@ fn parse_switches(r: &mut Reader, cell: String) -> Result<SwitchesSpec, DesignEr
 
 fn parse_conv_stage(r: &mut Reader, cell: String) -> Result<ConvStageSpec, DesignError> {
     // the deep n-well decides where the NMOS body may go
-    let deep_well = if r.table.contains_key("dnwell") {
-        let mut sub = r.table("dnwell")?;
-        let ring = sub.net("ring")?;
-        if ring != "vh" {
-            return Err(sub.err(
-                "ring",
-                format!("'{ring}' is not vh; the ring must stay above both the p-well at vl and the substrate at every phase, and vh is the net that the stage draws to it"),
-            ));
-        }
-        let guard = sub.net("guard")?;
-        if guard != "gnd" {
-            return Err(sub.err("guard", format!("'{guard}' is not gnd; a p-tap outside the deep n-well is on the substrate, which is gnd")));
-        }
-        sub.finish()?;
-        Some(DeepWellSpec { ring, guard })
-    } else {
-        None
+    let deep_well = if r.table.contains_key("dnwell") { Some(parse_deep_well(r)?) } else { None };
+    let want = if deep_well.is_some() { "vl" } else { "gnd" };
+    let nmos = parse_stage_nmos(r, &cell, want, |other| match deep_well {
+        None => format!("'{other}' is not gnd; without a [dnwell] table the NMOS sits on the substrate, which is gnd, and its sources go there too"),
+        Some(_) => format!("'{other}' is not vl; the isolated p-well of an upper stage is tied to its vl"),
+    })?;
+    let pmos = parse_stage_pmos(r, &cell)?;
+    let pump = parse_pump(r, &cell)?;
+    let spec = ConvStageSpec {
+        cell,
+        nmos,
+        pmos,
+        pump,
+        deep_well,
     };
+    spec.check_fit().map_err(|(key, reason)| r.err(&format!("pump.{key}"), reason))?;
+    Ok(spec)
+}
 
+fn parse_deep_well(r: &mut Reader) -> Result<DeepWellSpec, DesignError> {
+    let mut sub = r.table("dnwell")?;
+    let ring = sub.net("ring")?;
+    if ring != "vh" {
+        return Err(sub.err(
+            "ring",
+            format!("'{ring}' is not vh; the ring must stay above both the p-well at vl and the substrate at every phase, and vh is the net that the stage draws to it"),
+        ));
+    }
+    let guard = sub.net("guard")?;
+    if guard != "gnd" {
+        return Err(sub.err("guard", format!("'{guard}' is not gnd; a p-tap outside the deep n-well is on the substrate, which is gnd")));
+    }
+    sub.finish()?;
+    Ok(DeepWellSpec { ring, guard })
+}
+
+/// The [nmos] table of a stage, whose body and sources must be on `want`.
+fn parse_stage_nmos(
+    r: &mut Reader,
+    cell: &str,
+    want: &str,
+    reason: impl Fn(&str) -> String,
+) -> Result<PairSpec, DesignError> {
     let mut sub = r.table("nmos")?;
     let nmos = parse_pair(&mut sub, format!("{cell}_nmos"), Rail::Body)?;
     if nmos.polarity != Polarity::N {
         return Err(sub.err("device", format!("{} is not an nmos device", nmos.polarity.model())));
     }
-    match (&deep_well, nmos.body.as_str()) {
-        (None, "gnd") | (Some(_), "vl") => {}
-        (None, other) => {
-            return Err(sub.err(
-                "body",
-                format!("'{other}' is not gnd; without a [dnwell] table the NMOS sits on the substrate, which is gnd, and its sources go there too"),
-            ))
-        }
-        (Some(_), other) => {
-            return Err(sub.err("body", format!("'{other}' is not vl; the isolated p-well of an upper stage is tied to its vl")))
-        }
+    if nmos.body != want {
+        return Err(sub.err("body", reason(&nmos.body)));
     }
     sub.finish()?;
+    Ok(nmos)
+}
 
+fn parse_stage_pmos(r: &mut Reader, cell: &str) -> Result<PairSpec, DesignError> {
     let mut sub = r.table("pmos")?;
     let pmos = parse_pair(&mut sub, format!("{cell}_pmos"), Rail::Own)?;
     if pmos.polarity != Polarity::P {
@@ -352,19 +390,65 @@ fn parse_conv_stage(r: &mut Reader, cell: String) -> Result<ConvStageSpec, Desig
         return Err(sub.err("body", format!("'{}' is not vh; the n-well of a conventional stage's PMOS is on vh", pmos.body)));
     }
     sub.finish()?;
+    Ok(pmos)
+}
 
+fn parse_pump(r: &mut Reader, cell: &str) -> Result<MimSpec, DesignError> {
     let mut sub = r.table("pump")?;
     let pump = parse_mim(&mut sub, format!("{cell}_pump"))?;
     sub.finish()?;
+    Ok(pump)
+}
 
-    let spec = ConvStageSpec {
-        cell,
+fn parse_ladder(r: &mut Reader, cell: String) -> Result<LadderSpec, DesignError> {
+    let stages = r.count("stages", 2)?;
+    if stages > 10 {
+        return Err(r.err("stages", format!("{stages} is over the 10 stages that the tiler lays in one row")));
+    }
+    let deep_well = parse_deep_well(r)?;
+    let nmos = parse_stage_nmos(r, &cell, "vl", |other| {
+        format!("'{other}' is not vl; every stage ties its NMOS body to its own vl, which is gnd in the first stage")
+    })?;
+    let pmos = parse_stage_pmos(r, &cell)?;
+    let pump = parse_pump(r, &cell)?;
+
+    let mut on_substrate = nmos.clone();
+    on_substrate.body = "gnd".into();
+    on_substrate.rail = "gnd".into();
+    let first = ConvStageSpec {
+        cell: format!("{cell}_first"),
+        nmos: on_substrate,
+        pmos: pmos.clone(),
+        pump: pump.clone(),
+        deep_well: None,
+    };
+    let upper = ConvStageSpec {
+        cell: format!("{cell}_upper"),
         nmos,
         pmos,
         pump,
-        deep_well,
+        deep_well: Some(deep_well),
     };
-    spec.check_fit().map_err(|(key, reason)| r.err(&format!("pump.{key}"), reason))?;
+    for stage in [&first, &upper] {
+        stage.check_fit().map_err(|(key, reason)| r.err(&format!("pump.{key}"), reason))?;
+    }
+
+    let mut sub = r.table("storage")?;
+    let storage = parse_stack_units(&mut sub, format!("{cell}_storage"), "n1".into())?;
+    sub.finish()?;
+    let mut sub = r.table("reservoir")?;
+    let reservoir = parse_stack_units(&mut sub, format!("{cell}_reservoir"), "out".into())?;
+    sub.finish()?;
+
+    let spec = LadderSpec {
+        cell,
+        stages,
+        first,
+        upper,
+        storage,
+        reservoir,
+    };
+    spec.draw().map_err(|reason| r.err("reservoir", reason))?;
     Ok(spec)
 }
 
@@ -413,5 +497,55 @@ fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {
         dummies,
         bottom: ["inp".into(), "inn".into()],
         top: ["a".into(), "b".into()],
+    })
+}
+
+fn parse_stack(r: &mut Reader, cell: String) -> Result<StackSpec, DesignError> {
+    let spec = parse_stack_units(r, cell, String::new())?;
+    let net = r.net("net")?;
+    // ngspice and netgen read node names without case, and 0 as ground
+    if net.eq_ignore_ascii_case("gnd") || net == "0" {
+        return Err(r.err("net", format!("'{net}' is ground; both outer plates are on gnd, and net names the shared metal4 plate")));
+    }
+    Ok(StackSpec { net, ..spec })
+}
+
+/// The units of a stacked array whose shared plate is on `net`.
+fn parse_stack_units(r: &mut Reader, cell: String, net: String) -> Result<StackSpec, DesignError> {
+    for (key, model, plate) in [("device_lower", mim::MODEL, "lower"), ("device_upper", stack::UPPER_MODEL, "upper")] {
+        let device = r.string(key)?;
+        if device != model {
+            return Err(r.err(key, format!("'{device}' is not {model}, the {plate} device of a stacked unit")));
+        }
+    }
+    let unit_w = r.length("unit_w_um")?;
+    let unit_l = r.length("unit_l_um")?;
+    let um = |nm: i64| nm as f64 / 1000.0;
+    for (key, v) in [("unit_w_um", unit_w), ("unit_l_um", unit_l)] {
+        if v > tech::MIM_UNIT_MAX {
+            return Err(r.err(key, format!("{} um is over the 30 um largest unit", um(v))));
+        }
+    }
+    if unit_w < stack::LEAST_UNIT_W {
+        return Err(r.err(
+            "unit_w_um",
+            format!("{} um is under the {} um least unit width, which the port band over the first column needs", um(unit_w), um(stack::LEAST_UNIT_W)),
+        ));
+    }
+    if unit_l < stack::least_unit_l() {
+        return Err(r.err(
+            "unit_l_um",
+            format!("{} um is under the {} um least unit length, which holds two via3 rows with a via4 row between them", um(unit_l), um(stack::least_unit_l())),
+        ));
+    }
+    let columns = r.count("columns", 1)?;
+    let rows = r.count("rows", 1)?;
+    Ok(StackSpec {
+        cell,
+        unit_w,
+        unit_l,
+        columns,
+        rows,
+        net,
     })
 }

@@ -1,5 +1,6 @@
 pub mod design;
 pub mod geom;
+pub mod ladder;
 pub mod netlist;
 pub mod prim;
 pub mod stage;

@@ -19,7 +19,7 @@ fn build(designs: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
         let cell = d.layout();
         let gds = write::gds_bytes(&cell).map_err(|e| format!("{}: {e}", path.display()))?;
         let source = path.to_string_lossy().replace('\\', "/");
-        let spice = netlist::file_text(&source, &[d.netlist()]);
+        let spice = netlist::file_text(&source, &d.subckts());
         files.push((out.join("gds").join(format!("{}.gds", d.cell_name())), gds));
         files.push((out.join("netlists").join(format!("{}.spice", d.cell_name())), spice.into_bytes()));
     }

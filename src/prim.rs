@@ -2,3 +2,4 @@ pub mod mim;
 pub mod mos;
 pub mod pair;
 pub mod ring;
+pub mod stack;

@@ -19,14 +19,17 @@ pub enum Layer {
     Met3,
     Via3,
     Met4,
+    Via4,
+    Met5,
     Nsdm,
     Psdm,
     Lvtn,
     Capm,
+    Cap2m,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 20] = [
+    pub const ALL: [Layer; 23] = [
         Layer::Dnwell,
         Layer::Nwell,
         Layer::Diff,
@@ -43,10 +46,13 @@ impl Layer {
         Layer::Met3,
         Layer::Via3,
         Layer::Met4,
+        Layer::Via4,
+        Layer::Met5,
         Layer::Nsdm,
         Layer::Psdm,
         Layer::Lvtn,
         Layer::Capm,
+        Layer::Cap2m,
     ];
 
     pub fn gds(self) -> (i16, i16) {
@@ -67,10 +73,13 @@ impl Layer {
             Layer::Met3 => (70, 20),
             Layer::Via3 => (70, 44),
             Layer::Met4 => (71, 20),
+            Layer::Via4 => (71, 44),
+            Layer::Met5 => (72, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Lvtn => (125, 44),
             Layer::Capm => (89, 44),
+            Layer::Cap2m => (97, 44),
         }
     }
 
@@ -170,6 +179,12 @@ pub const M3_ENCL_VIA3: i64 = 60; // via3.4
 pub const M3_ENCL_VIA3_END: i64 = 90; // via3.5
 pub const M4_ENCL_VIA3: i64 = 65; // m4.3
 pub const M4_SPACE: i64 = 300; // m4.2
+pub const M4_WIDE_SPACE: i64 = 400; // m4.5ab
+
+pub const VIA4: i64 = 800; // via4.1
+pub const VIA4_SPACE: i64 = 800; // via4.2
+pub const M4_ENCL_VIA4: i64 = 190; // via4.4
+pub const M5_ENCL_VIA4: i64 = 310; // m5.3
 
 pub const IMPLANT_ENCL_DIFF: i64 = 125; // nsdm.? and psdm.? enclosure of diff and tap
 pub const LVTN_ENCL_GATE: i64 = 180; // lvtn.4b
@@ -181,8 +196,15 @@ pub const M3_ENCL_CAPM: i64 = 140; // capm.3
 pub const CAPM_ENCL_VIA3: i64 = 140; // capm.4
 pub const CAPM_TO_VIA3: i64 = 140; // capm.5
 pub const CAPM_TO_M3: i64 = 500; // capm.11
+// Magic's deck holds unrelated metal 1.34 um off a MIM plate, against the 0.5 um of the kit's rule
+pub const CAPM_TO_M3_MAGIC: i64 = 1340; // capm.11
 
-/// Largest cap_mim_m3_1 unit side that the project draws, nm.
+pub const CAP2M_SPACE: i64 = 840; // cap2m.2a
+pub const M4_ENCL_CAP2M: i64 = 140; // cap2m.3
+pub const CAP2M_ENCL_VIA4: i64 = 200; // cap2m.4
+pub const CAP2M_TO_M4_MAGIC: i64 = 1340; // cap2m.11
+
+/// Largest MIM unit side that the project draws, nm.
 pub const MIM_UNIT_MAX: i64 = 30_000;
 
 /// Smallest drawn channel length and finger width of the lvt switches, nm.

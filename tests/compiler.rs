@@ -95,6 +95,7 @@ fn every_port_is_on_metal_in_the_top_cell() {
         ("designs/stage_switches.toml", vec!["a", "b", "vl", "vh"]),
         ("designs/pmos_pair_well.toml", vec!["a", "b", "vh", "vw"]),
         ("designs/nmos_pair_body.toml", vec!["a", "b", "vl", "vb"]),
+        ("designs/reservoir_test.toml", vec!["out", "gnd"]),
     ] {
         let d = load(rel);
         let cell = d.layout();
@@ -183,6 +184,18 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/stage_pmos_well.toml", "pmos.body", "'vw' is not vh"),
         ("tests/cases/bad/stage_small_pump.toml", "pump.unit_w_um", "do not fit under the lower row"),
         ("tests/cases/bad/stage_ring_spare_key.toml", "dnwell.width_um", "unknown key"),
+        ("tests/cases/bad/ladder_one_stage.toml", "stages", "out of range (2 to"),
+        ("tests/cases/bad/ladder_eleven_stages.toml", "stages", "over the 10 stages"),
+        ("tests/cases/bad/ladder_body_gnd.toml", "nmos.body", "'gnd' is not vl"),
+        ("tests/cases/bad/ladder_no_reservoir.toml", "reservoir", "missing"),
+        ("tests/cases/bad/ladder_storage_net.toml", "storage.net", "unknown key"),
+        ("tests/cases/bad/stack_large_unit.toml", "unit_l_um", "over the 30 um"),
+        ("tests/cases/bad/stack_narrow_unit.toml", "unit_w_um", "port band"),
+        ("tests/cases/bad/stack_short_unit.toml", "unit_l_um", "two via3 rows"),
+        ("tests/cases/bad/stack_net_gnd.toml", "net", "'GND' is ground"),
+        ("tests/cases/bad/stack_net_name.toml", "net", "not a net name"),
+        ("tests/cases/bad/stack_upper_device.toml", "device_upper", "is not sky130_fd_pr__cap_mim_m3_2"),
+        ("tests/cases/bad/stack_zero_rows.toml", "rows", "0 is out of range"),
     ];
     for (file, key, reason) in cases {
         let out = scratch("bad");
@@ -361,4 +374,127 @@ fn stage_netlists_take_every_well_from_the_description() {
     use hue_ladder::tech::Layer;
     assert_eq!(upper.layout().on_layer(Layer::Dnwell).count(), 1);
     assert_eq!(first.layout().on_layer(Layer::Dnwell).count(), 0);
+}
+
+#[test]
+fn every_stacked_unit_is_two_capacitors_on_opposite_plates() {
+    use hue_ladder::netlist::Device;
+    let Design::Stack(spec) = load("designs/reservoir_test.toml") else { panic!("not a stack") };
+    let subckt = spec.netlist();
+    assert_eq!(subckt.ports, ["out", "gnd"]);
+    let units = (spec.columns * spec.rows) as usize;
+    let mut names = std::collections::BTreeSet::new();
+    let mut lower = 0;
+    let mut upper = 0;
+    for device in &subckt.devices {
+        let Device::Mim { name, model, top, bottom, w_nm, l_nm } = device else { panic!("not a MIM") };
+        assert!(names.insert(name.clone()), "{name} twice");
+        assert_eq!((*w_nm, *l_nm), (30_000, 30_000), "{name}");
+        // top plate first
+        let plates = match model.as_str() {
+            "sky130_fd_pr__cap_mim_m3_1" => {
+                lower += 1;
+                ("out", "gnd")
+            }
+            "sky130_fd_pr__cap_mim_m3_2" => {
+                upper += 1;
+                ("gnd", "out")
+            }
+            other => panic!("{name}: {other}"),
+        };
+        assert_eq!((top.as_str(), bottom.as_str()), plates, "{name}");
+    }
+    assert_eq!((lower, upper), (units, units));
+    let spice = subckt.to_spice();
+    assert!(spice.contains("\nXc1_1 out gnd sky130_fd_pr__cap_mim_m3_1 W=30 L=30\n"), "{spice}");
+    assert!(spice.contains("\nXc2_1 gnd out sky130_fd_pr__cap_mim_m3_2 W=30 L=30\n"), "{spice}");
+    assert!(!spice.to_lowercase().contains(" m="), "{spice}");
+}
+
+#[test]
+fn stack_pads_are_met2_on_the_top_edge() {
+    use hue_ladder::tech::Layer;
+    let cell = load("designs/reservoir_test.toml").layout();
+    let bbox = cell.bbox().unwrap();
+    for name in ["out", "gnd"] {
+        let port = cell.port(name).unwrap_or_else(|| panic!("no port {name}"));
+        assert_eq!(port.layer, Layer::Met2, "{name}");
+        assert_eq!(port.rect.y1, bbox.y1, "{name} is not on the top edge");
+    }
+    assert!(cell.on_layer(Layer::Met2).all(|r| cell.ports.iter().any(|p| p.rect == *r)), "met2 other than the pads");
+}
+
+#[test]
+fn stack_unit_limits_just_inside_are_accepted() {
+    let text = fs::read_to_string(root().join("designs/reservoir_test.toml")).unwrap();
+    let sized = |w: &str, l: &str| {
+        text.replace("unit_w_um = 30", &format!("unit_w_um = {w}"))
+            .replace("unit_l_um = 30", &format!("unit_l_um = {l}"))
+    };
+    let Design::Stack(spec) = design::parse(Path::new("s.toml"), &sized("6.5", "2.48")).unwrap() else { panic!() };
+    assert_eq!((spec.unit_w, spec.unit_l), (6_500, 2_480));
+    let err = design::parse(Path::new("s.toml"), &sized("6.495", "2.48")).unwrap_err();
+    assert_eq!(err.key, "unit_w_um");
+    let err = design::parse(Path::new("s.toml"), &sized("6.5", "2.475")).unwrap_err();
+    assert_eq!(err.key, "unit_l_um");
+    assert!(design::parse(Path::new("s.toml"), &sized("30", "30")).is_ok());
+    let err = design::parse(Path::new("s.toml"), &text.replace("net = \"out\"", "net = \"0\"")).unwrap_err();
+    assert_eq!(err.key, "net");
+}
+
+#[test]
+fn ladder_chains_its_stages_and_draws_every_capacitor() {
+    use hue_ladder::netlist::Device;
+    for n in [2usize, 3, 4] {
+        let d = load(&format!("designs/ccdd_conv{n}.toml"));
+        let subckts = d.subckts();
+        let names: Vec<&str> = subckts.iter().map(|s| s.name.as_str()).collect();
+        let cell = format!("ccdd_conv{n}");
+        assert_eq!(names, [format!("{cell}_first"), format!("{cell}_upper"), cell.clone()]);
+        let top = subckts.last().unwrap();
+        assert_eq!(top.ports, ["inp", "inn", "out", "gnd"]);
+
+        // stage k runs from node k-1 to node k, the first from gnd
+        let node = |k: usize| match k {
+            0 => "gnd".to_string(),
+            k if k == n => "out".to_string(),
+            k => format!("n{k}"),
+        };
+        let stages: Vec<&Device> = top.devices.iter().filter(|d| matches!(d, Device::Instance { .. })).collect();
+        assert_eq!(stages.len(), n);
+        for (i, stage) in stages.iter().enumerate() {
+            let Device::Instance { cell: sub, nets, .. } = stage else { unreachable!() };
+            let k = i + 1;
+            let mut want = vec!["inp".to_string(), "inn".to_string()];
+            if k > 1 {
+                want.push(node(k - 1));
+            }
+            want.push(node(k));
+            want.push("gnd".into());
+            assert_eq!(nets, &want, "stage {k}");
+            assert_eq!(sub, &format!("{cell}_{}", if k == 1 { "first" } else { "upper" }));
+        }
+
+        // one stacked unit on each interstage node and 26 on out, every one to gnd
+        let mut plates: std::collections::BTreeMap<String, usize> = Default::default();
+        for dev in &top.devices {
+            if let Device::Mim { top: t, bottom: b, model, .. } = dev {
+                let net = if model.ends_with("m3_1") { t } else { b };
+                let other = if model.ends_with("m3_1") { b } else { t };
+                assert_eq!(other, "gnd", "{model} on {net}");
+                *plates.entry(net.clone()).or_default() += 1;
+            }
+        }
+        for k in 1..n {
+            assert_eq!(plates.get(&node(k)), Some(&2), "storage on {}", node(k));
+        }
+        assert_eq!(plates.get("out"), Some(&52));
+
+        // a deep n-well in every stage but the first, and the ports on metal
+        let cell_layout = d.layout();
+        assert_eq!(cell_layout.on_layer(hue_ladder::tech::Layer::Dnwell).count(), n - 1);
+        let mut labels: Vec<&str> = cell_layout.ports.iter().map(|p| p.name.as_str()).collect();
+        labels.sort();
+        assert_eq!(labels, ["gnd", "inn", "inp", "out"]);
+    }
 }

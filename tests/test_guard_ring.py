@@ -136,6 +136,11 @@ class GuardRing(unittest.TestCase):
         code, output = run_check(path, gds_dir=self.folder)
         self.assertFails(code, output, f"FAIL {path}: [dnwell] names no ring net")
 
+    def test_ladder_without_stage_count_fails(self):
+        path = self.write("countless.toml", 'cell = "clean"\nkind = "conv_ladder"\n\n[dnwell]\nring = "vh"\n')
+        code, output = run_check(path, gds_dir=self.folder)
+        self.assertFails(code, output, f"FAIL {path}: the ladder description gives no stage count")
+
     def test_missing_gds_folder_fails(self):
         code, output = run_check(self.description("clean"),
                                  gds_dir=os.path.join(self.folder, "nothing"))

@@ -74,6 +74,7 @@ DEFAULTS = {
     "hierarchy": False,
     "table": True,
     "role": "vh",
+    "stages": None,
 }
 
 # name, changes from the defaults, outcome, phrase
@@ -112,6 +113,8 @@ CASES = [
     ("first_stage", {"dnwell": False, "ring": False, "table": False}, "pass",
      "ok {gds}: 0 deep n-wells"),
     ("role_vl", {"role": "vl"}, "fail", "[dnwell] ring names vl, but a ring can only be on vh"),
+    ("ladder_of_two", {"stages": 2}, "pass", "ok {gds}: 1 deep n-well"),
+    ("ladder_of_three", {"stages": 3}, "fail", "1 deep n-well, the description expects 2"),
 ]
 
 
@@ -278,8 +281,11 @@ def draw(case, name, folder):
         drawing.label("met3", BUS_LEFT + 200, bottom + BUS_WIDTH // 2, BUSES[number])
     drawing.write(os.path.join(folder, name + ".gds"))
 
-    lines = [f'cell = "{name}"', 'kind = "conv_stage"', "", "[nmos]",
-             'device = "sky130_fd_pr__nfet_01v8_lvt"', 'body = "vl"']
+    if case["stages"] is None:
+        lines = [f'cell = "{name}"', 'kind = "conv_stage"']
+    else:
+        lines = [f'cell = "{name}"', 'kind = "conv_ladder"', f'stages = {case["stages"]}']
+    lines += ["", "[nmos]", 'device = "sky130_fd_pr__nfet_01v8_lvt"', 'body = "vl"']
     if case["table"]:
         lines += ["", "[dnwell]", f'ring = "{case["role"]}"', 'guard = "gnd"']
     with open(os.path.join(folder, name + ".toml"), "w") as handle:

@@ -1,0 +1,277 @@
+//! The tiler: N conventional stages in a row, with the storage and the output
+//! reservoir in a second row under them.
+//!
+//! Stages abut on the unit pitch of their pump arrays, so that the inp and inn
+//! buses in their channels line up and are bridged across each gap. Stage k's
+//! vh meets stage k+1's vl in met2 at the gap between them. Between the two rows
+//! runs a routing channel of met1 tracks, gnd on top, then n1, n2 and out, fed
+//! by met2 verticals from above and below.
+
+use crate::geom::{Cell, Rect};
+use crate::netlist::{Device, Subckt};
+use crate::prim::stack::StackSpec;
+use crate::stage::ConvStageSpec;
+use crate::tech::{self, Layer};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct LadderSpec {
+    pub cell: String,
+    pub stages: u32,
+    /// The first stage, NMOS on the substrate.
+    pub first: ConvStageSpec,
+    /// Every other stage, NMOS in its own deep n-well.
+    pub upper: ConvStageSpec,
+    /// Storage from each interstage node to gnd; its net is set per node.
+    pub storage: StackSpec,
+    /// Output reservoir from out to gnd.
+    pub reservoir: StackSpec,
+}
+
+// met3 plates of neighbouring stages keep capm.2b, and capm keeps 1.34 um from the
+// next stage's met3 (Magic's capm.11)
+const STAGE_GAP: i64 = 1220;
+const WIRE: i64 = 1000;
+const TRACK_SPACE: i64 = 1000;
+const CHANNEL_CLEAR: i64 = 1500;
+// between the stacked arrays of the second row: met5 sheets keep m5.2 (1.6 um)
+const ROW_SPACE: i64 = 2000;
+// how far the out and stage 1's gnd run sideways from their rail tracks
+const OUT_RUN: i64 = 3000;
+const GND_RUN: i64 = 3000;
+const NUDGE: i64 = 5000;
+const NUDGES: i64 = 40;
+
+/// A met2 vertical in the routing channel, bottom to top.
+#[derive(Clone, Copy, Debug)]
+struct Vertical {
+    x: i64,
+    y0: i64,
+    y1: i64,
+}
+
+impl LadderSpec {
+    pub fn node(&self, k: u32) -> String {
+        match k {
+            0 => "gnd".into(),
+            k if k == self.stages => "out".into(),
+            k => format!("n{k}"),
+        }
+    }
+
+    pub fn ports(&self) -> Vec<String> {
+        ["inp", "inn", "out", "gnd"].iter().map(|p| p.to_string()).collect()
+    }
+
+    fn storage_at(&self, k: u32) -> StackSpec {
+        StackSpec {
+            cell: format!("{}_storage{k}", self.cell),
+            net: self.node(k),
+            ..self.storage.clone()
+        }
+    }
+
+    /// The stage subcircuits, then the ladder.
+    pub fn subckts(&self) -> Vec<Subckt> {
+        let mut devices = Vec::new();
+        for k in 1..=self.stages {
+            let (cell, mut nets) = if k == 1 {
+                (&self.first.cell, vec!["inp".to_string(), "inn".into()])
+            } else {
+                (&self.upper.cell, vec!["inp".to_string(), "inn".into(), self.node(k - 1)])
+            };
+            nets.push(self.node(k));
+            nets.push("gnd".into());
+            devices.push(Device::Instance {
+                name: format!("{k}"),
+                cell: cell.clone(),
+                nets,
+            });
+        }
+        for k in 1..self.stages {
+            for d in self.storage_at(k).netlist().devices {
+                devices.push(d.renamed(&format!("s{k}_")));
+            }
+        }
+        for d in self.reservoir.netlist().devices {
+            devices.push(d.renamed("r_"));
+        }
+        let top = Subckt {
+            name: self.cell.clone(),
+            ports: self.ports(),
+            devices,
+        };
+        vec![self.first.netlist(), self.upper.netlist(), top]
+    }
+
+    pub fn netlist(&self) -> Subckt {
+        self.subckts().pop().expect("the ladder")
+    }
+
+    /// Offset of stage k (1 to N) from its own coordinates.
+    fn stage_dx(&self, k: u32) -> i64 {
+        let width = self.first.layout().bbox().expect("shapes").width();
+        (k as i64 - 1) * (width + STAGE_GAP)
+    }
+
+    pub fn layout(&self) -> Cell {
+        self.draw().expect("a ladder checked when its description was read")
+    }
+
+    /// The ladder's cell, or the reason why the second row can't be routed.
+    pub fn draw(&self) -> Result<Cell, String> {
+        let first = self.first.layout();
+        let upper = self.upper.layout();
+        let (fb, ub) = (first.bbox().expect("shapes"), upper.bbox().expect("shapes"));
+        if (fb.width(), fb.height()) != (ub.width(), ub.height()) {
+            return Err("the first and upper stages differ in size".into());
+        }
+        let n = self.stages;
+        let stage = |k: u32| if k == 1 { &first } else { &upper };
+        let port = |k: u32, name: &str| stage(k).port(name).expect("stage port").rect.shift(self.stage_dx(k), 0);
+        let bbox = |k: u32| fb.shift(self.stage_dx(k), 0);
+
+        let mut cell = Cell::new(&self.cell);
+        for k in 1..=n {
+            cell.merge(stage(k), self.stage_dx(k), 0);
+        }
+
+        // drive buses bridged across each gap
+        for net in ["inp", "inn"] {
+            for k in 1..n {
+                let bus = port(k, net);
+                cell.add(Layer::Met2, Rect::new(bbox(k).x1 - WIRE, bus.y0, bbox(k + 1).x0 + WIRE, bus.y1));
+            }
+            cell.add_port(net, Layer::Met2, port(1, net));
+        }
+
+        // tracks of the routing channel, from the top: gnd, n1 .. n(N-1), out
+        let track_y = |t: u32| fb.y0 - CHANNEL_CLEAR - WIRE - t as i64 * (WIRE + TRACK_SPACE);
+        let track_of = |net: &str| -> u32 {
+            match net {
+                "gnd" => 0,
+                "out" => n,
+                other => other[1..].parse().expect("interstage node"),
+            }
+        };
+        let mut verticals: Vec<(String, Vertical)> = Vec::new();
+
+        // interstage nodes, met2 at the rail heights, down at the middle of each gap
+        for k in 1..n {
+            let (vh, vl) = (port(k, "vh"), port(k + 1, "vl"));
+            let x = (bbox(k).x1 + bbox(k + 1).x0) / 2;
+            cell.add(Layer::Met2, Rect::new(vh.x1 - WIRE, vh.y0, x + WIRE / 2, vh.y1));
+            cell.add(Layer::Met2, Rect::new(x - WIRE / 2, vl.y0, vl.x0 + WIRE, vl.y1));
+            let top = vh.y1.max(vl.y1);
+            verticals.push((self.node(k), Vertical { x, y0: track_y(k), y1: top }));
+        }
+
+        // out, run to the right of the last stage's PMOS rail
+        let vh = port(n, "vh");
+        let x_out = vh.x1 + OUT_RUN;
+        cell.add(Layer::Met2, Rect::new(vh.x1 - WIRE, vh.y0, x_out + WIRE / 2, vh.y1));
+        verticals.push(("out".into(), Vertical { x: x_out, y0: track_y(n), y1: vh.y1 }));
+
+        // gnd: the first stage's NMOS rail, run out to the left, and each guard ring's pad
+        let rail = port(1, "gnd");
+        let x_gnd = rail.x0 - GND_RUN;
+        cell.add(Layer::Met2, Rect::new(x_gnd - WIRE / 2, rail.y0, rail.x0 + WIRE, rail.y1));
+        verticals.push(("gnd".into(), Vertical { x: x_gnd, y0: track_y(0), y1: rail.y1 }));
+        let mut track_span: Vec<(i64, i64)> = vec![(i64::MAX, i64::MIN); n as usize + 1];
+        for k in 2..=n {
+            let pad = port(k, "gnd");
+            let x = (pad.x0 + pad.x1) / 2;
+            cell.add(Layer::Met1, Rect::new(x - WIRE / 2, track_y(0), x + WIRE / 2, pad.y1));
+            let span = &mut track_span[0];
+            *span = (span.0.min(x - WIRE / 2), span.1.max(x + WIRE / 2));
+        }
+
+        // second row, left to right: the storage of each node, then the reservoir
+        let mut row: Vec<Cell> = (1..n).map(|k| self.storage_at(k).layout()).collect();
+        row.push(self.reservoir.layout());
+        let row_top = track_y(n) - CHANNEL_CLEAR;
+        let mut placed = None;
+        for nudge in 0..=NUDGES {
+            let mut x = fb.x0;
+            let mut offsets = Vec::new();
+            let mut drops = Vec::new();
+            for (i, part) in row.iter().enumerate() {
+                let b = part.bbox().expect("shapes");
+                if i + 1 == row.len() {
+                    x += nudge * NUDGE;
+                }
+                let (dx, dy) = (x - b.x0, row_top - b.y1);
+                for port in &part.ports {
+                    let r = port.rect.shift(dx, dy);
+                    let v = Vertical {
+                        x: (r.x0 + r.x1) / 2,
+                        y0: r.y0,
+                        y1: track_y(track_of(&port.name)) + WIRE,
+                    };
+                    drops.push((port.name.clone(), v));
+                }
+                offsets.push((dx, dy));
+                x += b.width() + ROW_SPACE;
+            }
+            let mut all = verticals.clone();
+            all.extend(drops.iter().cloned());
+            if clear(&all) {
+                placed = Some((offsets, all));
+                break;
+            }
+        }
+        let Some((offsets, all)) = placed else {
+            return Err("no placement of the second row keeps the channel's verticals apart".into());
+        };
+        for (part, (dx, dy)) in row.iter().zip(&offsets) {
+            cell.merge(part, *dx, *dy);
+        }
+
+        // verticals in met2, each joined to its track by via1
+        for (net, v) in &all {
+            let t = track_of(net);
+            let y = track_y(t);
+            cell.add(Layer::Met2, Rect::new(v.x - WIRE / 2, v.y0.min(y), v.x + WIRE / 2, v.y1.max(y + WIRE)));
+            via_pair(&mut cell, v.x, y + WIRE / 2);
+            let span = &mut track_span[t as usize];
+            *span = (span.0.min(v.x - WIRE / 2), span.1.max(v.x + WIRE / 2));
+        }
+        for (t, (x0, x1)) in track_span.iter().enumerate() {
+            let y = track_y(t as u32);
+            let r = Rect::new(*x0, y, *x1, y + WIRE);
+            cell.add(Layer::Met1, r);
+            match t as u32 {
+                0 => cell.add_port("gnd", Layer::Met1, r),
+                t if t == n => cell.add_port("out", Layer::Met1, r),
+                _ => {}
+            }
+        }
+        Ok(cell)
+    }
+}
+
+/// Two via1 side by side, centred on (x, y).
+fn via_pair(cell: &mut Cell, x: i64, y: i64) {
+    let v = tech::VIA1;
+    for dx in [-tech::VIA1_SPACE / 2 - v, tech::VIA1_SPACE / 2] {
+        let x0 = (x + dx).div_euclid(tech::GRID) * tech::GRID;
+        let y0 = (y - v / 2).div_euclid(tech::GRID) * tech::GRID;
+        cell.add(Layer::Via1, Rect::new(x0, y0, x0 + v, y0 + v));
+    }
+}
+
+/// Whether the met2 verticals of different nets keep their spacing.
+fn clear(verticals: &[(String, Vertical)]) -> bool {
+    for (i, (net_a, a)) in verticals.iter().enumerate() {
+        for (net_b, b) in &verticals[i + 1..] {
+            if net_a == net_b {
+                continue;
+            }
+            let apart_x = (a.x - b.x).abs() >= WIRE + tech::M2_SPACE;
+            let apart_y = a.y1 + tech::M2_SPACE <= b.y0 || b.y1 + tech::M2_SPACE <= a.y0;
+            if !apart_x && !apart_y {
+                return false;
+            }
+        }
+    }
+    true
+}

@@ -46,9 +46,13 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | conv_stage_upper | upper conventional stage: NMOS in its own deep n-well with its ring on vh | inp, inn, vl, vh, gnd |
 | pmos_pair_well | pmos_pair with its n-well on its own net | a, b, vh, vw |
 | nmos_pair_body | the least NMOS pair with its body taps on their own net | a, b, vl, vb |
+| reservoir_test | stacked reservoir test array, 2 x 2 units of 30 x 30 um cap_mim_m3_2 over cap_mim_m3_1 | out, gnd |
+| ccdd_conv2, ccdd_conv3, ccdd_conv4 | conventional ladders of 2, 3 and 4 stages with storage and output reservoir inside | inp, inn, out, gnd |
 
-The pairs and the pump pair are described in "Central cells of the stage" (`docs/cells.md`), and the stages,
-their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`).
+The pairs, the pump pair and the stacked reservoir array are described in "Central cells of the stage"
+(`docs/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`),
+and the tiler in "Conventional ladders" (`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn
+ccdd_conv3 against the plan's budget, and "CI budget" (`docs/budget.md`) the measured cost of CI.
 
 `make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the
 committed stage netlists with the hand-written ones in `reference/` through netgen. Both are part of

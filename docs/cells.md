@@ -114,3 +114,54 @@ A finger narrower than 1 um leaves no room for the contact rows and via1 of the 
 is refused below 1 um, although the device itself allows 0.42 um. At L = 0.35 um the column li is pulled in from
 the ends of the finger to keep li.3 from the gate pads. The li bars that tie the dummy gates run out to the end column, so that the bars of several dummies merge with the columns under them. A MIM array needs an even column count, so that each row holds as many units of one half as of the other. The dummy units of pump_pair_small are shorted, and
 signoff's lvs drops them, so the netlist does not carry them.
+
+## Stacked reservoir array
+
+The ripple row needs more output capacitance than one MIM layer fits in the area row. The reservoir therefore
+stacks a sky130_fd_pr__cap_mim_m3_2 over each sky130_fd_pr__cap_mim_m3_1 of the same size, and the two share the
+metal4 plate, which doubles the capacitance per unit of area. The array is drawn from a description of kind
+`mim_stack`, and reservoir_test is its test cell, 2 x 2 units of 30 x 30 um on out.
+
+| layer | net | use |
+|---|---|---|
+| met3 | gnd | one sheet under every capm, the bottom plate of every cap_mim_m3_1 |
+| capm | out | top plate of cap_mim_m3_1, contacted by via3 to met4 |
+| met4 | out | one sheet over every capm, the bottom plate of every cap_mim_m3_2, enclosing each cap2m by 0.14 um |
+| cap2m | gnd | top plate of cap_mim_m3_2, the size of the capm under it, contacted by via4 to met5 |
+| met5 | gnd | one sheet over the array |
+
+Each unit is therefore two capacitors in parallel between out and gnd. The netlist writes them as `Xc1_k out gnd
+sky130_fd_pr__cap_mim_m3_1` and `Xc2_k gnd out sky130_fd_pr__cap_mim_m3_2`, top plate first, one instance of each
+per unit. Units are placed on a pitch of the unit size plus 1.5 um in both directions, which keeps capm.2b
+(1.2 um between the met3 plates, counted 0.14 um outside each capm) and cap2m.2a.
+
+Magic reads a via3 inside capm, grown by 0.06 um, as its MIM contact, and a via4 inside cap2m, grown by 0.19 um, as
+its second MIM contact. Its full rules hold a cap2m.8 check that the second contact must not cross the first, and
+Magic's own generators, placed one over the other, failed it ("hue-ladder architecture", section "Devices"). The
+generator therefore puts via3 and via4 on one 2 um pitch with each via4 centred among four via3, so that the two
+contact regions stay 0.25 um apart in both directions. A 30 x 30 um unit carries 15 x 15 via3 and 14 x 14 via4.
+
+A band above the top row holds the ports. A met3 tab of the gnd sheet runs up to the gnd pad and carries a met4
+island, with via3 down to the tab and via4 up to the met5 sheet, which joins the two gnd plates. A met4 tab of the
+out sheet drops through via3 to a met3 landing under the out pad. The island and the landing keep 1.5 um from every
+plate of the top row, above the 1.34 um that Magic's capm.11 and cap2m.11 ask of unrelated metal. Both pads are met2
+and end on the top edge of the cell, so a parent reaches them from above. In reservoir_test, relative to the
+lower left corner of its 61.78 x 65.94 um bounding box, they are as follows.
+
+| port | layer | rectangle (nm) |
+|---|---|---|
+| gnd | met2 | (140, 64940) to (3140, 65940) |
+| out | met2 | (4640, 64940) to (6640, 65940) |
+
+A unit side may be 30 um at most. The width must be at least 6.5 um, which the port band needs over the first column,
+and the length at least 2.48 um, which holds two via3 rows with a via4 row between them. Arrays of 1 x 1 and 3 x 2
+units of 6.5 x 2.48 um and of 2 x 3 units of 17.385 x 23.07 um passed drc and lvs in a scratch signoff run outside CI
+on 2026-12-23. A net named gnd, in any case, or 0 is refused, because ngspice and netgen read it as ground.
+
+One 30 x 30 um stacked unit gives 3.636 pF at tt, 1.818 pF from each device. Each device's unit was measured
+by its AC current at 12.5 MHz in `benches/study/device_forms.sp`, run by `make study` (ngspice-45, tt, 27 C,
+2026-12-23: 1.818045 pF for cap_mim_m3_1 and for cap_mim_m3_2). A scratch deck outside the repository gave the
+same 3.636 pF per unit for the reservoir_test netlist, by AC and by a sine of 0.1 V. The layout adds 585 fF
+between out and gnd in `signoff extract signoff/rectifier.toml reservoir_test` (same date).
+`signoff run signoff/rectifier.toml --only drc,lvs,pex` on 2026-12-23 passed drc, lvs (8 devices and 2 ports) and
+pex for reservoir_test, with an area of 4,073.8 um2 and 663.7 fF of wiring.
