@@ -1,0 +1,99 @@
+# CI budget
+
+The whole of CI must end within 60 minutes on a two-core machine. The plan set a first budget per step, and asked
+for it to be rewritten from the first extracted ladder. ccdd_conv3 is that ladder. This page gives what CI costs
+now, what one extraction and one transient of ccdd_conv3 cost, and the budget for the benches that follow from
+them.
+
+## Measured runs
+
+All runs are from 2026-12-23 on one machine with 8 cores. Two-core figures were taken by pinning the whole run to
+two cores with `taskset -c 0,1`. Every ngspice run used one thread and was pinned to a core of its own.
+
+| run | what | wall time | size |
+|---|---|---|---|
+| `.ci/run` on a clean clone, empty HOME, two cores | all of `make check` | 109 s | 15 cells |
+| the same run, cargo | release build of the compiler from nothing | 35 s | |
+| the same run, cargo | test build and 20 tests | 3 s | |
+| the same run, own tests | guard-ring, reference and pending-history tests | 13 s | 44 tests |
+| the same run, signoff | drc, lvs, pex and faults, as signoff reports them (they overlap) | 12, 15, 22 and 31 s | 15 cells, 4 faults |
+| `hue-ladder build`, eight cores | ccdd_conv2 to ccdd_conv4 | 0.1 s | |
+| `signoff extract signoff/rectifier.toml ccdd_conv3`, eight cores | extraction with R and C | 10.7 s | 248 devices, 4,398 resistors, 239 capacitors |
+| the same with `parasitics = "c"` (scratch configuration) | extraction with C only | 2.6 s | 248 devices, 60 capacitors |
+
+One transient of the extracted ccdd_conv3 was run in a scratch deck outside CI. It drives inp and inn with sines of
+0.5 V peak in antiphase at 12.5 MHz, each behind 25 Ohm, loads out with 50 kOhm, starts from `.ic` values of 1.9,
+0.65 and 1.3 V on out, n1 and n2, and runs 20 us at tt with the models of `make study-models`. The maximum time
+step is T/400 (0.2 ns) unless the table says otherwise.
+
+| netlist | solver | maximum step | simulated | wall time | rate |
+|---|---|---|---|---|---|
+| R and C | ngspice's default | T/400 | 20 us | 720 s, while other runs shared the machine | |
+| R and C | KLU (`.options klu`) | T/400 | 20 us | 276 s | 13.8 s per us |
+| C only | ngspice's default | T/400 | 20 us | 136 s | 6.8 s per us |
+| C only | KLU | T/400 | 20 us | 100 s | 5.0 s per us |
+| R and C | KLU | T/400 | 2 us | 30.4 s | |
+| R and C | KLU | T/200 | 2 us | 19.3 s | |
+
+KLU and the default solver gave the same mean output, n1 and ripple to seven digits. The T/200 step moved the
+mean output by 22 uV and the ripple by 0.1 % over the 2 us run, and took 0.64 of the time. The R and C netlist
+is about 4.6 times slower than the 60 s for 20 us that the plan assumed for an RC stand-in of 1,000 nodes. Most
+of its resistors sit on the nets with large via arrays: n1 (968), n2 (923), out (722) and gnd (542).
+
+The runs also gave a first figure, which is not a bench result, because the deck checks no settling. Over the last
+20 periods the mean output was 1.898 V on the R and C netlist and 1.958 V on the C-only netlist, with 9.8 and
+9.1 mV of ripple.
+
+## Bench load
+
+The bench set of the plan, counted for ccdd_aux3 and for the baseline benches of ccdd_conv3, is about 87 runs.
+
+| runs | benches |
+|---|---|
+| 60 | ccdd_aux3 steady, model_aux, heavy and idle at five corners, and 40 mismatch samples of steady at tt |
+| 15 | ccdd_conv3 steady, model_conv and idle at five corners |
+| 10 | startup of both ladders at five corners |
+| 2 | leakage of both ladders at ff_hot |
+
+A bench that starts near its settled state needs about 100 periods (8 us). By a hand estimate the output sees
+about 24 kOhm of source resistance (3/(f Cp) for three stages with 10 pF pumps) in parallel with the 50 kOhm load,
+so its time constant with the 94.5 pF reservoir is about 1.5 us. That leaves room to settle from a 2 % error
+before two windows of 20 periods. A startup run needs up to 30 us, and a leakage run
+about 10 us. The set then simulates about 920 us.
+
+| netlist and solver | rate | CPU time for 920 us | on two cores |
+|---|---|---|---|
+| R and C, KLU, T/400 | 13.8 s per us | 212 min | 106 min |
+| R and C, KLU, T/200 | 8.8 s per us (scaled from the 2 us runs) | 134 min | 67 min |
+| C only, KLU, T/400 | 5.0 s per us | 77 min | 38 min |
+
+ccdd_aux3 carries more devices than ccdd_conv3 and will be slower than these rates.
+
+## Budget
+
+| step | plan | measured now | budget |
+|---|---|---|---|
+| cargo build and tests | 5 min | 38 s | 2 min |
+| layout of every cell | 1 min | under 1 s | 1 min |
+| DRC, LVS and extraction of every cell | 12 min | 12, 15 and 22 s for drc, lvs and pex of 15 cells | 8 min, for about 12 ladders |
+| benches on extracted netlists, 5 corners and 40 samples | 25 min | none yet | 40 min |
+| planted faults | 10 min | 31 s for 4 faults | 5 min |
+| own checks | 2 min | 13 s | 2 min |
+| margin | | | 2 min |
+| total | 60 min | 109 s | 60 min |
+
+The bench line takes the time that the other lines leave, 40 minutes on two cores, which is 80 CPU-minutes. Even
+at that, the measured rates do not fit the plan's bench set on the R and C netlist. 80 CPU-minutes hold about
+350 us of simulation at 13.8 s per us and about 550 us at 8.8 s per us, against the 920 us above. The bench
+issues must therefore close this gap, and every bench must take these rules from the start.
+
+1. Every deck sets `.options klu`, which halved the time here with no change in the result.
+2. Every deck takes its length from a count of periods, and a steady deck runs no longer than its settling test
+   needs. The count is measured on the first bench and written here.
+3. The maximum step is chosen per bench from a comparison like the one above, and T/200 is the first candidate.
+4. The count of runs on the R and C netlist is measured against these figures before a bench joins CI. The 40
+   mismatch samples are the largest item.
+
+If these do not bring the benches within 40 minutes, the plan's choice of R and C extraction for the benched
+ladders must be revisited with these figures, because nothing else in the budget can give the time back. This
+budget is measured again when the first bench joins CI.
