@@ -1,6 +1,7 @@
 pub mod design;
 pub mod geom;
 pub mod ladder;
+pub mod model;
 pub mod netlist;
 pub mod prim;
 pub mod stage;

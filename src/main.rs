@@ -2,9 +2,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use hue_ladder::{design, netlist, write};
+use hue_ladder::{design, model, netlist, write};
 
-const USAGE: &str = "usage: hue-ladder build DESIGN.toml [DESIGN.toml ...] --out DIR";
+const USAGE: &str = "usage: hue-ladder build DESIGN.toml [DESIGN.toml ...] --out DIR\n       hue-ladder model RUN_FILE";
 
 fn build(designs: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
     // every description is read and drawn before anything is written
@@ -35,8 +35,38 @@ fn build(designs: &[PathBuf], out: &Path) -> Result<Vec<PathBuf>, String> {
     Ok(written)
 }
 
+fn run_model(file: &Path) -> Result<String, String> {
+    let text = fs::read_to_string(file).map_err(|e| {
+        model::RunError {
+            file: file.to_path_buf(),
+            line: None,
+            key: "(file)".into(),
+            reason: format!("cannot read: {e}"),
+        }
+        .to_string()
+    })?;
+    let run = model::parse_run(file, &text).map_err(|e| e.to_string())?;
+    Ok(run.report())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
+    if args.first().map(String::as_str) == Some("model") {
+        let [_, file] = &args[..] else {
+            eprintln!("{USAGE}");
+            return ExitCode::from(2);
+        };
+        return match run_model(Path::new(file)) {
+            Ok(report) => {
+                print!("{report}");
+                ExitCode::SUCCESS
+            }
+            Err(e) => {
+                eprintln!("hue-ladder: {e}");
+                ExitCode::FAILURE
+            }
+        };
+    }
     if args.first().map(String::as_str) != Some("build") {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
