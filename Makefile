@@ -4,7 +4,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 BIN := target/release/hue-ladder
 DESIGNS := $(sort $(wildcard designs/*.toml))
 
-.PHONY: all check test signoff netlists clean guard-rings reference
+.PHONY: all check test signoff netlists clean guard-rings reference decks
 
 all:
 	$(CARGO) build --release --locked
@@ -20,7 +20,14 @@ test: all
 	$(PYTHON) -m unittest tests/test_pending_history.py
 	$(PYTHON) -m unittest tests/test_guard_ring.py
 	$(PYTHON) -m unittest tests/test_reference.py
+	$(PYTHON) -m unittest tests/test_second_method.py
+	sh benches/decks.sh build/decks
+	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 	$(PYTHON) checks/pending_history.py
+
+# the bench decks typed out from their template
+decks:
+	sh benches/decks.sh
 
 # every deep n-well closed by its tapped ring on the net that its description names
 guard-rings: all

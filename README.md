@@ -54,6 +54,12 @@ The pairs, the pump pair and the stacked reservoir array are described in "Centr
 and the tiler in "Conventional ladders" (`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn
 ccdd_conv3 against the plan's budget, and "CI budget" (`docs/budget.md`) the measured cost of CI.
 
+`hue-ladder model RUN_FILE` evaluates the hand model (equations 7 and 12 of the reference) from the run file
+that a model bench writes, and prints its error against the simulation with the pump droop beside it. The bench
+decks in `benches/` are typed out by `benches/decks.sh` from `benches/steady.sp.in` (`make decks`), and
+`make test` checks that the committed decks equal what it types. The baseline figures of ccdd_conv3 are in
+"Baseline: the conventional three-stage ladder" (`docs/baseline.md`).
+
 `make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the
 committed stage netlists with the hand-written ones in `reference/` through netgen. Both are part of
 `make check`.

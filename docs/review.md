@@ -7,7 +7,7 @@ These tables track each finding of "Design review of the plan" and of the second
 | id | finding | what the plan does | covered by | status |
 |---|---|---|---|---|
 | R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | in part: every pair and stage description names the net of each well and ring, and the netlist and the layout both take it from there. Held by the tests `body_net_comes_from_the_description` and `stage_netlists_take_every_well_from_the_description`, by the refused descriptions `stage_ring_on_vl`, `stage_guard_on_vh`, `stage_body_without_well`, `stage_body_gnd_in_well` and `stage_pmos_well`, by signoff's drc and lvs of pmos_pair_well, nmos_pair_body, conv_stage_first and conv_stage_upper, and by `make guard-rings`, which finds the upper stage's ring on vh. No split stage, steady bench, device-stress check or topology study yet | open |
-| R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | none yet (hand model and model benches not built) | open |
+| R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | in part: the model_conv bench on the extracted ccdd_conv3 writes V_DN, V_DP (as excursions beyond each rail), V_DCN, I_L and C_p, and `hue-ladder model` prints the model error with the droop beside it (tests in `tests/model.rs`). `signoff run signoff/rectifier.toml --only spec` on 2026-12-23 gave 18.19 to 25.04 % over the corners, and the droop of 110 to 159 mV a stage accounts for the gap within 2.3 % ("Baseline: the conventional three-stage ladder"). C_p is not sized yet, and model_aux is not built | open |
 | R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | in part: ccdd_conv2, ccdd_conv3 and ccdd_conv4 each draw 26 stacked units (94.5 pF at tt) between out and gnd inside the cell, held by the test `ladder_chains_its_stages_and_draws_every_capacitor` and by signoff's lvs and `area_um2`; "Area budget" (`docs/area.md`) sets the drawn ccdd_conv3 against the plan's budget and projects ccdd_aux3. No steady bench yet, so the ripple at 50 kOhm is not measured | open |
 | R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held at 1.8 V by an own check | none yet (no steady bench, device-stress check not written) | open |
 | R5 | Faults on the design end in an LVS error | The schematic that signoff reads is the netlist that `make` writes into `build/netlists/`, and `[[rebuilt]]` keeps `netlists/` equal to it | `signoff/rectifier.toml` names `build/netlists/{cell}.spice` as each cell's schematic and compares `netlists/*.spice` with `build/netlists/*.spice` under `[[rebuilt]]`, judged by `signoff run signoff/rectifier.toml` | in place for nmos_pair, pmos_pair, pump_pair and their three size variants; no fault on a description is planted yet, and no stage or ladder exists |

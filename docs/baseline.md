@@ -1,0 +1,86 @@
+# Baseline: the conventional three-stage ladder
+
+ccdd_conv3 is the baseline against which the product is judged. Its steady figures and its hand-model error
+are measured on the extracted netlist with R and C at every corner, at 0.5 V peak per side, 12.5 MHz and
+50 kOhm, by the benches `conv_steady` and `model_conv`. Both are typed out by `benches/decks.sh` from
+`benches/steady.sp.in`, the template that the steady bench of ccdd_aux3 will share.
+
+## Figures
+
+Every extracted figure below is from `signoff run signoff/rectifier.toml --only spec` on 2026-12-23, whose runs
+are `build/signoff/rectifier/spec/conv_steady/CORNER` and `build/signoff/rectifier/spec/model_conv/CORNER`. The
+schematic column is from `signoff sim signoff/rectifier.toml conv_steady --corner tt --schematic` and the same for
+`model_conv`, on the same date. Both benches gave the same VCR, PCE and ripple to every printed digit, because
+they run the same ladder from the same start.
+
+| figure | schematic, tt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| VCR | 3.946 | 3.795 | 3.364 | 3.745 | 3.832 | 3.680 |
+| PCE (%) | 73.08 | 70.47 | 62.12 | 68.75 | 72.68 | 65.52 |
+| ripple (mV) | 9.65 | 9.74 | 8.91 | 8.52 | 11.26 | 12.16 |
+| V_DN (mV) | 80.73 | 83.38 | 66.28 | 98.65 | 65.75 | 95.77 |
+| V_DP (mV) | 160.23 | 156.39 | 265.69 | 163.60 | 151.06 | 137.25 |
+| pump capacitance C_p (pF) | 10.91 | 10.91 | 12.24 | 12.24 | 9.65 | 9.65 |
+| droop a stage (mV) | 144.69 | 139.17 | 109.92 | 122.40 | 158.87 | 152.59 |
+| equation 7 (V) | 2.2771 | 2.2807 | 2.0041 | 2.2133 | 2.3496 | 2.3010 |
+| simulated V_DCN (V) | 1.9729 | 1.8977 | 1.6818 | 1.8727 | 1.9159 | 1.8401 |
+| model error (%) | 15.42 | 20.19 | 19.17 | 18.19 | 22.64 | 25.04 |
+
+The steady figures meet the specification's limits at every corner (VCR at least 3.0, PCE at least 35 %, ripple at
+most 20 mV), which the project holds on ccdd_conv3 by its stretch rows conv_vcr, conv_pce and conv_ripple. The
+worst corner for VCR and PCE is ss_cold, and for ripple ff_hot. Extraction costs 0.15 in VCR and 2.6 points of
+PCE at tt.
+
+The model_conv row (at most 20 %) is met at ss_cold and ss_hot and missed at tt, ff_cold and ff_hot, so it stays
+pending.
+
+## Droop analysis
+
+Equation 7 leaves out the droop of the pump capacitors while they pass the load current, I_L T / (2 C_p) a
+stage (design review finding R2). At tt, I_L is 37.95 uA (1.8977 V over 50 kOhm), T is 80 ns and C_p is 10.91 pF,
+so the droop is 37.95e-6 x 80e-9 / (2 x 10.91e-12) = 139.2 mV a stage, 0.418 V over three stages, which is the
+figure the post script printed. Equation 7 gives 3 (1.0 - 0.0834 - 0.1564) = 2.2807 V, 0.383 V above the
+simulation. Less the droop it gives 1.863 V, 1.8 % under the simulated 1.8977 V. The same subtraction lands within
+2.3 % at every corner (1.8432 V against 1.8401 V at ff_hot, 0.2 % over, and 1.8730 V against 1.9159 V at
+ff_cold, 2.2 % under). The model error therefore follows the
+droop. It is largest at the ff corners, where C_p is smallest.
+
+The error falls under 20 % only where the droop is small against the output. C_p is the plan's 10 pF (six units
+of 30 x 30 um a half). Halving the droop needs twice the pump capacitance, which at the same area means stacked
+pump units, as in the reservoir. That is sizing work for a later unit, and this measurement is the first recorded
+attempt on the row.
+
+## Second method at tt
+
+The tt run of model_conv saved its waveforms. `benches/study/second_method.py` read them again
+(`build/signoff/rectifier/spec/model_conv/tt/model_conv.raw`, 2026-12-23). It integrates v i of each drive pin
+on its own and v^2 / R of the load by the trapezoid rule over the same last 20 periods, and reads stage 2's V_DN
+and V_DP off node x2.a at its own minimum and maximum, with n1 and n2 at the same instants.
+
+| figure | bench (ngspice meas) | second method | difference |
+|---|---|---|---|
+| VCR | 3.79533 | 3.79533 | 0 |
+| PCE (%) | 70.466 | 70.471 | 0.007 % |
+| input power (uW) | 102.209 | 102.202 (51.064 at inp, 51.138 at inn) | 0.007 % |
+| load power (uW) | 72.023 | 72.023 | 0 |
+| V_DN of x2.a (mV) | 82.24 | 81.89 | 0.4 % |
+| V_DP of x2.a (mV) | 161.72 | 161.40 | 0.2 % |
+
+The bench takes V_DN as the largest value of vl minus the node, and the second method takes vl at the node's own
+minimum, so the two differ by the ripple of vl over the trough. Every figure agrees within 2 %.
+
+## Method
+
+The benches drive inp and inn with two sines of `{vdd}` peak in antiphase at 12.5 MHz, each behind 25 Ohm, and
+load out with 50 kOhm alone. They start from `.ic` values on n1, n2 and out from equation 7 with V_DN + V_DP =
+0.24 V and a droop of 0.14 V a stage (the tt figures above), run 200 periods with a largest step of T/200 and
+the KLU solver, and measure over the last 20 periods. A run whose last two windows of 20 periods differ by more
+than 0.2 % or 1 mV, whichever is larger, prints no figure and exits with an error, which voids it. The largest
+difference was 0.70 mV at ss_cold, against 3.36 mV allowed.
+
+V_DN is the mean, over both halves of all three stages, of the largest amount by which the switching node falls
+below its stage's vl in the window. V_DP is the same above vh. The model deck writes them, the simulated V_DCN,
+the load current, the period and C_p to `model_conv.txt` in its run folder, and `hue-ladder model` reads that
+file and prints the model, its error and the droop. C_p is measured in the same run, from the current of one
+30 x 30 um cap_mim_m3_1 unit alone under a 1 V sine at the corner's models, times six. That unit is the one
+kit device of the deck outside the ladder.
