@@ -75,7 +75,9 @@ The benches drive inp and inn with two sines of `{vdd}` peak in antiphase at 12.
 load out with 50 kOhm alone. They start from `.ic` values on n1, n2 and out from equation 7 with V_DN + V_DP =
 0.24 V and a droop of 0.14 V a stage (the tt figures above), run 200 periods with a largest step of T/200 and
 the KLU solver, and measure over the last 20 periods. A run whose last two windows of 20 periods differ by more
-than 0.2 % or 1 mV, whichever is larger, prints no figure and exits with an error, which voids it. The largest
+than 0.2 % or 1 mV, whichever is larger, prints no figure and exits with an error, which voids it. A post script
+that stops also voids the run: with the post pointed at a missing run file in a scratch configuration,
+`signoff sim` reported the model_conv row as not measured. The largest
 difference was 0.70 mV at ss_cold, against 3.36 mV allowed.
 
 V_DN is the mean, over both halves of all three stages, of the largest amount by which the switching node falls

@@ -95,5 +95,19 @@ issues must therefore close this gap, and every bench must take these rules from
    mismatch samples are the largest item.
 
 If these do not bring the benches within 40 minutes, the plan's choice of R and C extraction for the benched
-ladders must be revisited with these figures, because nothing else in the budget can give the time back. This
-budget is measured again when the first bench joins CI.
+ladders must be revisited with these figures, because nothing else in the budget can give the time back.
+
+## Measured again with the first benches
+
+The benches conv_steady and model_conv of ccdd_conv3 follow rules 1 to 3: KLU, 200 periods (16 us) and a largest
+step of T/200. Each runs at the five corners on the R and C netlist.
+
+| run | what | wall time |
+|---|---|---|
+| `signoff run signoff/rectifier.toml --only spec`, eight cores, 2026-12-23 | 10 bench runs | 197 s, 16.5 CPU-minutes, about 99 s a run |
+| `.ci/run` on a clean clone, empty HOME, two cores, 2026-12-23 | all of `make check` | 601 s |
+| the same run, signoff's spec check | the 10 bench runs | 502 s |
+| the same run, signoff's faults check | 4 faults | 36 s |
+
+A run of 16 us costs about 99 s, 6.2 s per simulated us, which matches the T/200 rate above. The 40 minutes of the
+bench line hold about 48 such runs on two cores. CI now takes 10 minutes, of which the benches are 8.4.
