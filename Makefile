@@ -21,6 +21,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_guard_ring.py
 	$(PYTHON) -m unittest tests/test_reference.py
 	$(PYTHON) -m unittest tests/test_second_method.py
+	$(PYTHON) -m unittest tests/test_device_stress.py
 	sh benches/decks.sh build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 	$(PYTHON) checks/pending_history.py

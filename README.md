@@ -56,8 +56,10 @@ ccdd_conv3 against the plan's budget, and "CI budget" (`docs/budget.md`) the mea
 
 `hue-ladder model RUN_FILE` evaluates the hand model (equations 7 and 12 of the reference) from the run file
 that a model bench writes, and prints its error against the simulation with the pump droop beside it. The bench
-decks in `benches/` are typed out by `benches/decks.sh` from `benches/steady.sp.in` (`make decks`), and
-`make test` checks that the committed decks equal what it types. The baseline figures of ccdd_conv3 are in
+decks in `benches/` (steady, idle, model, startup and leakage of ccdd_conv3) are typed out by `benches/decks.sh`
+from the templates beside them (`make decks`), and `make test` checks that the committed decks equal what it
+types. `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage
+across any transistor and the worst forward bias of any well junction. The baseline figures of ccdd_conv3 are in
 "Baseline: the conventional three-stage ladder" (`docs/baseline.md`).
 
 `make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the

@@ -2,8 +2,11 @@
 
 ccdd_conv3 is the baseline against which the product is judged. Its steady figures and its hand-model error
 are measured on the extracted netlist with R and C at every corner, at 0.5 V peak per side, 12.5 MHz and
-50 kOhm, by the benches `conv_steady` and `model_conv`. Both are typed out by `benches/decks.sh` from
-`benches/steady.sp.in`, the template that the steady bench of ccdd_aux3 will share.
+50 kOhm, by the benches `conv_steady` and `model_conv`. The benches `conv_idle` (no load), `conv_startup` (from
+zero charge) and `conv_leakage` (output held at 1.5 V after the drive stops) complete the set, and the steady,
+idle and startup runs also give the device stress and the well bias. Every deck is typed out by
+`benches/decks.sh` from the templates `benches/steady.sp.in`, `benches/startup.sp.in` and
+`benches/leakage.sp.in`, which the benches of ccdd_aux3 will share.
 
 ## Figures
 
@@ -33,6 +36,70 @@ PCE at tt.
 
 The model_conv row (at most 20 %) is met at ss_cold and ss_hot and missed at tt, ff_cold and ff_hot, so it stays
 pending.
+
+## Start-up, leakage and the unloaded ladder
+
+These figures are from `signoff run signoff/rectifier.toml --only spec` on 2026-12-23 (the second such run of the
+day, with all five benches), runs under `build/signoff/rectifier/spec/BENCH/CORNER`.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| rise to 90 % from zero charge (us) | 4.62 | 7.58 | 5.14 | 4.38 | 3.38 |
+| final output of the start-up run (V) | 1.898 | 1.681 | 1.873 | 1.916 | 1.840 |
+| unloaded output (V) | 2.386 | 2.547 | 2.392 | 2.389 | 2.226 |
+| unloaded ripple (mV) | 6.78 | 5.41 | 5.79 | 7.81 | 10.20 |
+| reverse leakage at 1.5 V (nA) | | | | | 68.5 |
+
+The rise row (at most 50 us) and the leakage row (at most 200 nA, ff_hot only) are met, held by the stretch rows
+conv_rise and conv_leakage. The leakage sits beside the channel-length study. Its schematic estimate gave
+552.9 nA at L = 0.5 um, the length of the central pairs, which would miss the row, and 65.4 nA at L = 1.0 um, the
+length at which the stages are drawn. The schematic of the drawn ladder gives 65.3 nA at ff_hot
+(`signoff sim signoff/rectifier.toml conv_leakage --corner ff_hot --schematic`, same date), and extraction adds
+3.2 nA, so the drawn ladder meets the row with 66 % of margin.
+
+The sense and scale of the leakage deck were checked once with a 10 MOhm resistor in place of the ladder, in a
+copy of the deck run by hand with ngspice outside signoff (`build/leak_check`, same date). It drew 150 nA from the
+1.5 V source with a positive sign, which is 1.5 V over 10 MOhm, in the same sense as the ladder's reverse current.
+
+## Device stress and well bias
+
+`checks/device_stress.py` runs after every steady, idle and startup run. It flattens the netlist that `make`
+writes, maps every device terminal to a saved node voltage, and prints the largest voltage across any terminal
+pair of any transistor (`stress_v`), the largest voltage across any MIM capacitor (`stress_mim_v`), and the worst
+forward bias of any well or deep n-well junction (`junction_mv`), counting a reverse bias as 0. The junctions are
+those that the description names: each stage's n-well (on vh) over the substrate, and in every stage but the
+first the isolated p-well (on vl) over its deep n-well (on vh) and the deep n-well over the substrate. The figures
+cover the whole run, the start from `.ic` included. The project's own binding rows stress_BENCH (at most 1.8 V)
+and junction_BENCH (at most 200 mV) hold them at every corner of the three benches.
+
+| figure | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| stress_v (V) | conv_steady | 0.887 | 0.911 | 0.908 | 0.864 | 0.862 |
+| stress_v (V) | conv_idle | 0.927 | 0.938 | 0.935 | 0.913 | 0.959 |
+| stress_v (V) | conv_startup | 0.885 | 0.932 | 0.901 | 0.864 | 0.857 |
+| junction_mv (mV) | conv_steady | 0 | 0 | 0 | 0 | 0 |
+| junction_mv (mV) | conv_idle | 0 | 0 | 0 | 0 | 0 |
+| junction_mv (mV) | conv_startup | 142.9 | 276.0 | 124.0 | 170.3 | 37.9 |
+| stress_mim_v (V) | conv_idle | 2.407 | 2.549 | 2.406 | 2.408 | 2.408 |
+
+Every transistor stays below 1 V between any two of its terminals, because each stage spans about 2 V_in. No
+junction was forward-biased in any steady or unloaded run. The MIM capacitors see up to
+2.55 V, at out in the unloaded ladder at ss_cold. They are not thin-oxide devices, and the plan places them at out
+because out reaches 2 V and more, so the 1.8 V rows do not hold them.
+
+The start from zero charge forward-biases a well junction at every corner. In the first period the NMOS of stage
+k+1 clamps its switching nodes to its vl, and the pump charge that this draws pulls the interstage node under
+gnd before the ladder has charged: n1 fell to -275.95 mV at 61.98 ns at ss_cold, which forward-biases stage 1's
+n-well over the substrate by 276 mV, against the 200 mV row. junction_conv_startup therefore misses at ss_cold and
+stays pending with its figure. A scratch run on the schematic at ss_cold, with one, two and three stacked storage
+units on each interstage node, gave 211, 189 and 168 mV (the drawn ladder has one, and its extraction adds 65 mV).
+More storage, or a start-up that holds the interstage nodes, is the mend. That is sizing work for a later unit,
+and this is its first recorded attempt.
+
+Both figures were read once from the waveforms without the script. In the tt steady run the largest difference
+between a stage's two switching nodes was 0.886574 V, in stage 1 at 55.31 ns, which is mn1's drain to gate and
+the printed stress_v. In the ss_cold startup run the lowest n1 was -275.954 mV at 61.98 ns, the printed
+junction_mv.
 
 ## Droop analysis
 
