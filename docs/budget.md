@@ -110,4 +110,20 @@ step of T/200. Each runs at the five corners on the R and C netlist.
 | the same run, signoff's faults check | 4 faults | 36 s |
 
 A run of 16 us costs about 99 s, 6.2 s per simulated us, which matches the T/200 rate above. The 40 minutes of the
-bench line hold about 48 such runs on two cores. CI now takes 10 minutes, of which the benches are 8.4.
+bench line hold about 48 such runs on two cores.
+
+The startup, idle and leakage benches of ccdd_conv3 then joined: conv_idle at five corners (200 periods),
+conv_startup at five corners (400 periods) and conv_leakage at ff_hot (50 periods of drive and 50 us after it,
+with a current tolerance of 0.1 nA).
+
+| run | what | wall time |
+|---|---|---|
+| `signoff run signoff/rectifier.toml --only spec`, eight cores, 2026-12-23 | 21 bench runs | 408 s, 44.7 CPU-minutes |
+| `.ci/run` on a clean clone, empty HOME, two cores, 2026-12-24 | all of `make check` | 1,385 s |
+| the same run, signoff's spec check | the 21 bench runs | 1,283 s |
+| the same run, signoff's faults check | 4 faults | 44 s |
+
+CI now takes 23 minutes on two cores, of which the benches of ccdd_conv3 are 21.4. That leaves about 19 minutes of
+the bench line for the benches of ccdd_aux3, its 40 mismatch samples among them, which at the rates above hold
+about 23 runs of 16 us. The gap named under "Budget" is therefore still open, and the mismatch samples must be
+measured against it before they join.
