@@ -10,7 +10,7 @@
 use crate::geom::{Cell, Rect};
 use crate::netlist::{Device, Subckt};
 use crate::prim::stack::StackSpec;
-use crate::stage::ConvStageSpec;
+use crate::stage::{via_pair, ConvStageSpec};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -246,16 +246,6 @@ impl LadderSpec {
             }
         }
         Ok(cell)
-    }
-}
-
-/// Two via1 side by side, centred on (x, y).
-fn via_pair(cell: &mut Cell, x: i64, y: i64) {
-    let v = tech::VIA1;
-    for dx in [-tech::VIA1_SPACE / 2 - v, tech::VIA1_SPACE / 2] {
-        let x0 = (x + dx).div_euclid(tech::GRID) * tech::GRID;
-        let y0 = (y - v / 2).div_euclid(tech::GRID) * tech::GRID;
-        cell.add(Layer::Via1, Rect::new(x0, y0, x0 + v, y0 + v));
     }
 }
 

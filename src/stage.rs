@@ -258,13 +258,18 @@ impl ConvStageSpec {
             let x = riser.x + dx;
             let y0 = riser.y0 + dy;
             cell.add(Layer::Met1, Rect::new(x - RISER_W / 2, y0, x + RISER_W / 2, bus.y1));
-            let v = tech::VIA1;
-            let vy = (bus.y0 + bus.y1) / 2 - v / 2;
-            for vx in [x - tech::VIA1_SPACE / 2 - v, x + tech::VIA1_SPACE / 2] {
-                let vx = vx.div_euclid(tech::GRID) * tech::GRID;
-                cell.add(Layer::Via1, Rect::new(vx, vy, vx + v, vy + v));
-            }
+            via_pair(&mut cell, x, (bus.y0 + bus.y1) / 2);
         }
         cell
+    }
+}
+
+/// Two via1 side by side, centred on (x, y).
+pub(crate) fn via_pair(cell: &mut Cell, x: i64, y: i64) {
+    let v = tech::VIA1;
+    for dx in [-tech::VIA1_SPACE / 2 - v, tech::VIA1_SPACE / 2] {
+        let x0 = (x + dx).div_euclid(tech::GRID) * tech::GRID;
+        let y0 = (y - v / 2).div_euclid(tech::GRID) * tech::GRID;
+        cell.add(Layer::Via1, Rect::new(x0, y0, x0 + v, y0 + v));
     }
 }

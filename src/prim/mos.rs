@@ -8,6 +8,7 @@
 //! along the foot of the columns.
 
 use crate::geom::{cut_row, Cell, Rect};
+use crate::prim::ring::TAP_WIDTH;
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -50,7 +51,6 @@ pub struct MosArray {
 }
 
 const TAP_GAP: i64 = 500;
-const TAP_WIDTH: i64 = 410;
 // from the gate pads' poly to the tap ring
 const RING_CLEAR: i64 = 270;
 const M1_COLUMN: i64 = 290;
