@@ -22,6 +22,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_reference.py
 	$(PYTHON) -m unittest tests/test_second_method.py
 	$(PYTHON) -m unittest tests/test_device_stress.py
+	$(PYTHON) -m unittest tests/test_topology_wells.py
 	sh benches/decks.sh build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 	$(PYTHON) checks/pending_history.py
@@ -34,13 +35,19 @@ decks:
 guard-rings: all
 	$(PYTHON) checks/guard_ring.py $(DESIGNS) --gds-dir build/gds
 
-# netgen comparison of the committed netlists with the hand-written references
+# netgen comparison of the committed netlists with the references, and a steady
+# run of three reference split stages, which must settle
 REFERENCE_CELLS := conv_stage_first conv_stage_upper
+
+REFERENCE_RUN := build/reference-run
 
 reference: all
 	@status=0; for cell in $(REFERENCE_CELLS); do \
 		sh checks/netgen_compare.sh netlists/$$cell.spice reference/conv_stage.spice $$cell || status=1; \
 	done; exit $$status
+	@if [ -z "$(PDK_ROOT)" ]; then echo "reference: PDK_ROOT is not set" >&2; exit 1; fi
+	sh benches/study/models.sh "$(STUDY_KIT)" $(REFERENCE_RUN)
+	sh benches/study/topology_point.sh $(REFERENCE_RUN) ref3 ref3 tt 0.5 50k 3 4 out
 
 signoff: all
 	signoff run signoff/rectifier.toml
@@ -54,9 +61,9 @@ clean:
 STUDY := build/study
 STUDY_KIT = $(PDK_ROOT)/sky130A/libs.tech/combined
 
-.PHONY: study study-models study-decks study-length
+.PHONY: study study-models study-decks study-length study-topology
 
-study: study-decks study-length
+study: study-decks study-length study-topology
 
 study-models:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "study: PDK_ROOT is not set" >&2; exit 1; fi
@@ -68,3 +75,7 @@ study-decks: study-models
 
 study-length: study-models
 	sh benches/study/lengths.sh $(STUDY)
+
+# JOBS points side by side, one ngspice thread each
+study-topology: study-models
+	JOBS=$(or $(JOBS),2) sh benches/study/topology.sh $(STUDY)
