@@ -67,15 +67,17 @@ points() {
     reference)
       # the reference's stages in two and three stages beside the same circuits from the library
       for corner in tt ss_cold ff_hot; do
-        for ladder in ref2 ref3 conv3; do
+        for ladder in ref2 ref3 aux3_own conv3; do
           echo "reference_${ladder}_$corner $ladder $corner 0.5 50k 3 4 out"
         done
       done ;;
     reftie)
-      # well bias of the three reference stages, deep n-wells on out
+      # well bias of the three reference stages, of the static ties and of the conventional ladder
       for corner in tt ss_cold ff_hot; do
         echo "reftie_ref3_${corner}_load ref3 $corner 0.5 50k 3 4 all"
         echo "reftie_ref3_${corner}_idle ref3 $corner 0.5 none 3 4 all"
+        echo "reftie_aux3_own_${corner}_load aux3_own $corner 0.5 50k 3 4 all"
+        echo "reftie_aux3_own_${corner}_idle aux3_own $corner 0.5 none 3 4 all"
         echo "reftie_conv3_${corner}_load conv3 $corner 0.5 50k 3 4 all"
         echo "reftie_conv3_${corner}_idle conv3 $corner 0.5 none 3 4 all"
       done ;;

@@ -170,6 +170,23 @@ def conv3():
             ".ends lad_conv3"]
 
 
+def aux3_own():
+    return ["* three split stages of the chosen reading from the library cells, with static ties:",
+            "* each PMOS in its own n-well on its own half, each NMOS of stages 2 and 3 in its own",
+            "* p-well on its own source; the deep n-wells are given to the post script as out",
+            ".subckt lad_aux3_own inp inn out gnd",
+            "x1 inp inn gnd gnd ha hb gnd gnd ha hb a1 b1 stage",
+            "xc1 ha hb inp inn split",
+            "x2 inp inn ha hb h2a h2b ha hb h2a h2b a2 b2 stage",
+            "xc2 h2a h2b inp inn split",
+            "x3 inp inn h2a h2b out out h2a h2b out out a3 b3 stage",
+            "xr out gnd reservoir",
+            "xa1 a1 b1 ha hb ha hb aux_b",
+            "xa2 a2 b2 h2a h2b h2a h2b aux_b",
+            "xa3 a3 b3 out out out out aux_b",
+            ".ends lad_aux3_own"]
+
+
 def reference_ladders(path):
     """The stages of reference/split_stage.spice, copied in, and two ladders built from them."""
     try:
@@ -215,6 +232,7 @@ def library(split_units, aux_fingers, reference=None):
     for ties in ("shared", "nwout", "sub", "dyn"):
         blocks.append(ladder(f"both_al_b_{ties}", "both, aligned, reading B", "split", "aligned", "b", ties))
     blocks.append(conv3())
+    blocks.append(aux3_own())
     if reference:
         blocks.append(reference_ladders(reference))
     text = "\n".join(header) + "\n"

@@ -19,7 +19,7 @@ esac
 case $ladder in
   conv|aux_a|aux_b) halves=0 nodes="v(xdut.n1)" ;;
   conv3) halves=2 nodes="v(xdut.n1) v(xdut.n2)" ;;
-  ref3) halves=3 nodes="v(xdut.ha) v(xdut.hb) v(xdut.h2a) v(xdut.h2b)" ;;
+  ref3|aux3_own) halves=3 nodes="v(xdut.ha) v(xdut.hb) v(xdut.h2a) v(xdut.h2b)" ;;
   *) halves=1 nodes="v(xdut.ha) v(xdut.hb)" ;;
 esac
 # the ladders built from reference/split_stage.spice take it into their cell library

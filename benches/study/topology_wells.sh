@@ -16,6 +16,7 @@ while read -r name ladder rest; do
   case $ladder in
     conv) dnwells="--dnwell n1=out" ;;
     conv3) dnwells="--dnwell n1=n2 --dnwell n2=out" ;;
+    aux3_own) dnwells="--dnwell ha=out --dnwell hb=out --dnwell h2a=out --dnwell h2b=out" ;;
     ref2) dnwells="--dnwell ha=x2.dnw --dnwell hb=x2.dnw" ;;
     ref3) dnwells="--dnwell ha=x2.dnw --dnwell hb=x2.dnw --dnwell h2a=x3.dnw --dnwell h2b=x3.dnw" ;;
     both_al_b_shared) dnwells="--dnwell ha=out" ;;
