@@ -6,6 +6,8 @@ import unittest
 
 import numpy as np
 
+from tests.test_device_stress import POINTS, write_raw
+
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 SCRIPT = os.path.join(ROOT, "benches", "study", "topology_wells.py")
 
@@ -29,23 +31,6 @@ xd dn gnd sky130_fd_pr__cap_mim_m3_1
 # every junction reverse-biased, every transistor pair at 0.25 V or less
 QUIET = {"inp": 0.0, "inn": 0.0, "out": 1.0, "ha": 0.5, "dn": 2.0,
          "a1": 0.25, "b1": 0.25, "a2": 0.75, "b2": 0.75}
-POINTS = 5
-
-
-def write_raw(path, nets, drop=()):
-    names = ["time"]
-    columns = [np.arange(POINTS) * 1e-9]
-    for net, value in nets.items():
-        if net in drop:
-            continue
-        names.append(f"v({net})" if net in ("inp", "inn", "out") else f"v(xdut.{net})")
-        columns.append(np.asarray(value, dtype=float))
-    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {POINTS}", "Variables:"]
-    header += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(header + ["Binary:"]) + "\n").encode())
-        handle.write(np.column_stack(columns).astype("<f8").tobytes())
 
 
 class TopologyWells(unittest.TestCase):
@@ -71,7 +56,7 @@ class TopologyWells(unittest.TestCase):
     def run_script(self, nets=None, dnwell=("ha=dn",), cell="lad", netlist="cells.spice", drop=(), start=None):
         raw = os.path.join(self.folder, "run.raw")
         if nets is not None:
-            write_raw(raw, nets, drop)
+            write_raw(raw, nets, extracted=False, drop=drop)
         command = [sys.executable, SCRIPT, "--netlist", os.path.join(self.folder, netlist),
                    "--cell", cell, "--raw", raw]
         for pair in dnwell:
@@ -133,7 +118,7 @@ class TopologyWells(unittest.TestCase):
             "xc1 a inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30\n.ends stw\n\n.subckt lad inp"))
         waves = self.waves(ha={2: 1.3})
         waves["x2.w"] = np.full(POINTS, 1.0)
-        write_raw(os.path.join(self.folder, "run.raw"), waves)
+        write_raw(os.path.join(self.folder, "run.raw"), waves, extracted=False)
         code, figures, text, err = self.run_script(None, netlist="inner.spice", dnwell=("ha=x2.w",))
         self.assertEqual(code, 0, err)
         self.assertIn("worst well junction: p-well xdut.ha to deep n-well xdut.x2.w, 300 mV forward", text)

@@ -63,8 +63,12 @@ across any transistor and the worst forward bias of any well junction. The basel
 "Baseline: the conventional three-stage ladder" (`docs/baseline.md`).
 
 `make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the
-committed stage netlists with the hand-written ones in `reference/` through netgen. Both are part of
-`make check`.
+committed conventional stage netlists with `reference/conv_stage.spice` through netgen. It also runs three stages
+of `reference/split_stage.spice`, the split and plain stages of the auxiliary-path ladder, in ngspice at tt, and
+fails unless that run settles. Both are part of `make check`. "Circuit of the stages" (`docs/circuit.md`)
+explains the stages as the project reads them from the paper, and "Topology study of the split-capacitor and
+auxiliary-path stages" (`docs/studies/topology.md`) gives the schematic study that chose the wiring and the
+well ties (`make study-topology`, outside CI).
 
 `make netlists` copies the netlists that `make` writes into `netlists/`, where signoff's `[[rebuilt]]` keeps
 them equal to the build.

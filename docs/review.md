@@ -6,7 +6,7 @@ These tables track each finding of "Design review of the plan" and of the second
 
 | id | finding | what the plan does | covered by | status |
 |---|---|---|---|---|
-| R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | in part: every pair and stage description names the net of each well and ring, and the netlist and the layout both take it from there. Held by the tests `body_net_comes_from_the_description` and `stage_netlists_take_every_well_from_the_description`, by the refused descriptions `stage_ring_on_vl`, `stage_guard_on_vh`, `stage_body_without_well`, `stage_body_gnd_in_well` and `stage_pmos_well`, by signoff's drc and lvs of pmos_pair_well, nmos_pair_body, conv_stage_first and conv_stage_upper, and by `make guard-rings`, which finds the upper stage's ring on vh. No split stage, steady bench, device-stress check or topology study yet | open |
+| R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | in part: every pair and stage description names the net of each well and ring, and the netlist and the layout both take it from there. Held by the tests `body_net_comes_from_the_description` and `stage_netlists_take_every_well_from_the_description`, by the refused descriptions `stage_ring_on_vl`, `stage_guard_on_vh`, `stage_body_without_well`, `stage_body_gnd_in_well` and `stage_pmos_well`, by signoff's drc and lvs of pmos_pair_well, nmos_pair_body, conv_stage_first and conv_stage_upper, and by `make guard-rings`, which finds the upper stage's ring on vh. The device-stress check (`checks/device_stress.py`) prints `junction_mv` for the conventional benches. The topology study ("Topology study of the split-capacitor and auxiliary-path stages", `make study-topology` at tt, ss_cold and ff_hot, schematic, 2026-12-24) ran six well ties on the chosen two-stage split ladder. One shared n-well reproduced the finding (779 mV forward on the source of mp2 in steady state, VCR 3.02 against 3.25). Own static wells kept every well junction reverse-biased in steady state and idle, and own wells held at the higher of their two nodes by selector PMOS left at most 52 mV, so the selector wells are the ones in `reference/split_stage.spice`. At start-up from zero charge no tie stayed within 200 mV at every corner (selector wells 255 mV at ss_cold, static wells 491 to 545 mV). No split stage is drawn and no auxiliary-path bench exists yet | open |
 | R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | in part: the model_conv bench on the extracted ccdd_conv3 writes V_DN, V_DP (as excursions beyond each rail), V_DCN, I_L and C_p, and `hue-ladder model` prints the model error with the droop beside it (tests in `tests/model.rs`). `signoff run signoff/rectifier.toml --only spec` on 2026-12-23 gave 18.19 to 25.04 % over the corners, and the droop of 110 to 159 mV a stage accounts for the gap within 2.3 % ("Baseline: the conventional three-stage ladder"). C_p is not sized yet, and model_aux is not built | open |
 | R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | in part: ccdd_conv2, ccdd_conv3 and ccdd_conv4 each draw 26 stacked units (94.5 pF at tt) between out and gnd inside the cell, held by the test `ladder_chains_its_stages_and_draws_every_capacitor` and by signoff's lvs and `area_um2`; "Area budget" (`docs/area.md`) sets the drawn ccdd_conv3 against the plan's budget and projects ccdd_aux3. No steady bench yet, so the ripple at 50 kOhm is not measured | open |
 | R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held by an own check at 1.8 V | in part: no ladder places a MOS capacitor (the storage and the reservoir are stacked MIM units, held by `ladder_chains_its_stages_and_draws_every_capacitor`). `checks/device_stress.py` (tests in `tests/test_device_stress.py`) prints `stress_v` over every transistor and `stress_mim_v` over every MIM capacitor after the steady, idle and startup runs of ccdd_conv3, and the binding rows stress_conv_steady, stress_conv_idle and stress_conv_startup hold `stress_v` at 1.8 V at every corner: at most 0.959 V (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). Not yet for ccdd_aux3, and the datasheet's marking of sweep points is not built | open |
@@ -23,6 +23,6 @@ These tables track each finding of "Design review of the plan" and of the second
 | case | finding | rule | covered by | status |
 |---|---|---|---|---|
 | 1 | A clock driver on the 0.5 V harvester supply swings each pin from 0 to 0.5 V, which is 0.25 V peak per side, while every bench drives 0.5 V peak per side | The clock driver must give 0.5 V peak per side (1 V peak-to-peak on each pin) from the 0.5 V supply, so it is a boosted driver. A bench of driver and ladder at 50 kOhm is planned with it. | "Chopped drive study", run `ngspice -b ../../benches/study/chopped_drive.sp` in `build/study/` on 2026-12-23 at tt and 27 C (schematic, ideal capacitors). No driver or driver-and-ladder bench exists yet. | case held, rule open |
-| 2 | Device stress and well bias are checked only in steady state at 50 kOhm. At start-up a split stage's deep n-well tied to out stays near 0 V while the drive lifts the interstage p-wells, and unloaded the droop vanishes and the main PMOS may see up to 2.0 V. | The device-stress check must also read `stress_v` and `junction_mv` from the startup bench and from an unloaded steady run at every corner, held to the same limits (1.8 V, 200 mV of forward bias). Well ties must be chosen so that they pass from zero charge. | for ccdd_conv3: the benches conv_steady, conv_idle and conv_startup print both figures at every corner through `checks/device_stress.py`, held by the binding rows stress_BENCH and junction_BENCH (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). The case held: the start from zero forward-biased stage 1's n-well by 276 mV at ss_cold, and junction_conv_startup is pending with that figure. No split stage yet | case held on the conventional ladder, rule in place, one row pending |
+| 2 | Device stress and well bias are checked only in steady state at 50 kOhm. At start-up a split stage's deep n-well tied to out stays near 0 V while the drive lifts the interstage p-wells, and unloaded the droop vanishes and the main PMOS may see up to 2.0 V. | The device-stress check must also read `stress_v` and `junction_mv` from the startup bench and from an unloaded steady run at every corner, held to the same limits (1.8 V, 200 mV of forward bias). Well ties must be chosen so that they pass from zero charge. | for ccdd_conv3: the benches conv_steady, conv_idle and conv_startup print both figures at every corner through `checks/device_stress.py`, held by the binding rows stress_BENCH and junction_BENCH (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). The case held: the start from zero forward-biased stage 1's n-well by 276 mV at ss_cold, and junction_conv_startup is pending with that figure. For split stages the topology study (`make study-topology`, schematic, 2026-12-24) ran steady, idle and start-up at tt, ss_cold and ff_hot. The case held there too: the three-stage reference put 2.33 V from the gate of a stage-2 PMOS to its n-well at ss_cold when idle (1.96 V at tt), and the best well ties forward-biased a p-well by 255 mV at start-up at ss_cold. No split stage is drawn and no bench holds these yet | case held on the conventional ladder and in the study of the split ladder, rule in place, one row pending |
 
 In the study for case 1, the conventional three-stage ladder gave a mean output of 2.052 V (VCR 4.10, PCE 74.0 %) from the specification's 0.5 V sine. It gave 0.595 V (VCR 1.19 over 0.5 V, 2.38 over its own 0.25 V peak, PCE 40.3 %) when each pin was driven by a square wave from 0 to 0.5 V. A 0.25 V sine gave 0.251 V (VCR 0.50, PCE 17.7 %). The ladder therefore misses the VCR row of 3.0 by a wide margin when it is driven over the 0.5 V supply alone.
