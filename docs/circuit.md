@@ -58,7 +58,7 @@ The last stage has no split capacitor. Both PMOS and both auxiliary PMOS feed ou
 
 In a ladder of N stages, stages 1 to N-1 are split stages and stage N is the plain last stage. Each stage's vla is the vha of the stage below, and its vlb the vhb below. mn1 conducts while inn is high (its gate b rides on inn), which is when vha, riding on inn too, is at its crest. This is the aligned reading below.
 
-The selectors replace the static ties of "Design review of the plan", finding R1 (each n-well on its own half, each deep n-well on out). The static ties keep every well junction reverse-biased in the settled ladder, and the selected wells leave at most about 50 mV of forward bias there. From zero charge, though, the halves swing about 0.5 V either side of gnd before anything has charged, so static ties forward-bias the n-well of a half and the p-well under it by about 0.5 V. A selector well follows the higher of its two nodes and cut this to about 0.2 V in the study.
+The selectors replace the static ties of "Design review of the plan", finding R1 (each n-well on its own half, each deep n-well on out). The static ties keep every well junction reverse-biased in the settled ladder, and the selected wells leave at most about 50 mV of forward bias there. From zero charge, though, the halves swing about 0.5 V either side of gnd before anything has charged, so static ties forward-bias the n-well of a half and the p-well under it by about 0.5 V. A selector well follows the higher of its two nodes. In the study this cut the worst start-up forward bias to 185 mV at tt and 196 mV at ff_hot, but left 255 mV at ss_cold, above the 200 mV that the plan allows.
 
 ## Equations 9 to 12
 
@@ -66,9 +66,9 @@ Take half a of the first stage, with the drive at +Vin on inp and -Vin on inn at
 
 +Vin = V_cp + V_DP + V_Cs1b - Vin,
 
-which is equation 9, and with equation 4 it gives V_Cs1b = 3 Vin - (V_DN + V_DP), equation 11. Half b gives the same with the lines exchanged. The reference takes V_Cs1b as the contribution of each intermediate stage and 2 Vin - (V_DN + V_DP) for the plain last stage, which is equation 12, N [3 Vin - (V_DN + V_DP)] - Vin.
+which is equation 9, and with equation 4 it gives V_Cs1b = 3 Vin - (V_DN + V_DP), equation 11. Half b gives the same with the lines exchanged. The paper takes V_Cs1b as the contribution of each intermediate stage and 2 Vin - (V_DN + V_DP) for the plain last stage, which is equation 12, N [3 Vin - (V_DN + V_DP)] - Vin.
 
-Tracing the charge along the chain gives a different open-circuit figure. When inn swings high, vha rises by 2 Vin to 4 Vin - (V_DN + V_DP), and the next stage's mn1 clamps its own node a to that crest. The pumped nodes a (on inp), vha (on inn) and the next a (on inp) each add 2 Vin, so two stages with lossless capacitors and no load reach 6 Vin - 2 (V_DN + V_DP), not the 5 Vin - 2 (V_DN + V_DP) of equation 12. Under load, Cs1b gives up the load charge I_L T in every period, so the crest of vha falls by about I_L T / Cs1b. With three 30 x 30 um units per half (5.45 pF at tt) and the 32.5 uA that the two-stage ladder drives into 50 kOhm at tt (1.627 V), this is 0.48 V by hand, close to the Vin of 0.5 V that separates the two figures. The split halves are therefore pump capacitors in series with the chain, not storage, and their size sets the gain (see the study).
+Tracing the charge along the chain gives a different open-circuit figure. When inn swings high, vha rises by 2 Vin to 4 Vin - (V_DN + V_DP), and the next stage's mn1 clamps its own node a to that crest. The pumped nodes a (on inp), vha (on inn) and the next a (on inp) each add 2 Vin, so two stages with lossless capacitors and no load reach 6 Vin - 2 (V_DN + V_DP), not the 5 Vin - 2 (V_DN + V_DP) of equation 12. Under load, Cs1b gives up the load charge I_L T in every period, so the crest of vha falls by about I_L T / Cs1b. With three 30 x 30 um units per half (5.45 pF at tt) and the 32.5 uA that the two-stage ladder drives into 50 kOhm at tt (1.627 V), this is 0.48 V by hand, close to the Vin of 0.5 V that separates the two figures. The split halves are therefore pump capacitors in series with the chain, not storage, and their size sets the gain ("Topology study of the split-capacitor and auxiliary-path stages").
 
 ## Readings left open by the text
 
@@ -76,6 +76,6 @@ Tracing the charge along the chain gives a different open-circuit figure. When i
 |---|---|---|---|
 | the line each split half returns to | the complementary line, or the same line as its pumped node | "Each split capacitor links the complementary input line to its corresponding complementary output node", and equation 9 has -Vin at the far plate of Cs1b while inp is at +Vin | complementary line. The same-line reading contradicts equation 9, so it was not simulated. |
 | the half from which each NMOS of the next stage takes its charge | aligned (mn1 from vha, which rides on inn) or crossed (mn1 from vhb) | nothing beyond the gain of equation 11 | aligned. Only this reading gives the gain (study). |
-| where each auxiliary PMOS lands | A: source on the output half, gate and drain on the main PMOS gate (b for mp1). B: source on the pumped node (a), gate and drain on the output half | equations 13 and 14 put the output one V_SG,aux above the main gate node (reading A), and the body-diode sentence fits A. The sentence after equation 16 has the device conduct once "V_in" exceeds the output by V_TH (reading B). | B. Reading A shunts the output into the gate node while mp1 conducts and costs PCE in every variant (study). |
+| where each auxiliary PMOS lands | A: source on the output half, gate and drain on the main PMOS gate (b for mp1). B: source on the pumped node (a), gate and drain on the output half | equations 13 and 14 put the output one V_SG,aux above the main gate node (reading A), and the body-diode sentence fits A. The sentence after equation 16 has the device conduct once "V_in" exceeds the output by V_TH (reading B). | B. Reading A costs PCE in every variant and corner of the study. Its source sits on the output half and its drain on the gate node, which is low while mp1 conducts, so it is expected to pass current from the output into that node then (not probed by a run). |
 | how many auxiliary PMOS | one pair in every stage, or one pair in the whole ladder | "Two diode-connected PMOS devices are introduced" (Figure 6a, first stage), and the plan gives one per half in every stage | one pair per stage, as in the plan. Both counts were simulated. |
 | wells of the split halves | shared, own static or own selected wells | not given | own wells held by selectors (study, well ties) |

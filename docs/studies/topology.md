@@ -220,7 +220,7 @@ The ties were run on `both_al_b` at 0.5 V, with the 50 kOhm load and with none (
 The chosen circuit is the aligned split ladder with the auxiliary PMOS of reading B in every stage and the selector wells (`both_al_b`, tie `dyn`).
 
 - **Aligned.** Only the aligned reading gives the gain of equation 11. The crossed reading returns each half at its trough and falls below the conventional ladder at every amplitude from 0.3 V up.
-- **Reading B.** Reading A costs PCE in every variant and corner (51.1 % against 72.4 % alone at tt, 44.0 % against 47.4 % with the split capacitors), because it drains the output half into the gate node of the main PMOS while that PMOS conducts. Reading B costs nothing and adds output only at 600 Ohm. It is kept because the plan places the pair in every stage, and because the count of the pair made no difference.
+- **Reading B.** Reading A costs PCE in every variant and corner (51.1 % against 72.4 % alone at tt, 44.0 % against 47.4 % with the split capacitors). Its source is on the output half and its drain on the gate node of the main PMOS, which is low while that PMOS conducts, so it is expected to pass current from the output into that node then. No run probed that current. Reading B costs nothing and adds output only at 600 Ohm. It is kept because the plan places the pair in every stage, and because the count of the pair made no difference.
 - **Selector wells.** No tie keeps every junction within 200 mV in all three conditions at every corner. Static ties (own) hold every well junction reverse-biased in steady state and idle, but forward-bias the n-well of a half to the substrate by 491 to 545 mV at start-up, because the halves swing 0.5 V either side of gnd before anything has charged. With the selector wells no well junction passes 185 mV at tt or 196 mV at ff_hot, but a p-well reaches 255 mV over its deep n-well at ss_cold. They leave at most 52 mV in steady state. The shared tie reproduces finding R1 (779 mV on the source of mp2 in steady state, VCR 3.02). The nwout and sub ties put up to 2.18 V and 2.32 V across a device when idle (nwout above 1.8 V at every corner, sub at tt and ss_cold), and forward-bias wells at start-up as much as the static ties.
 - **Size of the split halves.** Three units per half were taken. One and two units gave VCR 2.54 and 3.04, and six gave VCR 3.46 but PCE 35.8 % at tt, which leaves no room for the other corners (not run with six units). Three units per half are 12 units for the four halves of a three-stage ladder, about 11,400 um2 on the 30.84 um pitch, against the 8 units (7,600 um2) of the plan's area budget.
 
