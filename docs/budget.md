@@ -127,3 +127,16 @@ CI now takes 23 minutes on two cores, of which the benches of ccdd_conv3 are 21.
 the bench line for the benches of ccdd_aux3, its 40 mismatch samples among them, which at the rates above hold
 about 23 runs of 16 us. The gap named under "Budget" is therefore still open, and the mismatch samples must be
 measured against it before they join.
+
+`make reference` then gained a steady run of three stages of `reference/split_stage.spice` at tt, one ngspice
+process of 600 periods from zero charge and 200 periods after it.
+
+| run | what | wall time |
+|---|---|---|
+| `.ci/run` on a clean clone, empty HOME, two cores, 2026-12-24 | all of `make check` | 1,259 s |
+| the same run, `make reference` | the charge and steady runs of the three reference stages | 22.9 s and 10.5 s |
+| the same run, signoff's spec check | the 21 bench runs | 1,132 s |
+| the same run, signoff's faults check | 4 faults | 31 s |
+
+The own checks now take about 47 s of their 2 minutes. The spec check took 151 s less than in the run before on the
+same bench set, which is the spread between runs on this machine and not a saving.

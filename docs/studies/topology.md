@@ -165,7 +165,7 @@ At 600 Ohm no variant gives more than 64 mV, because a 10.9 pF pump at 12.5 MHz 
 
 In three stages the chosen circuit (`ref3`) gives VCR 4.63 against 3.95 for the conventional ladder at tt, a gain of 17.4 %, and 7.4 % at ff_hot, but only 1.6 % at ss_cold, where the selector wells cost it (see "Open points"). With static ties (`aux3_own`) the gain is 18.9 % at tt and 19.4 % at ss_cold. PCE falls from 73.1 % to 47.4 % at tt.
 
-`ref3` is the three stages of `reference/split_stage.spice` (split first stage, upper split stage, plain last stage, with the selector wells). `aux3_own` is the same circuit from the library cells with the static ties. `ref2` is the two-stage reference, which repeats `both_al_b` with the selector wells (ties table, tie `dyn`). `conv3` is the conventional three-stage ladder at the same sizes.
+`ref3` is the three stages of `reference/split_stage.spice` (split first stage, upper split stage, plain last stage, with the selector wells). `aux3_own` is the same circuit from the library cells with the static ties. `ref2` is the two-stage reference. It gives the same figures as `both_al_b` with the selector wells (tie `dyn` in the ties table) to every printed digit (VCR 3.23602 and PCE 47.0688 % at tt), so the reference and the library wire the same circuit. `conv3` is the conventional three-stage ladder at the same sizes.
 
 ### Well ties
 
