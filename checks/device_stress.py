@@ -149,7 +149,8 @@ def top_binding(subcircuits, cell, path):
     return dict(zip(ports, DECK_NODES))
 
 
-def flatten(subcircuits, cell, path):
+# models, when given, is filled with the model of each transistor by name
+def flatten(subcircuits, cell, path, models=None):
     transistors = []
     capacitors = []
 
@@ -164,6 +165,8 @@ def flatten(subcircuits, cell, path):
                 walk(card.model, dict(zip(ports, nodes)), prefix + (card.name,), open_cells | {card.model})
             elif card.kind == "transistor":
                 transistors.append((".".join(prefix + (card.name,)), nodes))
+                if models is not None:
+                    models[transistors[-1][0]] = card.model
             else:
                 capacitors.append((".".join(prefix + (card.name,)), nodes))
 

@@ -10,6 +10,9 @@ set -eu
 study=$1 name=$2 ladder=$3 corner=$4 vdd=$5 load=$6 units=$7 fingers=$8 saves=$9
 here=$(cd "$(dirname "$0")" && pwd)
 
+# both folders go first, so a failed point leaves no older steady log behind
+rm -rf "$study/topo_${name}_charge" "$study/topo_${name}_steady"
+
 case $corner in
   tt) models=models_tt temp=27 ;;
   ss_cold) models=models_ss_high temp=-40 ;;
@@ -43,7 +46,6 @@ ncharge=$(awk -v v="$vdd" 'BEGIN { n = int(300 / v + 0.5); if (n < 400) n = 400;
 
 for run in charge steady; do
   folder=$study/topo_${name}_$run
-  rm -rf "$folder"
   mkdir -p "$folder"
   python3 "$here/topology_cells.py" --split-units "$units" --aux-fingers "$fingers" $reference \
     > "$folder/topology_cells.spice"

@@ -28,32 +28,15 @@ import device_stress as ds  # noqa: E402
 from rawfile import Refused  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
 
 
 def transistors(subcircuits, cell, path):
-    """Every transistor of the ladder as (name, polarity, {terminal: node})."""
-    found = []
-
-    def walk(name, binding, prefix, open_cells):
-        node = ds.resolver(binding, prefix)
-        for card in subcircuits[name]["cards"]:
-            nodes = [node(net) for net in card.nets]
-            if card.kind == "instance":
-                if card.model in open_cells:
-                    raise Refused(f"{path}:{card.number}: {card.model} instantiates itself")
-                ports = subcircuits[card.model]["ports"]
-                walk(card.model, dict(zip(ports, nodes)), prefix + (card.name,), open_cells | {card.model})
-            elif card.kind == "transistor":
-                polarity = "n" if card.model.startswith(NFET) else "p" if card.model.startswith(PFET) else None
-                if polarity is None:
-                    raise Refused(f"{path}:{card.number}: {card.model} is neither an nfet nor a pfet")
-                found.append((".".join(prefix + (card.name,)), polarity, dict(zip(ds.TERMINALS, nodes))))
-
-    walk(cell, ds.top_binding(subcircuits, cell, path), (ds.DUT,), {cell})
-    if not found:
-        raise Refused(f"{path}: {cell} holds no transistor")
-    return found
+    """Every transistor of the ladder as (name, polarity, {terminal: node}), and the MIM capacitors."""
+    models = {}
+    found, capacitors = ds.flatten(subcircuits, cell, path, models)
+    devices = [(name, "n" if models[name].startswith(NFET) else "p", dict(zip(ds.TERMINALS, nodes)))
+               for name, nodes in found]
+    return devices, capacitors
 
 
 def ladder_node(subcircuits, cell, path, net):
@@ -157,8 +140,7 @@ def main(argv=None):
     try:
         subcircuits = ds.read_netlist(args.netlist)
         cell = args.cell.lower()
-        devices = transistors(subcircuits, cell, args.netlist)
-        _, capacitors = ds.flatten(subcircuits, cell, args.netlist)
+        devices, capacitors = transistors(subcircuits, cell, args.netlist)
         dnwells = read_dnwells(args.dnwell, subcircuits, cell, args.netlist)
         wells, diffusions = junctions(devices, dnwells, args.netlist, cell)
         start = window_start(args.start)
