@@ -39,22 +39,31 @@ def garbled_reason(line):
     return None
 
 
-def parse_rows(data, name, commit=None):
-    source = f" in commit {commit[:12]}" if commit else ""
+def parse_rows(data, name):
     rows = []
     for number, raw in enumerate(data.split(b"\n"), start=1):
         try:
             line = raw.decode("utf-8")
         except UnicodeDecodeError:
-            raise CheckError(f"{name}:{number}: not valid utf-8{source}")
+            raise CheckError(f"{name}:{number}: not valid utf-8")
         line = line.rstrip(" \t")
         if not line or line.startswith("#"):
             continue
         reason = garbled_reason(line)
         if reason:
-            raise CheckError(f"{name}:{number}: garbled line, {reason}{source}")
+            raise CheckError(f"{name}:{number}: garbled line, {reason}")
         rows.append((number, line.split(None, 1)[0]))
     return rows
+
+
+def keys_of(data):
+    # past commits are read for their keys only, so a row mended later never blocks the check
+    keys = set()
+    for raw in data.split(b"\n"):
+        words = raw.split()
+        if words:
+            keys.add(words[0].decode("utf-8", "replace"))
+    return keys
 
 
 def git(top, *args):
@@ -115,9 +124,7 @@ def check(repo, name):
             elif listing[1] != "blob":
                 raise CheckError(f"{tracked}: not a file in commit {commit[:12]}")
             else:
-                data = git(top, "cat-file", "blob", listing[2])
-                rows = parse_rows(data, tracked, commit)
-                cache[commit] = {key for _, key in rows}
+                cache[commit] = keys_of(git(top, "cat-file", "blob", listing[2]))
         return cache[commit]
 
     removed = {}

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -30,8 +31,8 @@ class PendingHistory(unittest.TestCase):
                               check=True, capture_output=True, text=True).stdout.strip()
 
     def write(self, *rows):
-        with open(os.path.join(self.repo, "signoff", "pending"), "w") as handle:
-            handle.write("".join(rows))
+        with open(os.path.join(self.repo, "signoff", "pending"), "wb") as handle:
+            handle.write("".join(rows).encode("utf-8", "surrogateescape"))
 
     def commit(self, *rows):
         if not os.path.isdir(os.path.join(self.repo, ".git")):
@@ -135,13 +136,49 @@ class PendingHistory(unittest.TestCase):
                 self.assertIn("signoff/pending:3: garbled line", output)
                 self.assertIn(reason, output)
 
-    def test_garbled_history_fails(self):
-        bad = self.commit(ALPHA, "review:table\n")
+    def test_mended_garbled_row_passes(self):
+        self.commit(ALPHA, "review:table\n")
         self.commit(ALPHA, GAMMA)
         code, output = self.run_check()
+        self.assertEqual(code, 0, output)
+        self.assertIn("2 rows, 0 removed keys over 2 commits", output)
+
+    def test_removed_garbled_row_listed_again_fails(self):
+        self.commit(ALPHA, "review:table\n")
+        removal = self.commit(ALPHA)
+        self.write(ALPHA, GAMMA)
+        code, output = self.run_check()
+        self.assertEqual(code, 1, output)
+        self.assertIn(f"signoff/pending:2: review:table listed again, removed in {removal[:12]}", output)
+
+    def test_past_lines_keyed_by_first_token(self):
+        # the last case keys as review:table$, so review:table is new there
+        cases = (
+            ("leading whitespace", " review:table the table is not written yet\n", 1),
+            ("carriage return", "review:table\r\n", 1),
+            ("not utf-8", "review:table \udcff\n", 1),
+            ("stray character", "review:table$ x\n", 0),
+        )
+        for name, line, expected in cases:
+            with self.subTest(line=name):
+                shutil.rmtree(os.path.join(self.repo, ".git"), ignore_errors=True)
+                self.commit(ALPHA, line)
+                removal = self.commit(ALPHA)
+                self.write(ALPHA, GAMMA)
+                code, output = self.run_check()
+                self.assertEqual(code, expected, output)
+                if expected:
+                    self.assertIn(f"review:table listed again, removed in {removal[:12]}", output)
+                else:
+                    self.assertIn("2 rows, 1 removed keys", output)
+
+    def test_garbled_current_file_fails_after_mended_history(self):
+        self.commit(ALPHA, "review:table\n")
+        self.commit(ALPHA)
+        self.write(ALPHA, "brief:cell:ccdd_conv2\n")
+        code, output = self.run_check()
         self.assertEqual(code, 2, output)
-        self.assertIn("signoff/pending:2: garbled line, key 'review:table' has no reason", output)
-        self.assertIn(f"in commit {bad[:12]}", output)
+        self.assertIn("signoff/pending:2: garbled line, key 'brief:cell:ccdd_conv2' has no reason", output)
 
     def test_not_a_repository_fails(self):
         self.write(ALPHA)

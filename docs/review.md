@@ -15,7 +15,7 @@ These tables track each finding of "Design review of the plan" and of the second
 | R7 | Units of work far beyond three hours | The order of work is cut into units of about three hours, each closed by its narrow flow | no test, answered by the order of work | answered in the plan |
 | R8 | Sweep points void at low drive | The sweep sets its period count from `{vdd}` and settles to 0.2 % or 1 mV, whichever is larger | none yet (sweep not built) | open |
 | R9 | Guard ring on the wrong net passes | The guard-ring check traces the ring's net without labels, its tests tie rings to gnd, vl and the next vh, and the ring_on_gnd fault is planted | `checks/guard_ring.py`, run on every built GDS by `make guard-rings`, with its tests in `tests/test_guard_ring.py` (rings tied to gnd, to the stage's vl, to a drain and to the next stage's vh, a floating ring and a floating ring with a vh label, each of which fails), and the faults dnwell_no_ring and ring_on_gnd in `signoff/rectifier.toml`, both caught by `signoff run signoff/rectifier.toml --only faults` on 2026-12-23. With ring_on_gnd applied, drc and lvs both passed in a scratch run, as the finding says | covered for the conventional stages and for ccdd_conv2 to ccdd_conv4, on which `make guard-rings` finds every ring on its stage's vh |
-| R10 | A met row can be listed again | An own CI step fails when `signoff/pending` holds a row that an earlier commit removed | `checks/pending_history.py` with its tests `tests/test_pending_history.py`, run by `make check` | covered |
+| R10 | A met row can be listed again | An own CI step fails when `signoff/pending` holds a row that an earlier commit removed. Past commits are read for their keys only (a line's first whitespace-separated token), so a row garbled once and mended later never blocks the check; the current file is held in full | `checks/pending_history.py` with its tests `tests/test_pending_history.py` (among them a mended garbled row that passes, a removed garbled row listed again that fails, and a garbled current file that fails), run by `make check` | covered |
 | R11 | nmos_width_cut misses or crashes | The cut removes fingers at a legal width, is chosen from a recorded sweep, and stays a listed miss if no legal cut fails PCE | none yet (ladder not sized, fault not planted) | open |
 
 ## Second review of the plan
