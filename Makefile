@@ -25,7 +25,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_topology_wells.py
 	sh benches/decks.sh build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
-	python3 benches/study/topology_cells.py | cmp - benches/study/topology_cells.spice
+	$(PYTHON) benches/study/topology_cells.py | cmp - benches/study/topology_cells.spice
 	$(PYTHON) checks/pending_history.py
 
 # the bench decks typed out from their template

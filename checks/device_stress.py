@@ -307,6 +307,14 @@ def at(seconds):
     return f"at {seconds * 1e9:.3f} ns"
 
 
+def print_stress(stress, plates):
+    print(f"stress_v = {stress[0]:.6g}")
+    print(f"worst transistor pair: {stress[1]}, {at(stress[2])}")
+    # MIM capacitors are placed at out, above the 1.8 V thin-oxide rating, which is not theirs, so no row holds this figure
+    print(f"stress_mim_v = {plates[0]:.6g}")
+    print(f"worst MIM capacitor: {plates[1]}, {at(plates[2])}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", required=True)
@@ -334,11 +342,7 @@ def main(argv=None):
         print(f"device_stress: {step}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
-    print(f"stress_v = {stress[0]:.6g}")
-    print(f"worst transistor pair: {stress[1]}, {at(stress[2])}")
-    # MIM capacitors are placed at out, above the 1.8 V thin-oxide rating, which is not theirs, so no row holds this figure
-    print(f"stress_mim_v = {plates[0]:.6g}")
-    print(f"worst MIM capacitor: {plates[1]}, {at(plates[2])}")
+    print_stress(stress, plates)
     forward = junction[0] if junction[0] > 0 else 0.0
     print(f"junction_mv = {1e3 * forward:.6g}")
     if junction[0] > 0:

@@ -76,12 +76,12 @@ def write_raw(path, nets, extracted=True, drop=(), time=True):
         handle.write(np.column_stack(columns).astype("<f8").tobytes())
 
 
-class DeviceStress(unittest.TestCase):
+class ScratchFolder(unittest.TestCase):
+    """A test case with a scratch folder of its own; it holds no tests."""
+
     def setUp(self):
         self.scratch = tempfile.TemporaryDirectory()
         self.folder = self.scratch.name
-        self.write("lad2.spice", NETLIST)
-        self.write("lad2.toml", DESIGN)
 
     def tearDown(self):
         self.scratch.cleanup()
@@ -89,6 +89,13 @@ class DeviceStress(unittest.TestCase):
     def write(self, name, text):
         with open(os.path.join(self.folder, name), "w") as handle:
             handle.write(text)
+
+
+class DeviceStress(ScratchFolder):
+    def setUp(self):
+        super().setUp()
+        self.write("lad2.spice", NETLIST)
+        self.write("lad2.toml", DESIGN)
 
     def waves(self, **changes):
         nets = dict(QUIET)

@@ -1,12 +1,11 @@
 import os
 import subprocess
 import sys
-import tempfile
 import unittest
 
 import numpy as np
 
-from tests.test_device_stress import POINTS, write_raw
+from tests.test_device_stress import POINTS, ScratchFolder, write_raw
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 SCRIPT = os.path.join(ROOT, "benches", "study", "topology_wells.py")
@@ -33,18 +32,10 @@ QUIET = {"inp": 0.0, "inn": 0.0, "out": 1.0, "ha": 0.5, "dn": 2.0,
          "a1": 0.25, "b1": 0.25, "a2": 0.75, "b2": 0.75}
 
 
-class TopologyWells(unittest.TestCase):
+class TopologyWells(ScratchFolder):
     def setUp(self):
-        self.scratch = tempfile.TemporaryDirectory()
-        self.folder = self.scratch.name
+        super().setUp()
         self.write("cells.spice", NETLIST)
-
-    def tearDown(self):
-        self.scratch.cleanup()
-
-    def write(self, name, text):
-        with open(os.path.join(self.folder, name), "w") as handle:
-            handle.write(text)
 
     def waves(self, **changes):
         nets = {net: np.full(POINTS, value) for net, value in QUIET.items()}

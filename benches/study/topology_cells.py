@@ -49,13 +49,16 @@ TIES = {
 }
 
 
+def units(name, plus, minus, model, count):
+    """count MIM units in parallel from plus to minus, named name1 to nameN."""
+    return [f"{name}{k} {plus} {minus} {model} {UNIT}" for k in range(1, count + 1)]
+
+
 def pump():
-    lines = ["* pump capacitors, inp to a and inn to b, 6 units of 30 x 30 um each side",
+    return (["* pump capacitors, inp to a and inn to b, 6 units of 30 x 30 um each side",
              ".subckt pump inp inn a b"]
-    lines += [f"xca{k} a inp {MIM1} {UNIT}" for k in range(1, 7)]
-    lines += [f"xcb{k} b inn {MIM1} {UNIT}" for k in range(1, 7)]
-    lines.append(".ends pump")
-    return lines
+            + units("xca", "a", "inp", MIM1, 6) + units("xcb", "b", "inn", MIM1, 6)
+            + [".ends pump"])
 
 
 def stage():
@@ -73,14 +76,12 @@ def stage():
     ]
 
 
-def split(units):
-    lines = [f"* split storage: Cs1b from half a to the complementary line inn, Cs1a from half b",
-             f"* to inp, {units} unit(s) of 30 x 30 um each",
+def split(count):
+    return (["* split storage: Cs1b from half a to the complementary line inn, Cs1a from half b",
+             f"* to inp, {count} unit(s) of 30 x 30 um each",
              ".subckt split vha vhb inp inn"]
-    lines += [f"xcs1b{k} vha inn {MIM1} {UNIT}" for k in range(1, units + 1)]
-    lines += [f"xcs1a{k} vhb inp {MIM1} {UNIT}" for k in range(1, units + 1)]
-    lines.append(".ends split")
-    return lines
+            + units("xcs1b", "vha", "inn", MIM1, count) + units("xcs1a", "vhb", "inp", MIM1, count)
+            + [".ends split"])
 
 
 def storage():
@@ -119,12 +120,10 @@ def selector():
 
 
 def reservoir():
-    lines = ["* output reservoir: 13 x 2 stacked units, as drawn in ccdd_conv3",
+    return (["* output reservoir: 13 x 2 stacked units, as drawn in ccdd_conv3",
              ".subckt reservoir out gnd"]
-    lines += [f"xl{k} out gnd {MIM1} {UNIT}" for k in range(1, 27)]
-    lines += [f"xu{k} gnd out {MIM2} {UNIT}" for k in range(1, 27)]
-    lines.append(".ends reservoir")
-    return lines
+            + units("xl", "out", "gnd", MIM1, 26) + units("xu", "gnd", "out", MIM2, 26)
+            + [".ends reservoir"])
 
 
 def ladder(name, comment, storage_kind, reading, aux_reading, ties):

@@ -149,7 +149,7 @@ def main(argv=None):
         pairs = [(name, [terminal[key] for key in ds.TERMINALS]) for name, _, terminal in devices]
         stress = ds.worst(ds.transistor_pairs(pairs, voltage), voltage.time)
         plates = ds.worst(ds.capacitor_plates(capacitors, voltage), voltage.time)
-        each = [(label, values) for label, values in ds.forward_biases(wells, voltage)]
+        each = list(ds.forward_biases(wells, voltage))
         well = ds.worst(each, voltage.time)
         diffusion = ds.worst(ds.forward_biases(diffusions, voltage), voltage.time)
     except Refused as refusal:
@@ -159,10 +159,7 @@ def main(argv=None):
         print(f"topology_wells: {step}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
-    print(f"stress_v = {stress[0]:.6g}")
-    print(f"worst transistor pair: {stress[1]}, {ds.at(stress[2])}")
-    print(f"stress_mim_v = {plates[0]:.6g}")
-    print(f"worst MIM capacitor: {plates[1]}, {ds.at(plates[2])}")
+    ds.print_stress(stress, plates)
     for key, found in (("well_mv", well), ("diffusion_mv", diffusion)):
         print(f"{key} = {1e3 * max(found[0], 0.0):.6g}")
         print(f"worst {key[:-3]} junction: {found[1]}, {1e3 * found[0]:.6g} mV forward, {ds.at(found[2])}")
