@@ -39,12 +39,15 @@ guard-rings: all
 # netgen comparison of the committed netlists with the references, and a steady
 # run of three reference split stages, which must settle
 REFERENCE_CELLS := conv_stage_first conv_stage_upper
+SPLIT_REFERENCE_CELLS := split_stage_first split_stage_upper plain_stage_last
 
 REFERENCE_RUN := build/reference-run
 
 reference: all
 	@status=0; for cell in $(REFERENCE_CELLS); do \
 		sh checks/netgen_compare.sh netlists/$$cell.spice reference/conv_stage.spice $$cell || status=1; \
+	done; for cell in $(SPLIT_REFERENCE_CELLS); do \
+		sh checks/netgen_compare.sh netlists/$$cell.spice reference/split_stage.spice $$cell || status=1; \
 	done; exit $$status
 	@if [ -z "$(PDK_ROOT)" ]; then echo "reference: PDK_ROOT is not set" >&2; exit 1; fi
 	sh benches/study/models.sh "$(STUDY_KIT)" $(REFERENCE_RUN)

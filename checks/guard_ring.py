@@ -23,7 +23,10 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
+    "cap2m": (97, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -36,6 +39,11 @@ LICON_REACH = 1.0
 SUBSTRATE_MARGIN = 1.0
 
 RING_ROLE = "vh"
+SELECTOR_ROLE = "dnw"
+
+# kinds whose deep n-well a selector pair holds, and kinds with a split n-well a half
+SELECTOR_KINDS = ("split_stage_upper", "plain_stage_last")
+SPLIT_KINDS = ("split_stage_first", "split_stage_upper")
 
 
 class Refused(Exception):
@@ -64,7 +72,13 @@ def read_description(path):
         raise Refused("the description has no cell name")
     if os.sep in cell or cell in (os.curdir, os.pardir):
         raise Refused(f"cell name {cell!r} is not a file name")
-    description = {"cell": cell, "kind": data.get("kind")}
+    kind = data.get("kind")
+    description = {"cell": cell, "kind": kind}
+    if kind in SELECTOR_KINDS and "dnwell" not in data:
+        raise Refused(f"a {kind} description needs a [dnwell] table with ring = \"{SELECTOR_ROLE}\"")
+    if kind == "split_stage_first" and "dnwell" in data:
+        raise Refused("a split_stage_first description has its NMOS on the substrate, "
+                      "so it takes no [dnwell] table")
     if description["kind"] == "conv_ladder":
         stages = data.get("stages")
         if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
@@ -78,7 +92,37 @@ def read_description(path):
         if not isinstance(ring, str) or not ring:
             raise Refused("[dnwell] names no ring net")
         description["dnwell"] = {"ring": ring}
+        if kind in SELECTOR_KINDS:
+            description["dnwell"]["sources"] = read_sources(table)
     return description
+
+
+def read_sources(table):
+    sources = table.get("sources")
+    if sources is None:
+        raise Refused("[dnwell] names no selector sources (the two p-well nets)")
+    if (not isinstance(sources, list) or len(sources) != 2
+            or not all(isinstance(name, str) and name for name in sources)
+            or sources[0] == sources[1]):
+        raise Refused(f"[dnwell] sources must name the two p-well nets, as [\"vla\", \"vlb\"], "
+                      f"not {sources!r}")
+    return tuple(sources)
+
+
+def allowed_role(kind):
+    return SELECTOR_ROLE if kind in SELECTOR_KINDS else RING_ROLE
+
+
+def role_refusal(kind, role):
+    allowed = allowed_role(kind)
+    text = f"[dnwell] ring names {role}, but a ring can only be on {allowed}"
+    if kind in SELECTOR_KINDS:
+        return text + f" in a {kind} description, where a selector pair holds it"
+    if role == SELECTOR_ROLE:
+        where = f" in a {kind} description" if isinstance(kind, str) else ""
+        return text + (f"{where} (a ring on {SELECTOR_ROLE} is held by selectors, "
+                       f"in {' and '.join(SELECTOR_KINDS)} only)")
+    return text
 
 
 def um(value, dbu):
@@ -187,8 +231,11 @@ class Stage:
         # via3 over capm joins the top plate to met4, elsewhere it joins met3 to met4
         layers["via3_capm"] = drawn["via3"] & drawn["capm"]
         layers["via3_met3"] = drawn["via3"] - drawn["capm"]
+        # and via4 over cap2m likewise joins that top plate to met5
+        layers["via4_cap2m"] = drawn["via4"] & drawn["cap2m"]
+        layers["via4_met4"] = drawn["via4"] - drawn["cap2m"]
         for name in ("pwell", "substrate", "pbody", "ntap", "ptap", "ngate", "pgate",
-                     "nsd", "psd", "via3_capm", "via3_met3"):
+                     "nsd", "psd", "via3_capm", "via3_met3", "via4_cap2m", "via4_met4"):
             l2n.register(layers[name], name)
 
         l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"),
@@ -205,6 +252,8 @@ class Stage:
             ("via1", "met1"), ("met2", "via1"), ("via2", "met2"), ("met3", "via2"),
             ("via3_met3", "met3"), ("met4", "via3_met3"),
             ("via3_capm", "capm"), ("met4", "via3_capm"),
+            ("via4_met4", "met4"), ("met5", "via4_met4"),
+            ("via4_cap2m", "cap2m"), ("met5", "via4_cap2m"),
         ]
         for name in {name for pair in joins for name in pair}:
             l2n.connect(layers[name])
@@ -237,6 +286,13 @@ class Stage:
 
     def terminal_count(self, net):
         return self.circuit.net_by_cluster_id(net).terminal_count()
+
+    def channels_on(self, net, kind=None):
+        # source and drain as an unordered pair, as the extraction orients them at random
+        return [(device_kind, terminals, {terminals["S"], terminals["D"]})
+                for device_kind, terminals in self.devices
+                if net in (terminals["S"], terminals["D"])
+                and (kind is None or device_kind == kind)]
 
 
 def resolve_roles(stage, pwell_nets):
@@ -275,7 +331,7 @@ def resolve_roles(stage, pwell_nets):
     return {"vl": vl, "drains": drains, "vh": candidates.pop()}
 
 
-def check_dnwell(stage, dnwell, role):
+def check_dnwell(stage, dnwell, role, sources=None):
     dbu = stage.dbu
     flat = stage.flat
     nwell = flat["nwell"]
@@ -335,6 +391,9 @@ def check_dnwell(stage, dnwell, role):
     if ring is None:
         reasons.append("the deep n-well could not be traced")
         return reasons
+    if role == SELECTOR_ROLE:
+        reasons.extend(check_selector_ring(stage, ring, pwell, sources))
+        return reasons
     if ring == stage.substrate:
         reasons.append(f"ring is on gnd (the substrate), the description names {role}")
         return reasons
@@ -357,6 +416,151 @@ def check_dnwell(stage, dnwell, role):
         where = "on another net"
     reasons.append(f"ring is {where}, the description names {role}")
     return reasons
+
+
+def switching(stage, kind):
+    # devices that can conduct, which leaves out dummies and diode-connected devices
+    for device_kind, terminals in stage.devices:
+        ends = {terminals["S"], terminals["D"]}
+        if device_kind == kind and None not in ends and len(ends) == 2 and terminals["G"] not in ends:
+            yield terminals, ends
+
+
+def pumped_nodes(stage):
+    # the drains of the cross-coupled NMOS pair, each the gate of the other device
+    pairs = {(terminals["G"], end) for terminals, ends in switching(stage, "NMOS") for end in ends}
+    return {end for gate, end in pairs if (end, gate) in pairs}
+
+
+def main_pmos(stage, pumped):
+    # (pumped node, output half, body) of each PMOS between a pumped node and its output,
+    # gated by the other pumped node
+    found = []
+    for terminals, ends in switching(stage, "PMOS"):
+        node = ends & (pumped - {terminals["G"]})
+        if terminals["G"] in pumped and len(node) == 1:
+            found.append((*node, *(ends - node), terminals["B"]))
+    return found
+
+
+def selector_fault(stage, net, wanted, name, wanted_text):
+    reached = set()
+    for _, _, ends in stage.channels_on(net, "PMOS"):
+        reached |= ends - {net}
+    missing = wanted - reached
+    extra = reached - wanted
+    plural = "" if len(extra) == 1 else "s"
+    if not reached:
+        return f"{name} is on no selector pair: no PMOS joins it to {wanted_text}"
+    if missing == wanted:
+        return (f"{name} is on another net: the PMOS on it reach {len(extra)} other net{plural} "
+                f"and none of {wanted_text}")
+    if missing and extra:
+        return (f"a selector source is on another net: the PMOS on the {name} reach "
+                f"{len(wanted) - len(missing)} of {wanted_text} and {len(extra)} other net{plural}")
+    if missing:
+        return (f"the selector pair is incomplete: the PMOS on the {name} reach only "
+                f"{len(wanted) - len(missing)} of {wanted_text}")
+    if extra:
+        return (f"{name} is on another net: besides its selector pair, PMOS join it to "
+                f"{len(extra)} net{plural} other than {wanted_text}")
+    return None
+
+
+def check_selector_ring(stage, ring, pwell, sources):
+    names = " and ".join(sources)
+    named = f", the description names {SELECTOR_ROLE}"
+    if ring == stage.substrate:
+        return [f"ring is on gnd (the substrate){named}"]
+
+    wells = {}
+    for polygon in pwell.each():
+        net = stage.probe("pbody", inner_point(polygon))
+        if net is not None:
+            wells.setdefault(net, polygon)
+    if len(wells) != 2:
+        return [f"it holds {len(wells)} isolated p-well net{'' if len(wells) == 1 else 's'}, "
+                f"but a ring on {SELECTOR_ROLE} needs exactly two ({names})"]
+    if ring in wells:
+        where = place(wells[ring].bbox().p1, stage.dbu)
+        return [f"ring is on one of its p-well nets ({' or '.join(sources)}, the p-well at "
+                f"{where}){named}"]
+
+    if not stage.channels_on(ring):
+        return [f"ring is floating: no source or drain of any device reaches it{named}"]
+    pumped = pumped_nodes(stage)
+    if len(pumped) == 2:
+        if ring in pumped:
+            return [f"ring is on a pumped node (an NMOS drain){named}"]
+        if ring in {output for _, output, _ in main_pmos(stage, pumped)}:
+            return [f"ring is on an output of the stage (a main PMOS source){named}"]
+    if stage.channels_on(ring, "NMOS"):
+        return [f"ring is on an NMOS source or drain{named}"]
+
+    fault = selector_fault(stage, ring, set(wells), "ring", f"its p-well nets ({names})")
+    return [] if fault is None else [fault]
+
+
+def check_split_wells(stage):
+    pumped = pumped_nodes(stage)
+    if len(pumped) != 2:
+        return [f"cannot resolve the pumped nodes: {len(pumped)} nets are drains of a "
+                f"cross-coupled NMOS pair, a split stage has two"]
+    mains = main_pmos(stage, pumped)
+    outputs = {output for _, output, _ in mains}
+
+    # wells that metal joins count once, at their lowest-left polygon
+    outside = stage.flat["nwell"].not_interacting(stage.flat["dnwell"])
+    wells = {}
+    for polygon in sorted(outside.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        net = stage.probe("nwell", inner_point(polygon))
+        if net is None:
+            return [f"the n-well at {place(polygon.bbox().p1, stage.dbu)} could not be traced"]
+        wells.setdefault(net, polygon)
+    holders = [(net, polygon) for net, polygon in wells.items()
+               if any(body == net for _, _, body in mains)]
+    if len(holders) != 2:
+        verb = "holds" if len(holders) == 1 else "hold"
+        return [f"{len(holders)} n-well{'' if len(holders) == 1 else 's'} outside the deep "
+                f"n-wells {verb} a main PMOS, a split stage has exactly two (one for each half)"]
+
+    reasons = []
+    held = []
+    for net, polygon in holders:
+        where = f"n-well at {place(polygon.bbox().p1, stage.dbu)}"
+        halves = {(node, output) for node, output, body in mains if body == net}
+        if len(halves) != 1:
+            reasons.append(f"{where}: it holds the main PMOS of {len(halves)} halves, "
+                           f"a split n-well holds one")
+            continue
+        node, output = halves.pop()
+        held.append(node)
+        reason = split_well_fault(stage, net, node, output, pumped, outputs)
+        if reason is not None:
+            reasons.append(f"{where}: {reason}")
+    if len(held) == 2 and held[0] == held[1]:
+        reasons.append("both split n-wells hold the main PMOS of the same pumped node")
+    return reasons
+
+
+def split_well_fault(stage, net, node, output, pumped, outputs):
+    tail = ", not on the common drain of a selector pair between its pumped node and its output half"
+    if net == stage.substrate:
+        return "n-well is on gnd (the substrate)" + tail
+    if net == output:
+        return "n-well is on its output half alone" + tail
+    if net == node:
+        return "n-well is on its pumped node alone" + tail
+    if not stage.channels_on(net):
+        return "n-well is floating: no source or drain of any device reaches it"
+    if net in pumped:
+        return "n-well is on the other half's pumped node" + tail
+    if net in outputs:
+        return "n-well is on the other half's output" + tail
+    if stage.channels_on(net, "NMOS"):
+        return "n-well is on an NMOS source or drain" + tail
+    return selector_fault(stage, net, {node, output}, "n-well",
+                          "its two nets (pumped node and output half)")
 
 
 def locate_gap(tap, pwell, open_loop):
@@ -392,22 +596,27 @@ def check_file(description_path, gds_dir):
         if len(wells) != expected:
             failures.append(f"FAIL {gds}: {count_text(len(wells))}, the description expects {expected}")
 
+        kind = description["kind"]
         role = None
+        sources = None
         if "dnwell" in description:
             role = description["dnwell"]["ring"]
-            if role != RING_ROLE:
-                failures.append(f"FAIL {description_path}: [dnwell] ring names {role}, "
-                                f"but a ring can only be on {RING_ROLE}")
+            sources = description["dnwell"].get("sources")
+            if role != allowed_role(kind):
+                failures.append(f"FAIL {description_path}: {role_refusal(kind, role)}")
                 role = None
         elif wells:
             failures.append(f"FAIL {gds}: the description has no [dnwell], so no ring net to check")
 
-        if wells and role is not None:
+        if (wells and role is not None) or kind in SPLIT_KINDS:
             stage.extract()
         for dnwell in wells:
             corner = dnwell.bbox().p1
-            for reason in check_dnwell(stage, dnwell, role):
+            for reason in check_dnwell(stage, dnwell, role, sources):
                 failures.append(f"FAIL {gds}: deep n-well at {place(corner, stage.dbu)}: {reason}")
+        if kind in SPLIT_KINDS:
+            for reason in check_split_wells(stage):
+                failures.append(f"FAIL {gds}: {reason}")
     except Refused as refusal:
         failures.append(f"FAIL {gds}: {refusal}")
         return failures, None
@@ -416,7 +625,10 @@ def check_file(description_path, gds_dir):
         return failures, None
     if failures:
         return failures, None
-    return [], f"ok {gds}: {count_text(len(wells))}"
+    summary = count_text(len(wells))
+    if description["kind"] in SPLIT_KINDS:
+        summary += ", 2 split n-wells"
+    return [], f"ok {gds}: {summary}"
 
 
 def count_text(count):

@@ -11,7 +11,9 @@ use crate::prim::mos::Polarity;
 use crate::prim::pair::{self, PairSpec};
 use crate::prim::stack::{self, StackSpec};
 use crate::ladder::LadderSpec;
+use crate::split::{SplitKind, SplitStageSpec};
 use crate::stage::{ConvStageSpec, DeepWellSpec, SwitchesSpec};
+use crate::prim::device::MosSize;
 use crate::tech;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -35,6 +37,7 @@ pub enum Design {
     Mim(MimSpec),
     Switches(SwitchesSpec),
     ConvStage(ConvStageSpec),
+    SplitStage(SplitStageSpec),
     Ladder(LadderSpec),
     Stack(StackSpec),
 }
@@ -46,6 +49,7 @@ impl Design {
             Design::Mim(m) => &m.cell,
             Design::Switches(s) => &s.cell,
             Design::ConvStage(s) => &s.cell,
+            Design::SplitStage(s) => &s.cell,
             Design::Ladder(l) => &l.cell,
             Design::Stack(s) => &s.cell,
         }
@@ -57,6 +61,7 @@ impl Design {
             Design::Mim(m) => m.layout(),
             Design::Switches(s) => s.layout(),
             Design::ConvStage(s) => s.layout(),
+            Design::SplitStage(s) => s.layout(),
             Design::Ladder(l) => l.layout(),
             Design::Stack(s) => s.layout(),
         }
@@ -76,6 +81,7 @@ impl Design {
             Design::Mim(m) => m.netlist(),
             Design::Switches(s) => s.netlist(),
             Design::ConvStage(s) => s.netlist(),
+            Design::SplitStage(s) => s.netlist(),
             Design::Ladder(l) => l.netlist(),
             Design::Stack(s) => s.netlist(),
         }
@@ -209,7 +215,13 @@ pub fn parse(file: &Path, text: &str) -> Result<Design, DesignError> {
         "conv_stage" => Design::ConvStage(parse_conv_stage(&mut r, cell)?),
         "conv_ladder" => Design::Ladder(parse_ladder(&mut r, cell)?),
         "mim_stack" => Design::Stack(parse_stack(&mut r, cell)?),
-        other => return Err(r.err("kind", format!("unknown kind '{other}' (pair, mim_pair, switches, conv_stage, mim_stack, conv_ladder)"))),
+        "split_stage_first" => Design::SplitStage(parse_split_stage(&mut r, cell, SplitKind::First)?),
+        "split_stage_upper" => Design::SplitStage(parse_split_stage(&mut r, cell, SplitKind::Upper)?),
+        "plain_stage_last" => Design::SplitStage(parse_split_stage(&mut r, cell, SplitKind::Last)?),
+        other => return Err(r.err(
+            "kind",
+            format!("unknown kind '{other}' (pair, mim_pair, switches, conv_stage, mim_stack, conv_ladder, split_stage_first, split_stage_upper, plain_stage_last)"),
+        )),
     };
     r.finish()?;
     Ok(design)
@@ -224,7 +236,8 @@ enum Rail {
     Body,
 }
 
-fn parse_pair(r: &mut Reader, cell: String, rail: Rail) -> Result<PairSpec, DesignError> {
+/// The device and its channel: model, L and finger width.
+fn parse_channel(r: &mut Reader) -> Result<(Polarity, i64, i64), DesignError> {
     let device = r.string("device")?;
     let polarity = match device.as_str() {
         "sky130_fd_pr__nfet_01v8_lvt" => Polarity::N,
@@ -253,6 +266,11 @@ fn parse_pair(r: &mut Reader, cell: String, rail: Rail) -> Result<PairSpec, Desi
             format!("{} um leaves no room for the drawn contacts (1 um least)", finger_w as f64 / 1000.0),
         ));
     }
+    Ok((polarity, l, finger_w))
+}
+
+fn parse_pair(r: &mut Reader, cell: String, rail: Rail) -> Result<PairSpec, DesignError> {
+    let (polarity, l, finger_w) = parse_channel(r)?;
     let fingers = r.count("fingers", 2)?;
     if fingers % 2 != 0 {
         return Err(r.err("fingers", format!("{fingers} is odd; fingers come in pairs around a shared drain")));
@@ -480,10 +498,11 @@ fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {
         "interleaved" => mim::Placement::Interleaved,
         other => return Err(r.err("placement", format!("unknown placement '{other}' (common_centroid, interleaved)"))),
     };
-    if columns % 2 != 0 {
+    // common centroid alternates the halves between the rows too, so an odd count still splits evenly
+    if columns % 2 != 0 && placement == mim::Placement::Interleaved {
         return Err(r.err(
             "columns",
-            format!("{columns} columns split unevenly between the halves; the count must be even"),
+            format!("{columns} interleaved columns split unevenly between the halves; the count must be even"),
         ));
     }
     let dummies = r.boolean("dummies")?;
@@ -548,4 +567,201 @@ fn parse_stack_units(r: &mut Reader, cell: String, net: String) -> Result<StackS
         rows,
         net,
     })
+}
+
+/// A transistor drawn alone: fingers in units of two round a shared drain, with dummies.
+fn parse_single(r: &mut Reader, want: Polarity) -> Result<MosSize, DesignError> {
+    let (polarity, l, finger_w) = parse_channel(r)?;
+    if polarity != want {
+        let what = if want == Polarity::N { "an nmos" } else { "a pmos" };
+        return Err(r.err("device", format!("{} is not {what} device", polarity.model())));
+    }
+    let fingers = r.count("fingers", 2)?;
+    if fingers % 2 != 0 {
+        return Err(r.err("fingers", format!("{fingers} is odd; fingers come in pairs around a shared drain")));
+    }
+    let dummies = r.count("dummies", 1)?;
+    Ok(MosSize { polarity, l, finger_w, fingers, dummies, placement: None })
+}
+
+/// A selector pair's size and the two nets that it chooses between, which must be `want`.
+fn parse_selector(r: &mut Reader, kind: SplitKind, want: [&str; 2], well: &str) -> Result<MosSize, DesignError> {
+    let (polarity, l, finger_w) = parse_channel(r)?;
+    if polarity != Polarity::P {
+        return Err(r.err("device", format!("{} is not a pmos device; a selector sits in the n-well that it drives", polarity.model())));
+    }
+    let fingers = r.count("fingers", 1)?;
+    let sources = match r.get("sources")? {
+        toml::Value::Array(items) => items,
+        other => return Err(r.err("sources", format!("expected a list of two nets, found {}", other.type_str()))),
+    };
+    let mut nets = Vec::new();
+    for item in &sources {
+        let toml::Value::String(net) = item else {
+            return Err(r.err("sources", format!("expected a list of two nets, found a {} in it", item.type_str())));
+        };
+        if !kind.nets().contains(&net.as_str()) {
+            return Err(r.err("sources", format!("'{net}' is not a net of a {} ({})", kind.name(), kind.nets().join(", "))));
+        }
+        nets.push(net.as_str());
+    }
+    nets.sort();
+    let mut wanted = want.to_vec();
+    wanted.sort();
+    if nets != wanted {
+        return Err(r.err(
+            "sources",
+            format!("[{}] is not [{}]; the selectors hold {well} at the higher of {} and {}", nets.join(", "), want.join(", "), want[0], want[1]),
+        ));
+    }
+    Ok(MosSize { polarity, l, finger_w, fingers, dummies: 0, placement: None })
+}
+
+fn parse_split_stage(r: &mut Reader, cell: String, kind: SplitKind) -> Result<SplitStageSpec, DesignError> {
+    let stage = kind.name();
+    let has = |r: &Reader, key: &str| r.table.contains_key(key);
+    if kind.deep() && !has(r, "dnwell") {
+        return Err(r.err("dnwell", format!("missing; a {stage} has its NMOS in isolated p-wells, which need a deep n-well")));
+    }
+    if !kind.deep() && has(r, "dnwell") {
+        return Err(r.err("dnwell", format!("a {stage} has its NMOS on the substrate and no deep n-well")));
+    }
+    if !kind.split() {
+        if has(r, "split") {
+            return Err(r.err("split", format!("a {stage} has no split capacitor; its PMOS feed out")));
+        }
+        if has(r, "selector") {
+            return Err(r.err("selector", format!("a {stage} has no split n-wells to select; its n-well is on out")));
+        }
+    }
+
+    // nmos
+    let nmos = if kind.deep() {
+        let mut sub = r.table("nmos")?;
+        let size = parse_single(&mut sub, Polarity::N)?;
+        let body = sub.net("body")?;
+        if body != "vla" {
+            return Err(sub.err(
+                "body",
+                format!("'{body}' is not vla; each NMOS of a {stage} sits in a p-well of its own on its source (vla for mn1, and vlb for mn2)"),
+            ));
+        }
+        sub.finish()?;
+        size
+    } else {
+        let pair = parse_stage_nmos(r, &cell, "gnd", |other| {
+            format!("'{other}' is not gnd; the NMOS of a {stage} sit on the substrate, which is gnd, and their sources go there too")
+        })?;
+        MosSize {
+            polarity: pair.polarity,
+            l: pair.l,
+            finger_w: pair.finger_w,
+            fingers: pair.fingers,
+            dummies: pair.dummies,
+            placement: Some(pair.placement),
+        }
+    };
+
+    // pmos and auxiliary pmos
+    let well = if kind.split() { "nwa" } else { "out" };
+    let mut sub = r.table("pmos")?;
+    let pmos = if kind.split() {
+        parse_single(&mut sub, Polarity::P)?
+    } else {
+        let pair = parse_pair(&mut sub, format!("{cell}_pmos"), Rail::Body)?;
+        if pair.polarity != Polarity::P {
+            return Err(sub.err("device", format!("{} is not a pmos device", pair.polarity.model())));
+        }
+        MosSize {
+            polarity: pair.polarity,
+            l: pair.l,
+            finger_w: pair.finger_w,
+            fingers: pair.fingers,
+            dummies: pair.dummies,
+            placement: Some(pair.placement),
+        }
+    };
+    if kind.split() {
+        let body = sub.net("body")?;
+        if body != well {
+            return Err(sub.err("body", format!("'{body}' is not nwa; mp1 sits in the n-well of its half, nwa, which its selectors hold")));
+        }
+    } else if sub.table.get("body").and_then(|v| v.as_str()) != Some(well) {
+        return Err(sub.err("body", format!("the pair of a {stage} sits in the n-well on out, with its sources")));
+    }
+    sub.finish()?;
+
+    let mut sub = r.table("aux")?;
+    let aux = parse_single(&mut sub, Polarity::P)?;
+    let body = sub.net("body")?;
+    if body != well {
+        let whose = if kind.split() { "its half, nwa for mpa1" } else { "the stage, on out" };
+        return Err(sub.err("body", format!("'{body}' is not {well}; an auxiliary PMOS sits in the n-well of {whose}")));
+    }
+    sub.finish()?;
+
+    // selectors of the split n-wells
+    let selector = if kind.split() {
+        let mut sub = r.table("selector")?;
+        let well = sub.net("well")?;
+        if well != "nwa" {
+            return Err(sub.err("well", format!("'{well}' is not nwa; the selectors hold the n-well of half a, and half b mirrors them on nwb")));
+        }
+        let size = parse_selector(&mut sub, kind, ["a", "vha"], "nwa")?;
+        sub.finish()?;
+        Some(size)
+    } else {
+        None
+    };
+
+    // deep n-well and its selectors
+    let deep_selector = if kind.deep() {
+        let mut sub = r.table("dnwell")?;
+        let ring = sub.net("ring")?;
+        if ring != "dnw" {
+            return Err(sub.err(
+                "ring",
+                format!("'{ring}' is not dnw; the ring of a {stage} sits on the common drain of its selector pair, which follows the higher of vla and vlb"),
+            ));
+        }
+        let guard = sub.net("guard")?;
+        if guard != "gnd" {
+            return Err(sub.err("guard", format!("'{guard}' is not gnd; a p-tap outside the deep n-well is on the substrate, which is gnd")));
+        }
+        let size = parse_selector(&mut sub, kind, ["vla", "vlb"], "dnw")?;
+        sub.finish()?;
+        Some(size)
+    } else {
+        None
+    };
+
+    let pump = parse_pump(r, &cell)?;
+    let split = if kind.split() {
+        let mut sub = r.table("split")?;
+        if let Some(toml::Value::Integer(0)) = sub.table.get("units") {
+            return Err(sub.err("units", "0 units; each split half needs at least one unit"));
+        }
+        let mut split = parse_mim(&mut sub, format!("{cell}_split"))?;
+        sub.finish()?;
+        split.bottom = ["inp".into(), "inn".into()];
+        split.top = ["vhb".into(), "vha".into()];
+        Some(split)
+    } else {
+        None
+    };
+
+    let spec = SplitStageSpec {
+        cell,
+        kind,
+        nmos,
+        pmos,
+        aux,
+        selector,
+        deep_selector,
+        pump,
+        split,
+    };
+    spec.check_arrays().map_err(|(key, reason)| r.err(key, reason))?;
+    spec.draw().map_err(|reason| r.err("pump", reason))?;
+    Ok(spec)
 }

@@ -4,6 +4,7 @@ pub mod ladder;
 pub mod model;
 pub mod netlist;
 pub mod prim;
+pub mod split;
 pub mod stage;
 pub mod tech;
 pub mod write;

@@ -1,3 +1,4 @@
+pub mod device;
 pub mod mim;
 pub mod mos;
 pub mod pair;

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use hue_ladder::design::{self, Design};
-use hue_ladder::tech::GRID;
+use hue_ladder::tech::{Layer, GRID};
 use hue_ladder::write;
 
 fn root() -> PathBuf {
@@ -96,6 +96,9 @@ fn every_port_is_on_metal_in_the_top_cell() {
         ("designs/pmos_pair_well.toml", vec!["a", "b", "vh", "vw"]),
         ("designs/nmos_pair_body.toml", vec!["a", "b", "vl", "vb"]),
         ("designs/reservoir_test.toml", vec!["out", "gnd"]),
+        ("designs/split_stage_first.toml", vec!["inp", "inn", "vha", "vhb", "gnd"]),
+        ("designs/split_stage_upper.toml", vec!["inp", "inn", "vla", "vlb", "vha", "vhb", "gnd"]),
+        ("designs/plain_stage_last.toml", vec!["inp", "inn", "vla", "vlb", "out", "gnd"]),
     ] {
         let d = load(rel);
         let cell = d.layout();
@@ -196,6 +199,19 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/stack_net_name.toml", "net", "not a net name"),
         ("tests/cases/bad/stack_upper_device.toml", "device_upper", "is not sky130_fd_pr__cap_mim_m3_2"),
         ("tests/cases/bad/stack_zero_rows.toml", "rows", "0 is out of range"),
+        ("tests/cases/bad/split_zero_units.toml", "split.units", "at least one unit"),
+        ("tests/cases/bad/split_selector_foreign_net.toml", "selector.sources", "'vhc' is not a net of a split_stage_upper"),
+        ("tests/cases/bad/split_selector_wrong_pair.toml", "selector.sources", "[a, b] is not [a, vha]"),
+        ("tests/cases/bad/split_selector_sources_text.toml", "selector.sources", "expected a list of two nets"),
+        ("tests/cases/bad/split_upper_no_dnwell.toml", "dnwell", "missing; a split_stage_upper has its NMOS in isolated p-wells"),
+        ("tests/cases/bad/split_first_with_dnwell.toml", "dnwell", "on the substrate and no deep n-well"),
+        ("tests/cases/bad/plain_with_split.toml", "split", "has no split capacitor"),
+        ("tests/cases/bad/plain_with_selector.toml", "selector", "no split n-wells to select"),
+        ("tests/cases/bad/split_aux_body.toml", "aux.body", "'vha' is not nwa"),
+        ("tests/cases/bad/split_mp_body_vha.toml", "pmos.body", "'vha' is not nwa"),
+        ("tests/cases/bad/split_nmos_body_vlb.toml", "nmos.body", "'vlb' is not vla"),
+        ("tests/cases/bad/split_ring_on_vha.toml", "dnwell.ring", "'vha' is not dnw"),
+        ("tests/cases/bad/split_odd_interleaved.toml", "split.columns", "split unevenly"),
     ];
     for (file, key, reason) in cases {
         let out = scratch("bad");
@@ -496,5 +512,51 @@ fn ladder_chains_its_stages_and_draws_every_capacitor() {
         let mut labels: Vec<&str> = cell_layout.ports.iter().map(|p| p.name.as_str()).collect();
         labels.sort();
         assert_eq!(labels, ["gnd", "inn", "inp", "out"]);
+    }
+}
+
+fn mos_line<'a>(spice: &'a str, name: &str) -> &'a str {
+    spice.lines().find(|l| l.starts_with(&format!("X{name} "))).unwrap_or_else(|| panic!("no X{name}"))
+}
+
+#[test]
+fn split_sizes_come_from_the_description() {
+    let text = fs::read_to_string(root().join("designs/split_stage_upper.toml")).unwrap();
+    let changed = text
+        .replace("fingers = 4\ndummies = 1\nbody = \"nwa\"", "fingers = 6\ndummies = 1\nbody = \"nwa\"")
+        .replace("fingers = 1\nwell = \"nwa\"", "fingers = 2\nwell = \"nwa\"")
+        .replace("units = 3\ncolumns = 3", "units = 4\ncolumns = 4")
+        .replace("sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 1.0", "sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 0.5");
+    assert_ne!(changed, text);
+    let d = design::parse(Path::new("sized.toml"), &changed).expect("a legal sizing");
+    let spice = d.netlist().to_spice();
+    assert!(mos_line(&spice, "pa1").ends_with("W=15 L=1 nf=6"), "{spice}");
+    assert!(mos_line(&spice, "sa2").ends_with("W=5 L=1 nf=2"), "{spice}");
+    assert!(mos_line(&spice, "sd1").ends_with("W=2.5 L=0.5 nf=1"), "{spice}");
+    assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1a")).count(), 4);
+    assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1b")).count(), 4);
+    let cell = d.layout();
+    assert_eq!(cell.on_layer(Layer::Capm).count(), 12 + 8);
+}
+
+#[test]
+fn split_stages_hold_the_reference_devices() {
+    for (cell, wells, nwells) in [
+        ("split_stage_first", 0, true),
+        ("split_stage_upper", 1, true),
+        ("plain_stage_last", 1, false),
+    ] {
+        let d = load(&format!("designs/{cell}.toml"));
+        let spice = d.netlist().to_spice();
+        let deep = if wells == 1 { ("vla", "vlb") } else { ("gnd", "gnd") };
+        assert_eq!(mos_line(&spice, "mn1").split(' ').take(5).collect::<Vec<_>>(), ["Xmn1", "a", "b", deep.0, deep.0]);
+        assert_eq!(mos_line(&spice, "mn2").split(' ').take(5).collect::<Vec<_>>(), ["Xmn2", "b", "a", deep.1, deep.1]);
+        let (vha, nwa) = if nwells { ("vha", "nwa") } else { ("out", "out") };
+        assert_eq!(mos_line(&spice, "pa1").split(' ').take(5).collect::<Vec<_>>(), ["Xpa1", vha, vha, "a", nwa]);
+        assert_eq!(spice.contains("Xsa1 nwa vha a nwa "), nwells, "{cell}");
+        assert_eq!(spice.contains("Xsd1 dnw vlb vla dnw "), wells == 1, "{cell}");
+        assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1b") && l.contains(" vha inn ")).count(), if nwells { 3 } else { 0 });
+        let layout = d.layout();
+        assert_eq!(layout.on_layer(Layer::Dnwell).count(), wells, "{cell}");
     }
 }

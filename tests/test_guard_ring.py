@@ -16,6 +16,14 @@ REQUIRED = {
     "tap_out_180", "tap_out_175", "nwell_gap", "tap_gap", "bare_side", "no_ring",
     "ring_floating", "ring_on_gnd", "ring_on_vl", "ring_on_next_vh",
     "two_dnwells", "no_dnwell", "role_vl",
+    "ring_through_met5", "ring_through_cap2m", "conv_role_dnw",
+    "split_upper", "split_first", "plain_last", "dnw_through_met5", "dnw_through_cap2m",
+    "dnw_on_vla", "dnw_on_vlb", "dnw_on_gnd", "dnw_on_out", "dnw_on_next_half",
+    "dnw_floating", "dnw_no_selectors", "dnw_one_selector", "dnw_selector_on_pumped",
+    "dnw_one_pwell_net", "dnw_three_pwells", "split_well_on_vha", "split_well_floating",
+    "split_well_selector_on_gnd", "split_wells_joined", "split_wells_three",
+    "split_wells_joined_and_extra", "split_halves_same_node", "split_no_nmos",
+    "split_role_vh", "plain_role_vh", "sources_missing", "sources_one", "sources_text",
 }
 
 

@@ -7,6 +7,7 @@ import unittest
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 SCRIPT = os.path.join(ROOT, "checks", "netgen_compare.sh")
 REFERENCE = os.path.join(ROOT, "reference", "conv_stage.spice")
+SPLIT_REFERENCE = os.path.join(ROOT, "reference", "split_stage.spice")
 CASES = os.path.join(ROOT, "tests", "cases", "reference")
 # netlists written by make, or GENERATED_NETLISTS for a trial run
 GENERATED = os.path.abspath(os.environ.get("GENERATED_NETLISTS",
@@ -14,6 +15,18 @@ GENERATED = os.path.abspath(os.environ.get("GENERATED_NETLISTS",
 
 FIRST = "conv_stage_first"
 UPPER = "conv_stage_upper"
+SPLIT_FIRST = "split_stage_first"
+SPLIT_UPPER = "split_stage_upper"
+LAST = "plain_stage_last"
+
+# cell: the reference that holds it
+REFERENCES = {
+    FIRST: REFERENCE,
+    UPPER: REFERENCE,
+    SPLIT_FIRST: SPLIT_REFERENCE,
+    SPLIT_UPPER: SPLIT_REFERENCE,
+    LAST: SPLIT_REFERENCE,
+}
 
 # case: (cell it breaks, words the failure must give)
 BAD = {
@@ -24,6 +37,11 @@ BAD = {
     "upper_ports_reordered": (UPPER, "ports differ"),
     "upper_gnd_pin_missing": (UPPER, "ports differ"),
     "pump_unit_missing": (UPPER, "property errors"),
+    "split_aux_reading_a": (SPLIT_FIRST, "Netlists do not match"),
+    "split_half_same_line": (SPLIT_FIRST, "Netlists do not match"),
+    "split_mp1_well_on_vha": (SPLIT_UPPER, "Netlists do not match"),
+    "split_half_unit_missing": (SPLIT_UPPER, "property errors"),
+    "split_selector_source_swapped": (LAST, "Netlists do not match"),
 }
 
 
@@ -63,24 +81,31 @@ class NetgenCompare(unittest.TestCase):
 
     # good reference
     def test_reference_matches(self):
-        for cell in (FIRST, UPPER):
+        for cell, reference in REFERENCES.items():
             with self.subTest(cell=cell):
-                code, output = self.compare(generated(cell), REFERENCE, cell)
+                code, output = self.compare(generated(cell), reference, cell)
                 self.assertEqual(code, 0, output)
                 self.assertEqual(output.strip(), f"reference: {cell} matches")
                 report = os.path.join(self.scratch.name, "build", "reference", cell + ".out")
                 self.assertTrue(os.path.getsize(report) > 0, report)
 
     def test_reference_header_spelling(self):
-        with open(REFERENCE) as handle:
-            text = handle.read()
-        text = text.replace(".subckt conv_stage_upper inp inn vl vh gnd",
-                            ".SUBCKT conv_stage_upper inp inn\n+ vl vh gnd")
-        variant = os.path.join(self.scratch.name, "continued.spice")
-        with open(variant, "w") as handle:
-            handle.write(text)
-        code, output = self.compare(generated(UPPER), variant, UPPER)
-        self.assertEqual(code, 0, output)
+        headers = {
+            UPPER: ("inp inn vl vh gnd", "inp inn\n+ vl vh gnd"),
+            SPLIT_UPPER: ("inp inn vla vlb vha vhb gnd", "inp inn vla\n+ vlb vha\n+ vhb gnd"),
+        }
+        for cell, (ports, continued) in headers.items():
+            with self.subTest(cell=cell):
+                with open(REFERENCES[cell]) as handle:
+                    text = handle.read()
+                header = f".subckt {cell} {ports}\n"
+                self.assertEqual(text.count(header), 1)
+                text = text.replace(header, f".SUBCKT {cell} {continued}\n")
+                variant = os.path.join(self.scratch.name, cell + "_continued.spice")
+                with open(variant, "w") as handle:
+                    handle.write(text)
+                code, output = self.compare(generated(cell), variant, cell)
+                self.assertEqual(code, 0, output)
 
     # bad references
     def test_every_case_is_listed(self):
@@ -97,13 +122,15 @@ class NetgenCompare(unittest.TestCase):
                 code, output = self.compare(generated(cell), path, cell)
                 self.assertFails(code, output, cell, words)
 
-    def test_bad_references_keep_the_other_cell(self):
+    def test_bad_references_keep_the_other_cells(self):
         for name, (cell, _) in sorted(BAD.items()):
-            other = UPPER if cell == FIRST else FIRST
-            with self.subTest(case=name):
-                path = os.path.join(CASES, name + ".spice")
-                code, output = self.compare(generated(other), path, other)
-                self.assertEqual(code, 0, output)
+            others = [other for other, reference in REFERENCES.items()
+                      if reference == REFERENCES[cell] and other != cell]
+            path = os.path.join(CASES, name + ".spice")
+            for other in others:
+                with self.subTest(case=name, cell=other):
+                    code, output = self.compare(generated(other), path, other)
+                    self.assertEqual(code, 0, output)
 
     # inputs that cannot be compared
     def test_missing_generated_netlist(self):

@@ -47,11 +47,14 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | pmos_pair_well | pmos_pair with its n-well on its own net | a, b, vh, vw |
 | nmos_pair_body | the least NMOS pair with its body taps on their own net | a, b, vl, vb |
 | reservoir_test | stacked reservoir test array, 2 x 2 units of 30 x 30 um cap_mim_m3_2 over cap_mim_m3_1 | out, gnd |
+| split_stage_first | first split stage of the auxiliary-path ladder: NMOS pair on the substrate, each split half in its own selector-held n-well | inp, inn, vha, vhb, gnd |
+| split_stage_upper | upper split stage: each NMOS in its own p-well inside one deep n-well held by a selector pair | inp, inn, vla, vlb, vha, vhb, gnd |
+| plain_stage_last | plain last stage: NMOS as in split_stage_upper, both PMOS and auxiliary PMOS on out | inp, inn, vla, vlb, out, gnd |
 | ccdd_conv2, ccdd_conv3, ccdd_conv4 | conventional ladders of 2, 3 and 4 stages with storage and output reservoir inside | inp, inn, out, gnd |
 
 The pairs, the pump pair and the stacked reservoir array are described in "Central cells of the stage"
-(`docs/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`),
-and the tiler in "Conventional ladders" (`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn
+(`docs/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`), the
+stages of the auxiliary-path ladder in "Split stages" (`docs/split_stages.md`), and the tiler in "Conventional ladders" (`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn
 ccdd_conv3 against the plan's budget, and "CI budget" (`docs/budget.md`) the measured cost of CI.
 
 `hue-ladder model RUN_FILE` evaluates the hand model (equations 7 and 12 of the reference) from the run file
@@ -63,7 +66,7 @@ across any transistor and the worst forward bias of any well junction. The basel
 "Baseline: the conventional three-stage ladder" (`docs/baseline.md`).
 
 `make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the
-committed conventional stage netlists with `reference/conv_stage.spice` through netgen. It also runs three stages
+committed stage netlists with `reference/conv_stage.spice` and `reference/split_stage.spice` through netgen. It also runs three stages
 of `reference/split_stage.spice`, the split and plain stages of the auxiliary-path ladder, in ngspice at tt, and
 fails unless that run settles. Both are part of `make check`. "Circuit of the stages" (`docs/circuit.md`)
 explains the stages as the project reads them from the paper, and "Topology study of the split-capacitor and

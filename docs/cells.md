@@ -44,7 +44,8 @@ stages of "Conventional stages" put the NMOS body on the substrate or in a deep 
 
 This serves the upper stages, whose NMOS body is an isolated p-well, and the split stages, where each half needs
 its own well on its own net (design review finding R1). A split stage's two PMOS have their sources on different
-nodes, so they can't share a diffusion, and that form of the generator comes with the split stage.
+nodes, so they can't share a diffusion. The split stages draw each of them alone in an array of its own, with
+the body track on the half's n-well ("Split stages").
 
 The body track needs columns tall enough for a one-via track and a one-via rail track side by side. NMOS fingers
 of 1.0 um at L = 0.35 um leave 0.65 um of column, which is too short, and the description is refused with the key

@@ -88,7 +88,8 @@ role that can't be resolved, fail the check.
 
 ## Reference netlists
 
-`reference/conv_stage.spice` holds the two stages written by hand from the device table of the plan.
+`reference/conv_stage.spice` holds the two stages written by hand from the device table of the plan, and
+`reference/split_stage.spice` the three stages of the auxiliary-path ladder ("Split stages").
 `make reference` compares each with the netlist that the compiler writes into `netlists/`, using netgen with
 the kit's setup, and also compares the port order, which netgen does not. A stage passes only if netgen finds a
 unique match with equivalent pin lists.
