@@ -296,18 +296,7 @@ class Stage:
 
 
 def resolve_roles(stage, pwell_nets):
-    def active(kind):
-        found = []
-        for device_kind, terminals in stage.devices:
-            if device_kind != kind:
-                continue
-            channel = {terminals["S"], terminals["D"]}
-            if None in channel or terminals["G"] in channel:
-                continue
-            found.append((terminals, channel))
-        return found
-
-    nmos = [(t, c) for t, c in active("NMOS") if t["B"] in pwell_nets]
+    nmos = [(t, c) for t, c in switching(stage, "NMOS") if t["B"] in pwell_nets]
     if not nmos:
         raise Refused("cannot resolve vl: no NMOS in the isolated p-well")
     common = set.intersection(*(channel for _, channel in nmos))
@@ -322,7 +311,7 @@ def resolve_roles(stage, pwell_nets):
                       "every source and drain on vl")
 
     candidates = set()
-    for _, channel in active("PMOS"):
+    for _, channel in switching(stage, "PMOS"):
         if channel & drains:
             candidates |= channel - drains
     if len(candidates) != 1:

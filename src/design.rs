@@ -236,6 +236,16 @@ enum Rail {
     Body,
 }
 
+/// Fingers of one device, in pairs round a shared drain, and the dummies at each end.
+fn parse_fingers(r: &mut Reader) -> Result<(u32, u32), DesignError> {
+    let fingers = r.count("fingers", 2)?;
+    if fingers % 2 != 0 {
+        return Err(r.err("fingers", format!("{fingers} is odd; fingers come in pairs around a shared drain")));
+    }
+    let dummies = r.count("dummies", 1)?;
+    Ok((fingers, dummies))
+}
+
 /// The device and its channel: model, L and finger width.
 fn parse_channel(r: &mut Reader) -> Result<(Polarity, i64, i64), DesignError> {
     let device = r.string("device")?;
@@ -271,11 +281,7 @@ fn parse_channel(r: &mut Reader) -> Result<(Polarity, i64, i64), DesignError> {
 
 fn parse_pair(r: &mut Reader, cell: String, rail: Rail) -> Result<PairSpec, DesignError> {
     let (polarity, l, finger_w) = parse_channel(r)?;
-    let fingers = r.count("fingers", 2)?;
-    if fingers % 2 != 0 {
-        return Err(r.err("fingers", format!("{fingers} is odd; fingers come in pairs around a shared drain")));
-    }
-    let dummies = r.count("dummies", 1)?;
+    let (fingers, dummies) = parse_fingers(r)?;
     let placement = match r.string("placement")?.as_str() {
         "common_centroid" => {
             if (fingers / 2) % 2 != 0 {
@@ -371,12 +377,17 @@ fn parse_deep_well(r: &mut Reader) -> Result<DeepWellSpec, DesignError> {
             format!("'{ring}' is not vh; the ring must stay above both the p-well at vl and the substrate at every phase, and vh is the net that the stage draws to it"),
         ));
     }
+    let guard = parse_guard(&mut sub)?;
+    sub.finish()?;
+    Ok(DeepWellSpec { ring, guard })
+}
+
+fn parse_guard(sub: &mut Reader) -> Result<String, DesignError> {
     let guard = sub.net("guard")?;
     if guard != "gnd" {
         return Err(sub.err("guard", format!("'{guard}' is not gnd; a p-tap outside the deep n-well is on the substrate, which is gnd")));
     }
-    sub.finish()?;
-    Ok(DeepWellSpec { ring, guard })
+    Ok(guard)
 }
 
 /// The [nmos] table of a stage, whose body and sources must be on `want`.
@@ -576,11 +587,7 @@ fn parse_single(r: &mut Reader, want: Polarity) -> Result<MosSize, DesignError> 
         let what = if want == Polarity::N { "an nmos" } else { "a pmos" };
         return Err(r.err("device", format!("{} is not {what} device", polarity.model())));
     }
-    let fingers = r.count("fingers", 2)?;
-    if fingers % 2 != 0 {
-        return Err(r.err("fingers", format!("{fingers} is odd; fingers come in pairs around a shared drain")));
-    }
-    let dummies = r.count("dummies", 1)?;
+    let (fingers, dummies) = parse_fingers(r)?;
     Ok(MosSize { polarity, l, finger_w, fingers, dummies, placement: None })
 }
 
@@ -652,43 +659,29 @@ fn parse_split_stage(r: &mut Reader, cell: String, kind: SplitKind) -> Result<Sp
         let pair = parse_stage_nmos(r, &cell, "gnd", |other| {
             format!("'{other}' is not gnd; the NMOS of a {stage} sit on the substrate, which is gnd, and their sources go there too")
         })?;
-        MosSize {
-            polarity: pair.polarity,
-            l: pair.l,
-            finger_w: pair.finger_w,
-            fingers: pair.fingers,
-            dummies: pair.dummies,
-            placement: Some(pair.placement),
-        }
+        MosSize::from(&pair)
     };
 
     // pmos and auxiliary pmos
     let well = if kind.split() { "nwa" } else { "out" };
     let mut sub = r.table("pmos")?;
     let pmos = if kind.split() {
-        parse_single(&mut sub, Polarity::P)?
+        let size = parse_single(&mut sub, Polarity::P)?;
+        let body = sub.net("body")?;
+        if body != well {
+            return Err(sub.err("body", format!("'{body}' is not nwa; mp1 sits in the n-well of its half, nwa, which its selectors hold")));
+        }
+        size
     } else {
         let pair = parse_pair(&mut sub, format!("{cell}_pmos"), Rail::Body)?;
         if pair.polarity != Polarity::P {
             return Err(sub.err("device", format!("{} is not a pmos device", pair.polarity.model())));
         }
-        MosSize {
-            polarity: pair.polarity,
-            l: pair.l,
-            finger_w: pair.finger_w,
-            fingers: pair.fingers,
-            dummies: pair.dummies,
-            placement: Some(pair.placement),
+        if pair.body != well {
+            return Err(sub.err("body", format!("'{}' is not out; the pair of a {stage} sits in the n-well on out, with its sources", pair.body)));
         }
+        MosSize::from(&pair)
     };
-    if kind.split() {
-        let body = sub.net("body")?;
-        if body != well {
-            return Err(sub.err("body", format!("'{body}' is not nwa; mp1 sits in the n-well of its half, nwa, which its selectors hold")));
-        }
-    } else if sub.table.get("body").and_then(|v| v.as_str()) != Some(well) {
-        return Err(sub.err("body", format!("the pair of a {stage} sits in the n-well on out, with its sources")));
-    }
     sub.finish()?;
 
     let mut sub = r.table("aux")?;
@@ -724,10 +717,7 @@ fn parse_split_stage(r: &mut Reader, cell: String, kind: SplitKind) -> Result<Sp
                 format!("'{ring}' is not dnw; the ring of a {stage} sits on the common drain of its selector pair, which follows the higher of vla and vlb"),
             ));
         }
-        let guard = sub.net("guard")?;
-        if guard != "gnd" {
-            return Err(sub.err("guard", format!("'{guard}' is not gnd; a p-tap outside the deep n-well is on the substrate, which is gnd")));
-        }
+        parse_guard(&mut sub)?;
         let size = parse_selector(&mut sub, kind, ["vla", "vlb"], "dnw")?;
         sub.finish()?;
         Some(size)

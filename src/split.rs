@@ -13,8 +13,7 @@ use crate::prim::device::{MosSize, Nets};
 use crate::prim::mim::MimSpec;
 use crate::prim::mos::{MosArray, Route};
 use crate::prim::pair::PairSpec;
-use crate::prim::ring::{self, Tap};
-use crate::stage::via_pair;
+use crate::stage::{guarded_deep_well, via_pair, HOLE_CLEAR, RISER_CLEAR, RISER_W};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -80,15 +79,9 @@ pub struct SplitStageSpec {
     pub split: Option<MimSpec>,
 }
 
-// from a well's devices to the edge of an isolated p-well
-const HOLE_CLEAR: i64 = 300;
-const GUARD_CLEAR: i64 = 300;
-const GUARD_PAD: i64 = 2000;
 // NMOS taps to the n-well of the PMOS in the first stage
 const SUBSTRATE_GAP: i64 = 1500;
 const NWELL_SPACE: i64 = 1270; // nwell.2a
-const RISER_W: i64 = 600;
-const RISER_CLEAR: i64 = 500;
 const TRACK_W: i64 = 600;
 const TRACK_SPACE: i64 = 500;
 const BAND_CLEAR: i64 = 1000;
@@ -111,7 +104,7 @@ fn mos(name: &str, size: &MosSize, drain: &str, gate: &str, source: &str, body: 
     }
 }
 
-/// An array of the switch row with the nets that leave it.
+/// An array of the switch row with the nets that leave it for the band.
 struct Block {
     cell: Cell,
     /// The top strap, which rises straight up.
@@ -123,21 +116,21 @@ struct Block {
 }
 
 impl Block {
-    fn new(array: &MosArray, name: &str, top: bool, bottom: bool, rail: bool) -> Block {
+    /// A strap or the rail leaves the array where its net has a track in the band.
+    fn new(array: &MosArray, name: &str, tracks: &[&str]) -> Block {
         let cell = array.draw(name);
-        let find = |net: &str, layer: Layer, wanted: bool| {
-            if !wanted {
+        let leaves = |net: &str, route: Route, layer: Layer| {
+            let used = route == Route::Rail || array.gates.contains(&route) || array.columns.contains(&route);
+            if !used || !tracks.contains(&net) {
                 return None;
             }
             let port = cell.ports.iter().find(|p| p.name == net && p.layer == layer).expect("array port");
             Some((net.to_string(), port.rect))
         };
-        Block {
-            top: find(&array.top_net, Layer::Met1, top),
-            bottom: find(&array.bottom_net, Layer::Met1, bottom),
-            rail: find(&array.rail_net, Layer::Met2, rail),
-            cell: cell.clone(),
-        }
+        let top = leaves(&array.top_net, Route::Top, Layer::Met1);
+        let bottom = leaves(&array.bottom_net, Route::Bottom, Layer::Met1);
+        let rail = leaves(&array.rail_net, Route::Rail, Layer::Met2);
+        Block { cell, top, bottom, rail }
     }
 
     fn bbox(&self) -> Rect {
@@ -157,7 +150,6 @@ struct Part {
     table: &'static str,
     name: String,
     array: MosArray,
-    leaves: [bool; 3],
 }
 
 #[derive(Clone, Copy, PartialEq, Eq)]
@@ -263,8 +255,8 @@ impl SplitStageSpec {
         }
     }
 
-    /// The arrays of the switch row, left to right, grouped by well: for each, the table
-    /// that sizes it, its name, and whether its top strap, bottom strap and rail leave it.
+    /// The arrays of the switch row, left to right, grouped by well, each with the table that
+    /// sizes it.
     fn arrays(&self) -> Vec<(Well, Vec<Part>)> {
         let name = |part: &str| format!("{}_{part}", self.cell);
         let mut groups = Vec::new();
@@ -280,14 +272,14 @@ impl SplitStageSpec {
             groups.push((
                 Well::Deep,
                 vec![
-                    Part { table: "nmos", name: name("mn1"), array: mn1, leaves: [true, true, true] },
-                    Part { table: "dnwell", name: name("sd"), array: sd, leaves: [true, true, false] },
-                    Part { table: "nmos", name: name("mn2"), array: mn2, leaves: [true, true, true] },
+                    Part { table: "nmos", name: name("mn1"), array: mn1 },
+                    Part { table: "dnwell", name: name("sd"), array: sd },
+                    Part { table: "nmos", name: name("mn2"), array: mn2 },
                 ],
             ));
         } else {
             let pair = self.pair(&self.nmos, "gnd").array();
-            groups.push((Well::Substrate, vec![Part { table: "nmos", name: name("mn"), array: pair, leaves: [true, true, false] }]));
+            groups.push((Well::Substrate, vec![Part { table: "nmos", name: name("mn"), array: pair }]));
         }
 
         // pmos
@@ -304,17 +296,17 @@ impl SplitStageSpec {
             groups.push((
                 Well::Nwell,
                 vec![
-                    Part { table: "pmos", name: name("mp1"), array: mp1, leaves: [true, true, true] },
-                    Part { table: "aux", name: name("pa1"), array: pa1, leaves: [true, false, true] },
-                    Part { table: "selector", name: name("sa"), array: sa, leaves: [true, true, false] },
+                    Part { table: "pmos", name: name("mp1"), array: mp1 },
+                    Part { table: "aux", name: name("pa1"), array: pa1 },
+                    Part { table: "selector", name: name("sa"), array: sa },
                 ],
             ));
             groups.push((
                 Well::Nwell,
                 vec![
-                    Part { table: "selector", name: name("sb"), array: sb, leaves: [true, true, false] },
-                    Part { table: "aux", name: name("pa2"), array: pa2, leaves: [true, false, true] },
-                    Part { table: "pmos", name: name("mp2"), array: mp2, leaves: [true, true, true] },
+                    Part { table: "selector", name: name("sb"), array: sb },
+                    Part { table: "aux", name: name("pa2"), array: pa2 },
+                    Part { table: "pmos", name: name("mp2"), array: mp2 },
                 ],
             ));
         } else {
@@ -323,9 +315,9 @@ impl SplitStageSpec {
             groups.push((
                 Well::Nwell,
                 vec![
-                    Part { table: "pmos", name: name("mp"), array: pair, leaves: [true, true, true] },
-                    Part { table: "aux", name: name("pa1"), array: aux("a"), leaves: [true, false, true] },
-                    Part { table: "aux", name: name("pa2"), array: aux("b"), leaves: [true, false, true] },
+                    Part { table: "pmos", name: name("mp"), array: pair },
+                    Part { table: "aux", name: name("pa1"), array: aux("a") },
+                    Part { table: "aux", name: name("pa2"), array: aux("b") },
                 ],
             ));
         }
@@ -349,7 +341,7 @@ impl SplitStageSpec {
                 well,
                 blocks: parts
                     .iter()
-                    .map(|p| Block::new(&p.array, &p.name, p.leaves[0], p.leaves[1], p.leaves[2]))
+                    .map(|p| Block::new(&p.array, &p.name, self.track_nets()))
                     .collect(),
             })
             .collect()
@@ -422,12 +414,8 @@ impl SplitStageSpec {
                 Well::Deep => {
                     let hole = all.grow(HOLE_CLEAR);
                     let strip = Rect::new(boxes[0].x1 + HOLE_CLEAR, hole.y0, boxes[2].x0 - HOLE_CLEAR, hole.y1);
-                    let deep = ring::deep_well(&mut cell, hole);
+                    let (deep, _) = guarded_deep_well(&mut cell, hole);
                     cell.add(Layer::Nwell, strip);
-                    let guard = ring::tap_loop(&mut cell, Tap::P, deep.nwell, GUARD_CLEAR);
-                    let g = guard.centre;
-                    let gnd = ring::pad(&mut cell, &guard, ((g.x0 + g.x1) / 2 / tech::GRID * tech::GRID, g.y0), GUARD_PAD);
-                    cell.add_port("gnd", Layer::Met1, gnd);
                     // the next n-well keeps nwell.7 from the deep n-well
                     edge = Some((deep.dnwell.x1, tech::DNWELL_TO_NWELL, 0));
                 }

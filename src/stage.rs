@@ -4,7 +4,7 @@ use crate::geom::{Cell, Rect};
 use crate::netlist::Subckt;
 use crate::prim::mim::MimSpec;
 use crate::prim::pair::PairSpec;
-use crate::prim::ring::{self, Tap};
+use crate::prim::ring::{self, DeepWell, Tap, TapLoop};
 use crate::tech::{self, Layer};
 
 /// The four switches of a conventional stage: the NMOS pair (mn1, mn2) with
@@ -110,12 +110,12 @@ struct Riser {
 }
 
 // from the NMOS pair's implant to the isolated p-well's edge
-const HOLE_CLEAR: i64 = 300;
+pub(crate) const HOLE_CLEAR: i64 = 300;
 // from the ring's n-well to the guard ring's p-tap (difftap.11 with margin)
 const GUARD_CLEAR: i64 = 300;
 const GUARD_PAD: i64 = 2000;
-const RISER_W: i64 = 600;
-const RISER_CLEAR: i64 = 500;
+pub(crate) const RISER_W: i64 = 600;
+pub(crate) const RISER_CLEAR: i64 = 500;
 // from the top of the switches to the top of the lower row of capacitors
 const ROW_MARGIN: i64 = 1000;
 
@@ -153,12 +153,7 @@ impl ConvStageSpec {
 
         let (left, pmos_x0, well) = match &self.deep_well {
             Some(_) => {
-                let hole = n_box.grow(HOLE_CLEAR);
-                let deep = ring::deep_well(&mut cell, hole);
-                let guard = ring::tap_loop(&mut cell, Tap::P, deep.nwell, GUARD_CLEAR);
-                let g = guard.centre;
-                let gnd = ring::pad(&mut cell, &guard, ((g.x0 + g.x1) / 2 / tech::GRID * tech::GRID, g.y0), GUARD_PAD);
-                cell.add_port("gnd", Layer::Met1, gnd);
+                let (deep, guard) = guarded_deep_well(&mut cell, n_box.grow(HOLE_CLEAR));
                 (guard.implant().x0, deep.dnwell.x1 + tech::DNWELL_TO_NWELL, Some(deep))
             }
             None => (n_box.x0, n_box.x1 + GAP, None),
@@ -262,6 +257,17 @@ impl ConvStageSpec {
         }
         cell
     }
+}
+
+/// A deep n-well under the isolated p-well `hole`, closed by its ring, with the p-tap guard
+/// ring round it and a met1 pad on the guard's lower side as the gnd port.
+pub(crate) fn guarded_deep_well(cell: &mut Cell, hole: Rect) -> (DeepWell, TapLoop) {
+    let deep = ring::deep_well(cell, hole);
+    let guard = ring::tap_loop(cell, Tap::P, deep.nwell, GUARD_CLEAR);
+    let g = guard.centre;
+    let gnd = ring::pad(cell, &guard, ((g.x0 + g.x1) / 2 / tech::GRID * tech::GRID, g.y0), GUARD_PAD);
+    cell.add_port("gnd", Layer::Met1, gnd);
+    (deep, guard)
 }
 
 /// Two via1 side by side, centred on (x, y).

@@ -212,6 +212,7 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/split_nmos_body_vlb.toml", "nmos.body", "'vlb' is not vla"),
         ("tests/cases/bad/split_ring_on_vha.toml", "dnwell.ring", "'vha' is not dnw"),
         ("tests/cases/bad/split_odd_interleaved.toml", "split.columns", "split unevenly"),
+        ("tests/cases/bad/plain_pmos_body.toml", "pmos.body", "'vla' is not out"),
     ];
     for (file, key, reason) in cases {
         let out = scratch("bad");

@@ -1,8 +1,8 @@
 //! Devices drawn on their own: one transistor in units of two fingers round a shared drain, and
 //! the selector pair, two transistors whose drains share the rail.
 
-use crate::prim::mos::{MosArray, Polarity, Route};
-use crate::prim::pair::Placement;
+use crate::prim::mos::{finger_rows, MosArray, Polarity, Route};
+use crate::prim::pair::{PairSpec, Placement};
 
 /// Model, channel and fingers of one transistor.
 #[derive(Clone, Debug, PartialEq)]
@@ -25,6 +25,19 @@ pub struct Nets<'a> {
     pub body: &'a str,
 }
 
+impl From<&PairSpec> for MosSize {
+    fn from(pair: &PairSpec) -> MosSize {
+        MosSize {
+            polarity: pair.polarity,
+            l: pair.l,
+            finger_w: pair.finger_w,
+            fingers: pair.fingers,
+            dummies: pair.dummies,
+            placement: Some(pair.placement),
+        }
+    }
+}
+
 impl MosSize {
     pub fn width(&self) -> i64 {
         self.finger_w * self.fingers as i64
@@ -33,23 +46,7 @@ impl MosSize {
     /// One transistor: sources on the rail, gates on the `gate` strap and drains on the
     /// `drain` strap, which may be the same.
     pub fn single(&self, gate: Route, drain: Route, nets: Nets) -> MosArray {
-        let mut gates = Vec::new();
-        let mut columns = Vec::new();
-        for _ in 0..self.dummies {
-            columns.push(Route::Rail);
-            gates.push(Route::Rail);
-        }
-        for _ in 0..self.fingers / 2 {
-            columns.push(Route::Rail);
-            gates.push(gate);
-            columns.push(drain);
-            gates.push(gate);
-        }
-        columns.push(Route::Rail);
-        for _ in 0..self.dummies {
-            gates.push(Route::Rail);
-            columns.push(Route::Rail);
-        }
+        let (gates, columns) = finger_rows(self.dummies, (0..self.fingers / 2).map(|_| (gate, drain)));
         self.array(gates, columns, nets)
     }
 

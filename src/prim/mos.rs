@@ -34,6 +34,29 @@ pub enum Route {
     Rail,
 }
 
+/// Gates and diffusion columns of units of two fingers round a shared drain, each unit
+/// given as its (gate, drain) routes, between `dummies` dummy fingers at each end.
+pub fn finger_rows(dummies: u32, units: impl IntoIterator<Item = (Route, Route)>) -> (Vec<Route>, Vec<Route>) {
+    let mut gates = Vec::new();
+    let mut columns = Vec::new();
+    for _ in 0..dummies {
+        columns.push(Route::Rail);
+        gates.push(Route::Rail);
+    }
+    for (gate, drain) in units {
+        columns.push(Route::Rail);
+        gates.push(gate);
+        columns.push(drain);
+        gates.push(gate);
+    }
+    columns.push(Route::Rail);
+    for _ in 0..dummies {
+        gates.push(Route::Rail);
+        columns.push(Route::Rail);
+    }
+    (gates, columns)
+}
+
 #[derive(Clone, Debug)]
 pub struct MosArray {
     pub polarity: Polarity,

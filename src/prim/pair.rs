@@ -8,7 +8,7 @@
 
 use crate::geom::Cell;
 use crate::netlist::{Device, Subckt};
-use crate::prim::mos::{MosArray, Polarity, Route};
+use crate::prim::mos::{finger_rows, MosArray, Polarity, Route};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct PairSpec {
@@ -58,29 +58,15 @@ impl PairSpec {
     }
 
     pub fn array(&self) -> MosArray {
-        let mut gates = Vec::new();
-        let mut columns = Vec::new();
-        for _ in 0..self.dummies {
-            columns.push(Route::Rail);
-            gates.push(Route::Rail);
-        }
-        for is_a in self.units() {
-            // device A: drain a (bottom strap), gate b (top strap)
-            let (gate, drain) = if is_a {
+        // device A: drain a (bottom strap), gate b (top strap)
+        let units = self.units().into_iter().map(|is_a| {
+            if is_a {
                 (Route::Top, Route::Bottom)
             } else {
                 (Route::Bottom, Route::Top)
-            };
-            columns.push(Route::Rail);
-            gates.push(gate);
-            columns.push(drain);
-            gates.push(gate);
-        }
-        columns.push(Route::Rail);
-        for _ in 0..self.dummies {
-            gates.push(Route::Rail);
-            columns.push(Route::Rail);
-        }
+            }
+        });
+        let (gates, columns) = finger_rows(self.dummies, units);
         MosArray {
             polarity: self.polarity,
             l: self.l,
