@@ -23,6 +23,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_second_method.py
 	$(PYTHON) -m unittest tests/test_device_stress.py
 	$(PYTHON) -m unittest tests/test_topology_wells.py
+	$(PYTHON) -m unittest tests/test_topology_cells.py
 	sh benches/decks.sh build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 	$(PYTHON) benches/study/topology_cells.py | cmp - benches/study/topology_cells.spice

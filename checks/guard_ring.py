@@ -45,6 +45,12 @@ SELECTOR_ROLE = "dnw"
 SELECTOR_KINDS = ("split_stage_upper", "plain_stage_last")
 SPLIT_KINDS = ("split_stage_first", "split_stage_upper")
 
+# stage tables and stage count of an auxiliary-path ladder
+AUX_LADDER = "aux_ladder"
+AUX_PLACES = (("first", "split_stage_first"), ("upper", "split_stage_upper"),
+              ("last", "plain_stage_last"))
+AUX_STAGES = (2, 10)
+
 
 class Refused(Exception):
     pass
@@ -54,7 +60,7 @@ def expected_dnwells(description):
     # a ladder has one deep n-well in every stage but the first
     if "dnwell" not in description:
         return 0
-    if description["kind"] == "conv_ladder":
+    if description["kind"] in ("conv_ladder", AUX_LADDER):
         return description["stages"] - 1
     return 1
 
@@ -74,6 +80,8 @@ def read_description(path):
         raise Refused(f"cell name {cell!r} is not a file name")
     kind = data.get("kind")
     description = {"cell": cell, "kind": kind}
+    if kind == AUX_LADDER:
+        return read_aux_ladder(data, description)
     if kind in SELECTOR_KINDS and "dnwell" not in data:
         raise Refused(f"a {kind} description needs a [dnwell] table with ring = \"{SELECTOR_ROLE}\"")
     if kind == "split_stage_first" and "dnwell" in data:
@@ -97,20 +105,70 @@ def read_description(path):
     return description
 
 
-def read_sources(table):
+def read_sources(table, title="[dnwell]"):
     sources = table.get("sources")
     if sources is None:
-        raise Refused("[dnwell] names no selector sources (the two p-well nets)")
+        raise Refused(f"{title} names no selector sources (the two p-well nets)")
     if (not isinstance(sources, list) or len(sources) != 2
             or not all(isinstance(name, str) and name for name in sources)
             or sources[0] == sources[1]):
-        raise Refused(f"[dnwell] sources must name the two p-well nets, as [\"vla\", \"vlb\"], "
+        raise Refused(f"{title} sources must name the two p-well nets, as [\"vla\", \"vlb\"], "
                       f"not {sources!r}")
     return tuple(sources)
 
 
+def read_aux_ladder(data, description):
+    least, most = AUX_STAGES
+    stages = data.get("stages")
+    if not isinstance(stages, int) or isinstance(stages, bool):
+        raise Refused(f"the aux_ladder description gives no stage count "
+                      f"(stages = {least} to {most})")
+    if not least <= stages <= most:
+        raise Refused(f"stages = {stages}, but an aux_ladder has {least} to {most} stages")
+    if "dnwell" in data:
+        raise Refused("an aux_ladder description gives its deep n-wells in [upper.dnwell] and "
+                      "[last.dnwell], so it takes no [dnwell] table")
+
+    for place, kind in AUX_PLACES:
+        table = data.get(place)
+        if place == "upper" and stages == 2:
+            if table is not None:
+                raise Refused("a ladder of 2 stages has no split upper stage, so it takes no "
+                              "[upper] table")
+            continue
+        if not isinstance(table, dict):
+            raise Refused(f"the aux_ladder description has no [{place}] table (its {kind})")
+        if table.get("kind") != kind:
+            raise Refused(f"[{place}] kind is {table.get('kind')!r}, the {place} stage of an "
+                          f"aux_ladder is a {kind}")
+        title = f"[{place}.dnwell]"
+        if kind == "split_stage_first":
+            if "dnwell" in table:
+                raise Refused(f"[{place}] is a {kind}, which has its NMOS on the substrate, "
+                              f"so it takes no {title} table")
+            continue
+        if "dnwell" not in table:
+            raise Refused(f"[{place}] is a {kind} and needs a {title} table with "
+                          f"ring = \"{SELECTOR_ROLE}\"")
+        dnwell = table["dnwell"]
+        if not isinstance(dnwell, dict):
+            raise Refused(f"{title} is not a table")
+        ring = dnwell.get("ring")
+        if not isinstance(ring, str) or not ring:
+            raise Refused(f"{title} names no ring net")
+        if ring != SELECTOR_ROLE:
+            raise Refused(f"{title} ring names {ring}, but a ring can only be on {SELECTOR_ROLE} "
+                          f"in an aux_ladder description, where a selector pair holds it")
+        read_sources(dnwell, title)
+
+    # the p-well nets differ from stage to stage, so the check takes them from the layout
+    description["stages"] = stages
+    description["dnwell"] = {"ring": SELECTOR_ROLE, "sources": None}
+    return description
+
+
 def allowed_role(kind):
-    return SELECTOR_ROLE if kind in SELECTOR_KINDS else RING_ROLE
+    return SELECTOR_ROLE if kind in SELECTOR_KINDS or kind == AUX_LADDER else RING_ROLE
 
 
 def role_refusal(kind, role):
@@ -320,7 +378,7 @@ def resolve_roles(stage, pwell_nets):
     return {"vl": vl, "drains": drains, "vh": candidates.pop()}
 
 
-def check_dnwell(stage, dnwell, role, sources=None):
+def check_dnwell(stage, dnwell, role, sources=None, stages=1, others=()):
     dbu = stage.dbu
     flat = stage.flat
     nwell = flat["nwell"]
@@ -381,7 +439,7 @@ def check_dnwell(stage, dnwell, role, sources=None):
         reasons.append("the deep n-well could not be traced")
         return reasons
     if role == SELECTOR_ROLE:
-        reasons.extend(check_selector_ring(stage, ring, pwell, sources))
+        reasons.extend(check_selector_ring(stage, ring, pwell, sources, stages, others))
         return reasons
     if ring == stage.substrate:
         reasons.append(f"ring is on gnd (the substrate), the description names {role}")
@@ -415,27 +473,36 @@ def switching(stage, kind):
             yield terminals, ends
 
 
-def pumped_nodes(stage):
-    # the drains of the cross-coupled NMOS pair, each the gate of the other device
+def pumped_pairs(stage):
+    # each drain of a cross-coupled NMOS pair, with the drains that gate it
     pairs = {(terminals["G"], end) for terminals, ends in switching(stage, "NMOS") for end in ends}
-    return {end for gate, end in pairs if (end, gate) in pairs}
+    partners = {}
+    for gate, end in pairs:
+        if (end, gate) in pairs:
+            partners.setdefault(end, set()).add(gate)
+    return partners
 
 
-def main_pmos(stage, pumped):
+def main_pmos(stage, partners):
     # (pumped node, output half, body) of each PMOS between a pumped node and its output,
-    # gated by the other pumped node
+    # gated by the other pumped node of its pair
     found = []
     for terminals, ends in switching(stage, "PMOS"):
-        node = ends & (pumped - {terminals["G"]})
-        if terminals["G"] in pumped and len(node) == 1:
+        node = {end for end in ends if terminals["G"] in partners.get(end, ())}
+        if len(node) == 1:
             found.append((*node, *(ends - node), terminals["B"]))
     return found
 
 
-def selector_fault(stage, net, wanted, name, wanted_text):
+def selector_reach(stage, net):
     reached = set()
     for _, _, ends in stage.channels_on(net, "PMOS"):
         reached |= ends - {net}
+    return reached
+
+
+def selector_fault(stage, net, wanted, name, wanted_text):
+    reached = selector_reach(stage, net)
     missing = wanted - reached
     extra = reached - wanted
     plural = "" if len(extra) == 1 else "s"
@@ -456,47 +523,71 @@ def selector_fault(stage, net, wanted, name, wanted_text):
     return None
 
 
-def check_selector_ring(stage, ring, pwell, sources):
-    names = " and ".join(sources)
-    named = f", the description names {SELECTOR_ROLE}"
-    if ring == stage.substrate:
-        return [f"ring is on gnd (the substrate){named}"]
-
+def pwell_nets(stage, pwell):
+    # each isolated p-well net with the first of its polygons
     wells = {}
     for polygon in pwell.each():
         net = stage.probe("pbody", inner_point(polygon))
         if net is not None:
             wells.setdefault(net, polygon)
+    return wells
+
+
+def check_selector_ring(stage, ring, pwell, sources, stages=1, others=()):
+    names = f" ({' and '.join(sources)})" if sources else ""
+    named = f", the description names {SELECTOR_ROLE}"
+    if ring == stage.substrate:
+        return [f"ring is on gnd (the substrate){named}"]
+
+    wells = pwell_nets(stage, pwell)
     if len(wells) != 2:
         return [f"it holds {len(wells)} isolated p-well net{'' if len(wells) == 1 else 's'}, "
-                f"but a ring on {SELECTOR_ROLE} needs exactly two ({names})"]
+                f"but a ring on {SELECTOR_ROLE} needs exactly two{names}"]
     if ring in wells:
         where = place(wells[ring].bbox().p1, stage.dbu)
-        return [f"ring is on one of its p-well nets ({' or '.join(sources)}, the p-well at "
-                f"{where}){named}"]
+        which = f"{' or '.join(sources)}, " if sources else ""
+        return [f"ring is on one of its p-well nets ({which}the p-well at {where}){named}"]
 
     if not stage.channels_on(ring):
         return [f"ring is floating: no source or drain of any device reaches it{named}"]
-    pumped = pumped_nodes(stage)
-    if len(pumped) == 2:
-        if ring in pumped:
+    partners = pumped_pairs(stage)
+    if len(partners) == 2 * stages:
+        if ring in partners:
             return [f"ring is on a pumped node (an NMOS drain){named}"]
-        if ring in {output for _, output, _ in main_pmos(stage, pumped)}:
-            return [f"ring is on an output of the stage (a main PMOS source){named}"]
+        if ring in {output for _, output, _ in main_pmos(stage, partners)}:
+            whose = "the stage" if stages == 1 else "a stage"
+            return [f"ring is on an output of {whose} (a main PMOS source){named}"]
+    reached = selector_reach(stage, ring)
+    for corner, nets in others:
+        if len(nets) == 2 and nets != set(wells) and nets <= reached:
+            return [f"ring is on another stage's selector output (that of the deep n-well at "
+                    f"{place(corner, stage.dbu)}){named}"]
     if stage.channels_on(ring, "NMOS"):
         return [f"ring is on an NMOS source or drain{named}"]
 
-    fault = selector_fault(stage, ring, set(wells), "ring", f"its p-well nets ({names})")
+    fault = selector_fault(stage, ring, set(wells), "ring", f"its p-well nets{names}")
     return [] if fault is None else [fault]
 
 
-def check_split_wells(stage):
-    pumped = pumped_nodes(stage)
-    if len(pumped) != 2:
-        return [f"cannot resolve the pumped nodes: {len(pumped)} nets are drains of a "
-                f"cross-coupled NMOS pair, a split stage has two"]
-    mains = main_pmos(stage, pumped)
-    outputs = {output for _, output, _ in mains}
+def plain_well(net, mains, partners):
+    # both halves of one pumped pair driving one output, with the well on that output
+    halves = {(node, output) for node, output, body in mains if body == net}
+    nodes = {node for node, _ in halves}
+    if len(halves) != 2 or {output for _, output in halves} != {net} or len(nodes) != 2:
+        return False
+    first, second = nodes
+    return second in partners[first]
+
+
+def check_split_wells(stage, stages=1):
+    partners = pumped_pairs(stage)
+    if len(partners) != 2 * stages:
+        has = "a split stage has two"
+        if stages > 1:
+            has = f"a ladder of {stages} stages has {2 * stages}"
+        return [f"cannot resolve the pumped nodes: {len(partners)} nets are drains of a "
+                f"cross-coupled NMOS pair, {has}"]
+    mains = main_pmos(stage, partners)
 
     # wells that metal joins count once, at their lowest-left polygon
     outside = stage.flat["nwell"].not_interacting(stage.flat["dnwell"])
@@ -508,10 +599,20 @@ def check_split_wells(stage):
         wells.setdefault(net, polygon)
     holders = [(net, polygon) for net, polygon in wells.items()
                if any(body == net for _, _, body in mains)]
-    if len(holders) != 2:
+    if stages > 1:
+        # the plain last stage's n-well on out is no split n-well, and is left unjudged here
+        # as it is for a plain_stage_last on its own
+        holders = [(net, polygon) for net, polygon in holders
+                   if not plain_well(net, mains, partners)]
+    expected = 2 if stages == 1 else 2 * (stages - 1)
+    if len(holders) != expected:
         verb = "holds" if len(holders) == 1 else "hold"
-        return [f"{len(holders)} n-well{'' if len(holders) == 1 else 's'} outside the deep "
-                f"n-wells {verb} a main PMOS, a split stage has exactly two (one for each half)"]
+        start = (f"{len(holders)} n-well{'' if len(holders) == 1 else 's'} outside the deep "
+                 f"n-wells {verb}")
+        if stages == 1:
+            return [f"{start} a main PMOS, a split stage has exactly two (one for each half)"]
+        return [f"{start} the main PMOS of a split half, a ladder of {stages} stages has exactly "
+                f"{expected} (one for each half of stages 1 to {stages - 1})"]
 
     reasons = []
     held = []
@@ -524,15 +625,16 @@ def check_split_wells(stage):
             continue
         node, output = halves.pop()
         held.append(node)
-        reason = split_well_fault(stage, net, node, output, pumped, outputs)
+        reason = split_well_fault(stage, net, node, output, partners, mains)
         if reason is not None:
             reasons.append(f"{where}: {reason}")
-    if len(held) == 2 and held[0] == held[1]:
-        reasons.append("both split n-wells hold the main PMOS of the same pumped node")
+    if len(held) != len(set(held)):
+        which = "both" if stages == 1 else "two"
+        reasons.append(f"{which} split n-wells hold the main PMOS of the same pumped node")
     return reasons
 
 
-def split_well_fault(stage, net, node, output, pumped, outputs):
+def split_well_fault(stage, net, node, output, partners, mains):
     tail = ", not on the common drain of a selector pair between its pumped node and its output half"
     if net == stage.substrate:
         return "n-well is on gnd (the substrate)" + tail
@@ -542,10 +644,14 @@ def split_well_fault(stage, net, node, output, pumped, outputs):
         return "n-well is on its pumped node alone" + tail
     if not stage.channels_on(net):
         return "n-well is floating: no source or drain of any device reaches it"
-    if net in pumped:
-        return "n-well is on the other half's pumped node" + tail
-    if net in outputs:
-        return "n-well is on the other half's output" + tail
+    if net in partners:
+        if net in partners[node]:
+            return "n-well is on the other half's pumped node" + tail
+        return "n-well is on another stage's pumped node" + tail
+    if net in {other_output for _, other_output, _ in mains}:
+        if any(other in partners[node] and other_output == net for other, other_output, _ in mains):
+            return "n-well is on the other half's output" + tail
+        return "n-well is on another stage's output" + tail
     if stage.channels_on(net, "NMOS"):
         return "n-well is on an NMOS source or drain" + tail
     return selector_fault(stage, net, {node, output}, "n-well",
@@ -597,14 +703,23 @@ def check_file(description_path, gds_dir):
         elif wells:
             failures.append(f"FAIL {gds}: the description has no [dnwell], so no ring net to check")
 
-        if (wells and role is not None) or kind in SPLIT_KINDS:
+        ladder = kind == AUX_LADDER
+        stages = description["stages"] if ladder else 1
+        if (wells and role is not None) or kind in SPLIT_KINDS or ladder:
             stage.extract()
+        # p-well nets of every deep n-well, which tell the selector outputs of the stages apart
+        isolated = []
+        if ladder:
+            isolated = [(dnwell.bbox().p1,
+                         set(pwell_nets(stage, db.Region(dnwell) - stage.flat["nwell"])))
+                        for dnwell in wells]
         for dnwell in wells:
             corner = dnwell.bbox().p1
-            for reason in check_dnwell(stage, dnwell, role, sources):
+            others = [(other, nets) for other, nets in isolated if other != corner]
+            for reason in check_dnwell(stage, dnwell, role, sources, stages, others):
                 failures.append(f"FAIL {gds}: deep n-well at {place(corner, stage.dbu)}: {reason}")
-        if kind in SPLIT_KINDS:
-            for reason in check_split_wells(stage):
+        if kind in SPLIT_KINDS or ladder:
+            for reason in check_split_wells(stage, stages):
                 failures.append(f"FAIL {gds}: {reason}")
     except Refused as refusal:
         failures.append(f"FAIL {gds}: {refusal}")
@@ -617,6 +732,8 @@ def check_file(description_path, gds_dir):
     summary = count_text(len(wells))
     if description["kind"] in SPLIT_KINDS:
         summary += ", 2 split n-wells"
+    elif description["kind"] == AUX_LADDER:
+        summary += f", {2 * (stages - 1)} split n-wells"
     return [], f"ok {gds}: {summary}"
 
 

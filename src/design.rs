@@ -10,6 +10,7 @@ use crate::prim::mim::{self, MimSpec};
 use crate::prim::mos::Polarity;
 use crate::prim::pair::{self, PairSpec};
 use crate::prim::stack::{self, StackSpec};
+use crate::aux_ladder::AuxLadderSpec;
 use crate::ladder::LadderSpec;
 use crate::split::{SplitKind, SplitStageSpec};
 use crate::stage::{ConvStageSpec, DeepWellSpec, SwitchesSpec};
@@ -39,6 +40,7 @@ pub enum Design {
     ConvStage(ConvStageSpec),
     SplitStage(SplitStageSpec),
     Ladder(LadderSpec),
+    AuxLadder(AuxLadderSpec),
     Stack(StackSpec),
 }
 
@@ -51,6 +53,7 @@ impl Design {
             Design::ConvStage(s) => &s.cell,
             Design::SplitStage(s) => &s.cell,
             Design::Ladder(l) => &l.cell,
+            Design::AuxLadder(l) => &l.cell,
             Design::Stack(s) => &s.cell,
         }
     }
@@ -63,6 +66,7 @@ impl Design {
             Design::ConvStage(s) => s.layout(),
             Design::SplitStage(s) => s.layout(),
             Design::Ladder(l) => l.layout(),
+            Design::AuxLadder(l) => l.layout(),
             Design::Stack(s) => s.layout(),
         }
     }
@@ -71,6 +75,7 @@ impl Design {
     pub fn subckts(&self) -> Vec<Subckt> {
         match self {
             Design::Ladder(l) => l.subckts(),
+            Design::AuxLadder(l) => l.subckts(),
             other => vec![other.netlist()],
         }
     }
@@ -83,6 +88,7 @@ impl Design {
             Design::ConvStage(s) => s.netlist(),
             Design::SplitStage(s) => s.netlist(),
             Design::Ladder(l) => l.netlist(),
+            Design::AuxLadder(l) => l.netlist(),
             Design::Stack(s) => s.netlist(),
         }
     }
@@ -214,13 +220,14 @@ pub fn parse(file: &Path, text: &str) -> Result<Design, DesignError> {
         "switches" => Design::Switches(parse_switches(&mut r, cell)?),
         "conv_stage" => Design::ConvStage(parse_conv_stage(&mut r, cell)?),
         "conv_ladder" => Design::Ladder(parse_ladder(&mut r, cell)?),
+        "aux_ladder" => Design::AuxLadder(parse_aux_ladder(&mut r, cell)?),
         "mim_stack" => Design::Stack(parse_stack(&mut r, cell)?),
         "split_stage_first" => Design::SplitStage(parse_split_stage(&mut r, cell, SplitKind::First)?),
         "split_stage_upper" => Design::SplitStage(parse_split_stage(&mut r, cell, SplitKind::Upper)?),
         "plain_stage_last" => Design::SplitStage(parse_split_stage(&mut r, cell, SplitKind::Last)?),
         other => return Err(r.err(
             "kind",
-            format!("unknown kind '{other}' (pair, mim_pair, switches, conv_stage, mim_stack, conv_ladder, split_stage_first, split_stage_upper, plain_stage_last)"),
+            format!("unknown kind '{other}' (pair, mim_pair, switches, conv_stage, mim_stack, conv_ladder, aux_ladder, split_stage_first, split_stage_upper, plain_stage_last)"),
         )),
     };
     r.finish()?;
@@ -478,6 +485,64 @@ fn parse_ladder(r: &mut Reader, cell: String) -> Result<LadderSpec, DesignError>
         reservoir,
     };
     spec.draw().map_err(|reason| r.err("reservoir", reason))?;
+    Ok(spec)
+}
+
+/// Where a stage stands in an auxiliary-path ladder, and the kind that it must be.
+const AUX_PLACES: [(&str, SplitKind, &str); 3] = [
+    ("first", SplitKind::First, "stage 1 takes the drive on the substrate"),
+    ("upper", SplitKind::Upper, "stages 2 to N-1 sit on the halves below and have halves of their own"),
+    ("last", SplitKind::Last, "stage N feeds out and has no split halves"),
+];
+
+fn parse_aux_ladder(r: &mut Reader, cell: String) -> Result<AuxLadderSpec, DesignError> {
+    if let Some(toml::Value::Integer(v)) = r.table.get("stages") {
+        if *v < 2 {
+            return Err(r.err("stages", format!("{v} stages; an auxiliary-path ladder has at least 2, a split first stage and a plain last stage")));
+        }
+    }
+    let stages = r.count("stages", 2)?;
+    if stages > 10 {
+        return Err(r.err("stages", format!("{stages} is over the 10 stages that the tiler lays in one row")));
+    }
+    if stages == 2 && r.table.contains_key("upper") {
+        return Err(r.err("upper", "a ladder of 2 stages has no split upper stage"));
+    }
+    let mut parsed = Vec::new();
+    for (place, want, why) in AUX_PLACES {
+        if place == "upper" && stages == 2 {
+            parsed.push(None);
+            continue;
+        }
+        let mut sub = r.table(place)?;
+        let kind = sub.string("kind")?;
+        let found = match kind.as_str() {
+            "split_stage_first" => SplitKind::First,
+            "split_stage_upper" => SplitKind::Upper,
+            "plain_stage_last" => SplitKind::Last,
+            other => return Err(sub.err("kind", format!("unknown stage kind '{other}' (split_stage_first, split_stage_upper, plain_stage_last)"))),
+        };
+        if found != want {
+            return Err(sub.err("kind", format!("'{kind}' cannot stand in the {place} place, which takes a {}: {why}", want.name())));
+        }
+        let stage = parse_split_stage(&mut sub, format!("{cell}_{place}"), found)?;
+        sub.finish()?;
+        parsed.push(Some(stage));
+    }
+    let mut sub = r.table("reservoir")?;
+    let reservoir = parse_stack_units(&mut sub, format!("{cell}_reservoir"), "out".into())?;
+    sub.finish()?;
+    let [first, upper, last]: [Option<SplitStageSpec>; 3] = parsed.try_into().expect("three places");
+    let spec = AuxLadderSpec {
+        cell,
+        stages,
+        first: first.expect("first stage"),
+        upper,
+        last: last.expect("last stage"),
+        reservoir,
+    };
+    let key = if spec.upper.is_some() { "upper" } else { "reservoir" };
+    spec.draw().map_err(|reason| r.err(key, reason))?;
     Ok(spec)
 }
 

@@ -114,6 +114,20 @@ impl Cell {
         }
     }
 
+    /// The cell mirrored about the x axis, ports with it.
+    pub fn mirrored_y(&self) -> Cell {
+        let flip = |r: &Rect| Rect::new(r.x0, -r.y0, r.x1, -r.y1);
+        Cell {
+            name: self.name.clone(),
+            shapes: self.shapes.iter().map(|s| Shape { layer: s.layer, rect: flip(&s.rect) }).collect(),
+            ports: self
+                .ports
+                .iter()
+                .map(|p| Port { name: p.name.clone(), layer: p.layer, rect: flip(&p.rect) })
+                .collect(),
+        }
+    }
+
     pub fn port(&self, name: &str) -> Option<&Port> {
         self.ports.iter().find(|p| p.name == name)
     }

@@ -30,23 +30,23 @@ pub struct LadderSpec {
 // met3 plates of neighbouring stages keep capm.2b, and capm keeps 1.34 um from the
 // next stage's met3 (Magic's capm.11)
 const STAGE_GAP: i64 = 1220;
-const WIRE: i64 = 1000;
-const TRACK_SPACE: i64 = 1000;
-const CHANNEL_CLEAR: i64 = 1500;
+pub(crate) const WIRE: i64 = 1000;
+pub(crate) const TRACK_SPACE: i64 = 1000;
+pub(crate) const CHANNEL_CLEAR: i64 = 1500;
 // between the stacked arrays of the second row: met5 sheets keep m5.2 (1.6 um)
 const ROW_SPACE: i64 = 2000;
 // how far the out and stage 1's gnd run sideways from their rail tracks
 const OUT_RUN: i64 = 3000;
-const GND_RUN: i64 = 3000;
+pub(crate) const GND_RUN: i64 = 3000;
 const NUDGE: i64 = 5000;
 const NUDGES: i64 = 40;
 
 /// A met2 vertical in the routing channel, bottom to top.
 #[derive(Clone, Copy, Debug)]
-struct Vertical {
-    x: i64,
-    y0: i64,
-    y1: i64,
+pub(crate) struct Vertical {
+    pub(crate) x: i64,
+    pub(crate) y0: i64,
+    pub(crate) y1: i64,
 }
 
 impl LadderSpec {
@@ -250,7 +250,7 @@ impl LadderSpec {
 }
 
 /// Whether the met2 verticals of different nets keep their spacing.
-fn clear(verticals: &[(String, Vertical)]) -> bool {
+pub(crate) fn clear(verticals: &[(String, Vertical)]) -> bool {
     for (i, (net_a, a)) in verticals.iter().enumerate() {
         for (net_b, b) in &verticals[i + 1..] {
             if net_a == net_b {

@@ -1,3 +1,4 @@
+pub mod aux_ladder;
 pub mod design;
 pub mod geom;
 pub mod ladder;

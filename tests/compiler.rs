@@ -213,6 +213,12 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/split_ring_on_vha.toml", "dnwell.ring", "'vha' is not dnw"),
         ("tests/cases/bad/split_odd_interleaved.toml", "split.columns", "split unevenly"),
         ("tests/cases/bad/plain_pmos_body.toml", "pmos.body", "'vla' is not out"),
+        ("tests/cases/bad/aux_one_stage.toml", "stages", "1 stages; an auxiliary-path ladder has at least 2"),
+        ("tests/cases/bad/aux_split_last.toml", "last.kind", "'split_stage_upper' cannot stand in the last place"),
+        ("tests/cases/bad/aux_zero_split_units.toml", "first.split.units", "at least one unit"),
+        ("tests/cases/bad/aux_upper_zero_split_units.toml", "upper.split.units", "at least one unit"),
+        ("tests/cases/bad/aux_two_with_upper.toml", "upper", "a ladder of 2 stages has no split upper stage"),
+        ("tests/cases/bad/aux_three_without_upper.toml", "upper", "missing"),
     ];
     for (file, key, reason) in cases {
         let out = scratch("bad");
@@ -514,6 +520,88 @@ fn ladder_chains_its_stages_and_draws_every_capacitor() {
         labels.sort();
         assert_eq!(labels, ["gnd", "inn", "inp", "out"]);
     }
+}
+
+#[test]
+fn aux_ladder_joins_each_stage_to_the_halves_below() {
+    use hue_ladder::netlist::Device;
+    for n in [2usize, 3, 4] {
+        let d = load(&format!("designs/ccdd_aux{n}.toml"));
+        let subckts = d.subckts();
+        let cell = format!("ccdd_aux{n}");
+        let names: Vec<String> = subckts.iter().map(|s| s.name.clone()).collect();
+        let mut want = vec![format!("{cell}_first")];
+        if n > 2 {
+            want.push(format!("{cell}_upper"));
+        }
+        want.extend([format!("{cell}_last"), cell.clone()]);
+        assert_eq!(names, want);
+        let top = subckts.last().unwrap();
+        assert_eq!(top.ports, ["inp", "inn", "out", "gnd"]);
+
+        // stage k sits on the halves of stage k-1 and gives its own, the last gives out
+        let halves = |k: usize| [format!("h{k}a"), format!("h{k}b")];
+        let stages: Vec<&Device> = top.devices.iter().filter(|d| matches!(d, Device::Instance { .. })).collect();
+        assert_eq!(stages.len(), n);
+        for (i, stage) in stages.iter().enumerate() {
+            let Device::Instance { cell: sub, nets, .. } = stage else { unreachable!() };
+            let k = i + 1;
+            let mut want = vec!["inp".to_string(), "inn".to_string()];
+            if k > 1 {
+                want.extend(halves(k - 1));
+            }
+            if k < n {
+                want.extend(halves(k));
+            } else {
+                want.push("out".into());
+            }
+            want.push("gnd".into());
+            assert_eq!(nets, &want, "stage {k}");
+            let kind = match k {
+                1 => "first",
+                k if k == n => "last",
+                _ => "upper",
+            };
+            assert_eq!(sub, &format!("{cell}_{kind}"));
+        }
+
+        // the reservoir alone in the top cell, 26 stacked units from out to gnd
+        let mut plates = 0;
+        for dev in &top.devices {
+            if let Device::Mim { top: t, bottom: b, model, .. } = dev {
+                let (net, other) = if model.ends_with("m3_1") { (t, b) } else { (b, t) };
+                assert_eq!((net.as_str(), other.as_str()), ("out", "gnd"), "{model}");
+                plates += 1;
+            }
+        }
+        assert_eq!(plates, 52);
+
+        // every capacitor drawn, a deep n-well in every stage but the first, the ports on metal
+        let layout = d.layout();
+        assert_eq!(layout.on_layer(Layer::Capm).count(), 12 * n + 6 * (n - 1) + 26);
+        assert_eq!(layout.on_layer(Layer::Cap2m).count(), 26);
+        assert_eq!(layout.on_layer(Layer::Dnwell).count(), n - 1);
+        let mut labels: Vec<&str> = layout.ports.iter().map(|p| p.name.as_str()).collect();
+        labels.sort();
+        assert_eq!(labels, ["gnd", "inn", "inp", "out"]);
+    }
+}
+
+#[test]
+fn aux_ladder_sizes_each_stage_from_its_own_table() {
+    let text = fs::read_to_string(root().join("designs/ccdd_aux3.toml")).unwrap();
+    let at = text.find("[last.aux]").unwrap();
+    let changed = format!("{}{}", &text[..at], text[at..].replacen("fingers = 4", "fingers = 6", 1));
+    let d = design::parse(Path::new("sized.toml"), &changed).expect("a legal sizing");
+    let spice = hue_ladder::netlist::file_text("sized.toml", &d.subckts());
+    let block = |name: &str| {
+        let start = spice.find(&format!(".subckt {name} ")).unwrap();
+        let end = start + spice[start..].find(".ends").unwrap();
+        spice[start..end].to_string()
+    };
+    assert!(mos_line(&block("ccdd_aux3_last"), "pa1").ends_with("W=15 L=1 nf=6"), "{spice}");
+    assert!(mos_line(&block("ccdd_aux3_upper"), "pa1").ends_with("W=10 L=1 nf=4"), "{spice}");
+    assert!(mos_line(&block("ccdd_aux3_first"), "pa1").ends_with("W=10 L=1 nf=4"), "{spice}");
 }
 
 fn mos_line<'a>(spice: &'a str, name: &str) -> &'a str {

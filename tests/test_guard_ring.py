@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,9 @@ import klayout.db as db
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir)
 CHECK = os.path.join(ROOT, "checks", "guard_ring.py")
 DRAW = os.path.join(ROOT, "tests", "cases", "guard_ring", "draw_cases.py")
+EDIT = os.path.join(ROOT, "tests", "cases", "guard_ring", "edit_ladder.py")
+BUILT = os.path.join(ROOT, "build", "gds")
+DESIGNS = os.path.join(ROOT, "designs")
 
 REQUIRED = {
     "clean", "ring_out_400", "ring_out_395", "ring_in_1030", "ring_in_1025",
@@ -24,6 +28,21 @@ REQUIRED = {
     "split_well_selector_on_gnd", "split_wells_joined", "split_wells_three",
     "split_wells_joined_and_extra", "split_halves_same_node", "split_no_nmos",
     "split_role_vh", "plain_role_vh", "sources_missing", "sources_one", "sources_text",
+    "aux_two", "aux_three", "aux_four", "aux_ten", "aux_stages_over", "aux_stages_under",
+    "aux_ring_on_next_selector", "aux_ring_on_previous_selector", "aux_ring_on_vla",
+    "aux_ring_on_vlb", "aux_ring_floating", "aux_ring_on_own_pumped", "aux_ring_on_first_pumped",
+    "aux_ring_on_own_half", "aux_ring_on_first_half", "aux_ring_on_out", "aux_split_well_on_vha",
+    "aux_split_well_on_next_pumped", "aux_split_well_on_next_half", "aux_split_wells_joined",
+    "aux_split_wells_extra", "aux_split_halves_same_node", "aux_stages_missing",
+    "aux_stages_text", "aux_stages_one", "aux_stages_eleven", "aux_upper_dnwell_missing",
+    "aux_last_dnwell_missing", "aux_upper_ring_vh", "aux_first_dnwell",
+}
+
+# built ladders and their summaries
+LADDERS = {
+    "ccdd_aux2": "1 deep n-well, 2 split n-wells",
+    "ccdd_aux3": "2 deep n-wells, 4 split n-wells",
+    "ccdd_aux4": "3 deep n-wells, 6 split n-wells",
 }
 
 
@@ -33,7 +52,21 @@ def run_check(*descriptions, gds_dir):
     return result.returncode, result.stdout + result.stderr
 
 
-class GuardRing(unittest.TestCase):
+class CheckCase(unittest.TestCase):
+    def write(self, name, text):
+        path = os.path.join(self.folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def assertFails(self, code, output, phrase):
+        self.assertEqual(code, 1, output)
+        self.assertIn(phrase, output)
+        self.assertRegex(output.rstrip().splitlines()[-1], r"^guard rings: FAIL \(\d+ failures?\)$")
+        self.assertNotIn("guard rings: PASS", output)
+
+
+class GuardRing(CheckCase):
     @classmethod
     def setUpClass(cls):
         build = os.path.join(ROOT, "build")
@@ -53,18 +86,6 @@ class GuardRing(unittest.TestCase):
 
     def description(self, name):
         return os.path.join(self.folder, name + ".toml")
-
-    def write(self, name, text):
-        path = os.path.join(self.folder, name)
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
-
-    def assertFails(self, code, output, phrase):
-        self.assertEqual(code, 1, output)
-        self.assertIn(phrase, output)
-        self.assertRegex(output.rstrip().splitlines()[-1], r"^guard rings: FAIL \(\d+ failures?\)$")
-        self.assertNotIn("guard rings: PASS", output)
 
     def test_case_list_is_whole(self):
         names = {name for name, _, _ in self.cases}
@@ -153,6 +174,81 @@ class GuardRing(unittest.TestCase):
         code, output = run_check(self.description("clean"),
                                  gds_dir=os.path.join(self.folder, "nothing"))
         self.assertFails(code, output, "clean.gds: no such file")
+
+
+class BuiltLadders(CheckCase):
+    @classmethod
+    def setUpClass(cls):
+        missing = [name + ".gds" for name in LADDERS
+                   if not os.path.isfile(os.path.join(BUILT, name + ".gds"))]
+        if missing:
+            raise AssertionError(f"build/gds holds no {', '.join(missing)}, run make first")
+        build = os.path.join(ROOT, "build")
+        cls.folder = tempfile.mkdtemp(prefix="guard_ring_built_", dir=build)
+        with open(os.path.join(DESIGNS, "ccdd_aux3.toml")) as handle:
+            cls.aux3 = handle.read()
+        subprocess.run([sys.executable, EDIT, os.path.join(BUILT, "ccdd_aux3.gds"),
+                        os.path.join(DESIGNS, "ccdd_aux3.toml"), cls.folder], check=True)
+        with open(os.path.join(cls.folder, "cases.tsv")) as handle:
+            cls.cases = [line.rstrip("\n").split("\t") for line in handle]
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def test_built_ladders_pass(self):
+        paths = [os.path.join(DESIGNS, name + ".toml") for name in LADDERS]
+        code, output = run_check(*paths, gds_dir=BUILT)
+        self.assertEqual(code, 0, output)
+        for name, summary in LADDERS.items():
+            self.assertIn(f"ok {os.path.join(BUILT, name + '.gds')}: {summary}", output)
+        self.assertEqual(output.splitlines()[-1], "guard rings: PASS")
+
+    def test_four_stages_against_three_fail(self):
+        text, count = re.subn(r"^stages = 3$", "stages = 4", self.aux3, flags=re.M)
+        self.assertEqual(count, 1)
+        path = self.write("aux3_as_four.toml", text)
+        code, output = run_check(path, gds_dir=BUILT)
+        self.assertFails(code, output, "ccdd_aux3.gds: 2 deep n-wells, the description expects 3")
+
+    def test_two_stages_against_three_fail(self):
+        # a ladder of two takes no [upper] tables
+        text, count = re.subn(r"^stages = 3$", "stages = 2", self.aux3, flags=re.M)
+        self.assertEqual(count, 1)
+        text, count = re.subn(r"^\[upper(\.\w+)?\]\n(?:(?!\[).*\n)*", "", text, flags=re.M)
+        self.assertGreater(count, 0)
+        path = self.write("aux3_as_two.toml", text)
+        code, output = run_check(path, gds_dir=BUILT)
+        self.assertFails(code, output, "ccdd_aux3.gds: 2 deep n-wells, the description expects 1")
+
+    def test_upper_dnwell_missing_fails(self):
+        text, count = re.subn(r"^\[upper\.dnwell\]\n(?:(?!\[).*\n)*", "", self.aux3, flags=re.M)
+        self.assertEqual(count, 1)
+        path = self.write("aux3_no_upper_dnwell.toml", text)
+        code, output = run_check(path, gds_dir=BUILT)
+        self.assertFails(code, output, f"FAIL {path}: [upper] is a split_stage_upper "
+                         "and needs a [upper.dnwell] table")
+
+    def test_stage_count_garbled_or_missing_fails(self):
+        for name, line in (("aux3_count_text", 'stages = "3"\n'), ("aux3_count_missing", "")):
+            with self.subTest(case=name):
+                text, count = re.subn(r"^stages = 3\n", line, self.aux3, flags=re.M)
+                self.assertEqual(count, 1)
+                path = self.write(name + ".toml", text)
+                code, output = run_check(path, gds_dir=BUILT)
+                self.assertFails(code, output, f"FAIL {path}: the aux_ladder description gives no "
+                                 "stage count (stages = 2 to 10)")
+
+    def test_edited_ladders_fail(self):
+        names = [name for name, _, _ in self.cases]
+        self.assertEqual(names, ["built_ring_floating", "built_ring_on_vla"])
+        for name, outcome, phrase in self.cases:
+            with self.subTest(case=name):
+                self.assertEqual(outcome, "fail")
+                path = os.path.join(self.folder, name + ".toml")
+                code, output = run_check(path, gds_dir=self.folder)
+                self.assertFails(code, output, phrase)
+                self.assertEqual(output.splitlines()[-1], "guard rings: FAIL (1 failure)")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Types out the cell library of the topology study.
 
-usage: topology_cells.py [--split-units N] [--aux-fingers K] [--reference FILE] > topology_cells.spice
+usage: topology_cells.py [--split-units N] [--aux-fingers K] [--reference FILE] [--generated FILE]
+       > topology_cells.spice
 
 The library is regular, so it is written by this script and not by hand. The committed
 benches/study/topology_cells.spice is its output with the default sizes; the study writes
@@ -212,7 +213,40 @@ def reference_ladders(path):
     return lines
 
 
-def library(split_units, aux_fingers, reference=None):
+def generated_ladder(path):
+    """The generated netlist of a three-stage ladder, copied in, and lad_gen3 from its top cell."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SystemExit(f"topology_cells.py: {path}: cannot read: {error.strerror or error}")
+    top = os.path.basename(path).removesuffix(".spice")
+    copy = text.rstrip("\n").splitlines()
+    try:
+        start = copy.index(f".subckt {top} inp inn out gnd")
+        end = copy.index(f".ends {top}", start)
+    except ValueError:
+        raise SystemExit(f"topology_cells.py: {path}: no subckt {top} with ports inp inn out gnd")
+
+    # the charge run reads ha and hb, which the generated top cell calls h1a and h1b
+    names = {"h1a": "ha", "h1b": "hb"}
+    body = [line.split() for line in copy[start + 1:end] if line.strip()]
+    nets = {net for fields in body for net in fields[1:]}
+    missing = sorted({"h1a", "h1b", "h2a", "h2b"} - nets)
+    if missing:
+        raise SystemExit(f"topology_cells.py: {path}: {top} has no net {' '.join(missing)}")
+    if nets & set(names.values()):
+        raise SystemExit(f"topology_cells.py: {path}: {top} already has a net ha or hb")
+    lines = [f"* copied from {os.path.basename(path)}, the generated netlist", *copy,
+             "* end of the copy", "",
+             f"* the top cell {top} line for line, with h1a and h1b renamed ha and hb",
+             ".subckt lad_gen3 inp inn out gnd"]
+    lines += [" ".join(names.get(field, field) for field in fields) for fields in body]
+    lines.append(".ends lad_gen3")
+    return lines
+
+
+def library(split_units, aux_fingers, reference=None, generated=None):
     header = [
         "* topology study: cells of the two-stage ladders",
         f"* written by benches/study/topology_cells.py --split-units {split_units} "
@@ -234,6 +268,8 @@ def library(split_units, aux_fingers, reference=None):
     blocks.append(aux3_own())
     if reference:
         blocks.append(reference_ladders(reference))
+    if generated:
+        blocks.append(generated_ladder(generated))
     text = "\n".join(header) + "\n"
     for block in blocks:
         text += "\n" + "\n".join(block) + "\n"
@@ -245,12 +281,13 @@ def main(argv=None):
     parser.add_argument("--split-units", type=int, default=3)
     parser.add_argument("--aux-fingers", type=int, default=4)
     parser.add_argument("--reference", help="reference/split_stage.spice, to add lad_ref2 and lad_ref3")
+    parser.add_argument("--generated", help="netlists/ccdd_aux3.spice, to add lad_gen3")
     args = parser.parse_args(argv)
     for key, value in (("--split-units", args.split_units), ("--aux-fingers", args.aux_fingers)):
         if value < 1 or value > 12:
             print(f"topology_cells.py: {key} {value}: must be 1 to 12", file=sys.stderr)
             return 1
-    sys.stdout.write(library(args.split_units, args.aux_fingers, args.reference))
+    sys.stdout.write(library(args.split_units, args.aux_fingers, args.reference, args.generated))
     return 0
 
 

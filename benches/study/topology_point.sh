@@ -22,13 +22,15 @@ esac
 case $ladder in
   conv|aux_a|aux_b) halves=0 nodes="v(xdut.n1)" ;;
   conv3) halves=2 nodes="v(xdut.n1) v(xdut.n2)" ;;
-  ref3|aux3_own) halves=3 nodes="v(xdut.ha) v(xdut.hb) v(xdut.h2a) v(xdut.h2b)" ;;
+  ref3|aux3_own|gen3) halves=3 nodes="v(xdut.ha) v(xdut.hb) v(xdut.h2a) v(xdut.h2b)" ;;
   *) halves=1 nodes="v(xdut.ha) v(xdut.hb)" ;;
 esac
-# the ladders built from reference/split_stage.spice take it into their cell library
+# the ladders built from reference/split_stage.spice or from the generated ccdd_aux3 take
+# that netlist into their cell library
 case $ladder in
-  ref*) reference="--reference $here/../../reference/split_stage.spice" ;;
-  *) reference="" ;;
+  ref*) cells="--reference $here/../../reference/split_stage.spice" ;;
+  gen3) cells="--generated $here/../../netlists/ccdd_aux3.spice" ;;
+  *) cells="" ;;
 esac
 case $load in
   50k) rload=50k loadcard="rl out 0 50k" ;;
@@ -47,7 +49,7 @@ ncharge=$(awk -v v="$vdd" 'BEGIN { n = int(300 / v + 0.5); if (n < 400) n = 400;
 for run in charge steady; do
   folder=$study/topo_${name}_$run
   mkdir -p "$folder"
-  python3 "$here/topology_cells.py" --split-units "$units" --aux-fingers "$fingers" $reference \
+  python3 "$here/topology_cells.py" --split-units "$units" --aux-fingers "$fingers" $cells \
     > "$folder/topology_cells.spice"
   {
     echo "* written by benches/study/topology_point.sh, point $name"

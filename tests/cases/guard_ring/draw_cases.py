@@ -138,6 +138,25 @@ SPLIT_DEFAULTS = dict(DEFAULTS, **{
     "next_stage": False,
 })
 
+# auxiliary-path ladders, each stage a split stage in a cell of its own, LADDER_PITCH right of
+# the one before. The keys from "stages" on change only the description.
+LADDER_PITCH = 80000
+LADDER_DEFAULTS = {
+    "kind": "aux_ladder",
+    "drawn": 3,
+    "stage_changes": {},
+    "stages": "3",
+    "top_dnwell": False,
+    "first_dnwell": False,
+    "upper_table": None,
+    "upper_kind": "split_stage_upper",
+    "upper_dnwell": True,
+    "upper_ring": "dnw",
+    "last_dnwell": True,
+    "last_ring": "dnw",
+    "last_sources": '["vla", "vlb"]',
+}
+
 # name, changes from the defaults, outcome, phrase
 CASES = [
     ("clean", {}, "pass", "ok {gds}: 1 deep n-well"),
@@ -286,6 +305,123 @@ CASES = [
      "[dnwell] sources must name the two p-well nets"),
     ("sources_empty_name", {"kind": "split_stage_upper", "sources": '["vla", ""]'}, "fail",
      "[dnwell] sources must name the two p-well nets"),
+
+    # auxiliary-path ladders, deep n-wells of stages 2, 3 and 4 at x = 80, 160 and 240 um
+    ("aux_two", {"kind": "aux_ladder", "drawn": 2, "stages": "2"}, "pass",
+     "ok {gds}: 1 deep n-well, 2 split n-wells"),
+    ("aux_three", {"kind": "aux_ladder"}, "pass", "ok {gds}: 2 deep n-wells, 4 split n-wells"),
+    ("aux_four", {"kind": "aux_ladder", "drawn": 4, "stages": "4"}, "pass",
+     "ok {gds}: 3 deep n-wells, 6 split n-wells"),
+    ("aux_ten", {"kind": "aux_ladder", "drawn": 10, "stages": "10"}, "pass",
+     "ok {gds}: 9 deep n-wells, 18 split n-wells"),
+    ("aux_stages_over", {"kind": "aux_ladder", "stages": "4"}, "fail",
+     "2 deep n-wells, the description expects 3"),
+    ("aux_stages_under", {"kind": "aux_ladder", "stages": "2", "upper_table": False}, "fail",
+     "2 deep n-wells, the description expects 1"),
+    ("aux_ring_on_next_selector", {"kind": "aux_ladder",
+                                   "stage_changes": {2: {"selector_tap": "dnw3"}}}, "fail",
+     "deep n-well at (80.000, 0.000) um: ring is on another stage's selector output (that of "
+     "the deep n-well at (160.000, 0.000) um), the description names dnw"),
+    ("aux_ring_on_previous_selector", {"kind": "aux_ladder",
+                                       "stage_changes": {3: {"selector_tap": "dnw2"}}}, "fail",
+     "deep n-well at (160.000, 0.000) um: ring is on another stage's selector output (that of "
+     "the deep n-well at (80.000, 0.000) um)"),
+    ("aux_four_ring_on_next_selector", {"kind": "aux_ladder", "drawn": 4, "stages": "4",
+                                        "stage_changes": {3: {"selector_tap": "dnw4"}}}, "fail",
+     "deep n-well at (160.000, 0.000) um: ring is on another stage's selector output (that of "
+     "the deep n-well at (240.000, 0.000) um)"),
+    ("aux_ring_on_vla", {"kind": "aux_ladder",
+                         "stage_changes": {2: {"tie": "vla", "selector_tap": None}}}, "fail",
+     "deep n-well at (80.000, 0.000) um: ring is on one of its p-well nets (the p-well at "
+     "(81.600, 1.600) um), the description names dnw"),
+    ("aux_ring_on_vlb", {"kind": "aux_ladder",
+                         "stage_changes": {3: {"tie": "vlb", "selector_tap": None}}}, "fail",
+     "deep n-well at (160.000, 0.000) um: ring is on one of its p-well nets (the p-well at "
+     "(175.000, 1.600) um)"),
+    ("aux_ring_floating", {"kind": "aux_ladder", "stage_changes": {3: {"selector_tap": None}}},
+     "fail", "deep n-well at (160.000, 0.000) um: ring is floating: no source or drain of any "
+     "device reaches it"),
+    ("aux_ring_on_gnd", {"kind": "aux_ladder", "stage_changes": {2: {"tie": "gnd"}}}, "fail",
+     "deep n-well at (80.000, 0.000) um: ring is on gnd (the substrate)"),
+    ("aux_ring_on_own_pumped", {"kind": "aux_ladder", "stage_changes": {2: {"tie": "b"}}},
+     "fail", "deep n-well at (80.000, 0.000) um: ring is on a pumped node (an NMOS drain)"),
+    ("aux_ring_on_first_pumped", {"kind": "aux_ladder", "stage_changes": {3: {"tie": "a1"}}},
+     "fail", "deep n-well at (160.000, 0.000) um: ring is on a pumped node (an NMOS drain)"),
+    ("aux_ring_on_own_half", {"kind": "aux_ladder", "stage_changes": {2: {"tie": "vha"}}},
+     "fail", "deep n-well at (80.000, 0.000) um: ring is on an output of a stage "
+     "(a main PMOS source)"),
+    ("aux_ring_on_first_half", {"kind": "aux_ladder", "stage_changes": {3: {"tie": "h1b"}}},
+     "fail", "deep n-well at (160.000, 0.000) um: ring is on an output of a stage"),
+    ("aux_ring_on_out", {"kind": "aux_ladder", "stage_changes": {3: {"tie": "out"}}}, "fail",
+     "deep n-well at (160.000, 0.000) um: ring is on an output of a stage"),
+    ("aux_split_well_on_vha", {"kind": "aux_ladder", "stage_changes": {
+        2: {"half_a_selectors": False, "half_a_tap": "vha"}}}, "fail",
+     "n-well at (108.000, 1.000) um: n-well is on its output half alone"),
+    ("aux_first_split_well_on_vha", {"kind": "aux_ladder", "stage_changes": {
+        1: {"half_a_selectors": False, "half_a_tap": "vha"}}}, "fail",
+     "n-well at (28.000, 1.000) um: n-well is on its output half alone"),
+    ("aux_split_well_floating", {"kind": "aux_ladder",
+                                 "stage_changes": {2: {"half_a_tap": None}}}, "fail",
+     "n-well at (108.000, 1.000) um: n-well is floating"),
+    ("aux_split_well_on_next_pumped", {"kind": "aux_ladder",
+                                       "stage_changes": {1: {"half_a_tap": "a2"}}}, "fail",
+     "n-well at (28.000, 1.000) um: n-well is on another stage's pumped node"),
+    ("aux_split_well_on_next_half", {"kind": "aux_ladder",
+                                     "stage_changes": {1: {"half_a_tap": "h2b"}}}, "fail",
+     "n-well at (28.000, 1.000) um: n-well is on another stage's output"),
+    ("aux_split_well_on_other_half", {"kind": "aux_ladder",
+                                      "stage_changes": {2: {"half_a_tap": "vhb"}}}, "fail",
+     "n-well at (108.000, 1.000) um: n-well is on the other half's output"),
+    ("aux_split_wells_joined", {"kind": "aux_ladder",
+                                "stage_changes": {2: {"joined_well": True}}}, "fail",
+     "3 n-wells outside the deep n-wells hold the main PMOS of a split half, a ladder of 3 "
+     "stages has exactly 4 (one for each half of stages 1 to 2)"),
+    ("aux_split_wells_extra", {"kind": "aux_ladder",
+                               "stage_changes": {1: {"extra_main_well": True}}}, "fail",
+     "5 n-wells outside the deep n-wells hold the main PMOS of a split half, a ladder of 3 "
+     "stages has exactly 4"),
+    ("aux_split_halves_same_node", {"kind": "aux_ladder",
+                                    "stage_changes": {2: {"half_b_main_on_a": True}}}, "fail",
+     "two split n-wells hold the main PMOS of the same pumped node"),
+    ("aux_no_nmos", {"kind": "aux_ladder", "stage_changes": {2: {"nmos": False}}}, "fail",
+     "cannot resolve the pumped nodes: 4 nets are drains of a cross-coupled NMOS pair, "
+     "a ladder of 3 stages has 6"),
+    ("aux_stages_missing", {"kind": "aux_ladder", "stages": None}, "fail",
+     "the aux_ladder description gives no stage count (stages = 2 to 10)"),
+    ("aux_stages_text", {"kind": "aux_ladder", "stages": '"three"'}, "fail",
+     "the aux_ladder description gives no stage count"),
+    ("aux_stages_true", {"kind": "aux_ladder", "stages": "true"}, "fail",
+     "the aux_ladder description gives no stage count"),
+    ("aux_stages_float", {"kind": "aux_ladder", "stages": "3.0"}, "fail",
+     "the aux_ladder description gives no stage count"),
+    ("aux_stages_one", {"kind": "aux_ladder", "drawn": 2, "stages": "1"}, "fail",
+     "stages = 1, but an aux_ladder has 2 to 10 stages"),
+    ("aux_stages_eleven", {"kind": "aux_ladder", "stages": "11"}, "fail",
+     "stages = 11, but an aux_ladder has 2 to 10 stages"),
+    ("aux_upper_dnwell_missing", {"kind": "aux_ladder", "upper_dnwell": False}, "fail",
+     '[upper] is a split_stage_upper and needs a [upper.dnwell] table with ring = "dnw"'),
+    ("aux_last_dnwell_missing", {"kind": "aux_ladder", "last_dnwell": False}, "fail",
+     '[last] is a plain_stage_last and needs a [last.dnwell] table with ring = "dnw"'),
+    ("aux_upper_missing", {"kind": "aux_ladder", "upper_table": False}, "fail",
+     "the aux_ladder description has no [upper] table"),
+    ("aux_upper_in_two", {"kind": "aux_ladder", "drawn": 2, "stages": "2", "upper_table": True},
+     "fail", "a ladder of 2 stages has no split upper stage, so it takes no [upper] table"),
+    ("aux_upper_ring_vh", {"kind": "aux_ladder", "upper_ring": "vh"}, "fail",
+     "[upper.dnwell] ring names vh, but a ring can only be on dnw in an aux_ladder description"),
+    ("aux_last_ring_vla", {"kind": "aux_ladder", "last_ring": "vla"}, "fail",
+     "[last.dnwell] ring names vla, but a ring can only be on dnw"),
+    ("aux_first_dnwell", {"kind": "aux_ladder", "first_dnwell": True}, "fail",
+     "[first] is a split_stage_first, which has its NMOS on the substrate, so it takes no "
+     "[first.dnwell] table"),
+    ("aux_last_sources_missing", {"kind": "aux_ladder", "last_sources": None}, "fail",
+     "[last.dnwell] names no selector sources"),
+    ("aux_last_sources_one", {"kind": "aux_ladder", "last_sources": '["vla"]'}, "fail",
+     "[last.dnwell] sources must name the two p-well nets"),
+    ("aux_upper_kind", {"kind": "aux_ladder", "upper_kind": "plain_stage_last"}, "fail",
+     "[upper] kind is 'plain_stage_last', the upper stage of an aux_ladder is a split_stage_upper"),
+    ("aux_top_dnwell", {"kind": "aux_ladder", "top_dnwell": True}, "fail",
+     "an aux_ladder description gives its deep n-wells in [upper.dnwell] and [last.dnwell], "
+     "so it takes no [dnwell] table"),
 ]
 
 
@@ -366,6 +502,19 @@ class Drawing:
 
     def write(self, path):
         self.layout.write(path)
+
+
+class StageDrawing(Drawing):
+    # a stage of a ladder in a cell of its own, its nets renamed onto the ladder's buses
+    def __init__(self, ladder, name, names):
+        self.buses = ladder.buses
+        self.layout = ladder.layout
+        self.index = ladder.index
+        self.cell = self.layout.create_cell(name)
+        self.names = names
+
+    def bus(self, net):
+        return super().bus(self.names.get(net, net))
 
 
 def loop(outer, inner, box=DNWELL):
@@ -506,6 +655,24 @@ def draw(case, name, folder):
 def draw_split(case, name, folder):
     kind = case["kind"]
     drawing = Drawing(name, case["hierarchy"], SPLIT_BUSES)
+    draw_split_stage(drawing, case)
+    drawing.buses_across(SPLIT_BUS_RIGHT)
+    drawing.write(os.path.join(folder, name + ".gds"))
+
+    deep = kind != "split_stage_first"
+    lines = [f'cell = "{name}"', f'kind = "{kind}"', "", "[nmos]",
+             'device = "sky130_fd_pr__nfet_01v8_lvt"', f'body = "{"vla" if deep else "gnd"}"']
+    if case["table"] if case["table"] is not None else deep:
+        lines += ["", "[dnwell]", f'ring = "{case["role"]}"', 'guard = "gnd"']
+        if case["sources"] is not None:
+            lines.append(f'sources = {case["sources"]}')
+        lines.append('device = "sky130_fd_pr__pfet_01v8_lvt"')
+    with open(os.path.join(folder, name + ".toml"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def draw_split_stage(drawing, case):
+    kind = case["kind"]
     deep = kind != "split_stage_first"
     if case["dnwell"] if case["dnwell"] is not None else deep:
         drawing.add("dnwell", SPLIT_DNWELL)
@@ -561,16 +728,63 @@ def draw_split(case, name, folder):
         drawing.add("nwell", EXTRA_WELL)
         drawing.mos(*EXTRA_PMOS)
         drawing.tap(EXTRA_TAP_X, 6300, "n", "vha")
-    drawing.buses_across(SPLIT_BUS_RIGHT)
+
+
+def ladder_buses(stages):
+    buses = ["gnd", "out"]
+    for number in range(1, stages + 1):
+        buses += [f"a{number}", f"b{number}"]
+        if number > 1:
+            buses.append(f"dnw{number}")
+        if number < stages:
+            buses += [f"h{number}a", f"h{number}b", f"nw{number}a", f"nw{number}b"]
+    return buses
+
+
+def ladder_names(number):
+    # the halves of stage k are the lower rails of stage k+1, and unlisted names pass unchanged
+    return {"a": f"a{number}", "b": f"b{number}", "dnw": f"dnw{number}",
+            "nwa": f"nw{number}a", "nwb": f"nw{number}b",
+            "vla": f"h{number - 1}a", "vlb": f"h{number - 1}b",
+            "vha": f"h{number}a", "vhb": f"h{number}b"}
+
+
+def draw_ladder(case, name, folder):
+    stages = case["drawn"]
+    drawing = Drawing(name, False, ladder_buses(stages))
+    for number in range(1, stages + 1):
+        if number == 1:
+            kind = "split_stage_first"
+        elif number == stages:
+            kind = "plain_stage_last"
+        else:
+            kind = "split_stage_upper"
+        stage = StageDrawing(drawing, f"{name}_stage{number}", ladder_names(number))
+        changes = case["stage_changes"].get(number, {})
+        draw_split_stage(stage, dict(SPLIT_DEFAULTS, kind=kind, **changes))
+        drawing.cell.insert(db.CellInstArray(stage.cell.cell_index(),
+                                             db.Trans(LADDER_PITCH * (number - 1), 0)))
+    drawing.buses_across(LADDER_PITCH * (stages - 1) + SPLIT_BUS_RIGHT)
     drawing.write(os.path.join(folder, name + ".gds"))
 
-    lines = [f'cell = "{name}"', f'kind = "{kind}"', "", "[nmos]",
-             'device = "sky130_fd_pr__nfet_01v8_lvt"', f'body = "{"vla" if deep else "gnd"}"']
-    if case["table"] if case["table"] is not None else deep:
-        lines += ["", "[dnwell]", f'ring = "{case["role"]}"', 'guard = "gnd"']
-        if case["sources"] is not None:
-            lines.append(f'sources = {case["sources"]}')
-        lines.append('device = "sky130_fd_pr__pfet_01v8_lvt"')
+    lines = [f'cell = "{name}"', 'kind = "aux_ladder"']
+    if case["stages"] is not None:
+        lines.append(f'stages = {case["stages"]}')
+    if case["top_dnwell"]:
+        lines += ["", "[dnwell]", 'ring = "dnw"', 'sources = ["vla", "vlb"]']
+    upper = case["upper_table"] if case["upper_table"] is not None else stages >= 3
+    tables = [("first", "split_stage_first", case["first_dnwell"], "dnw", '["vla", "vlb"]')]
+    if upper:
+        tables.append(("upper", case["upper_kind"], case["upper_dnwell"], case["upper_ring"],
+                       '["vla", "vlb"]'))
+    tables.append(("last", "plain_stage_last", case["last_dnwell"], case["last_ring"],
+                   case["last_sources"]))
+    for place, kind, dnwell, ring, sources in tables:
+        lines += ["", f"[{place}]", f'kind = "{kind}"']
+        if dnwell:
+            lines += ["", f"[{place}.dnwell]", f'ring = "{ring}"', 'guard = "gnd"']
+            if sources is not None:
+                lines.append(f"sources = {sources}")
     with open(os.path.join(folder, name + ".toml"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -583,7 +797,9 @@ def main():
 
     rows = []
     for name, changes, outcome, phrase in CASES:
-        if changes.get("kind") in SPLIT_KINDS:
+        if changes.get("kind") == "aux_ladder":
+            draw_ladder(dict(LADDER_DEFAULTS, **changes), name, args.folder)
+        elif changes.get("kind") in SPLIT_KINDS:
             draw_split(dict(SPLIT_DEFAULTS, **changes), name, args.folder)
         else:
             draw(dict(DEFAULTS, **changes), name, args.folder)

@@ -51,11 +51,13 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | split_stage_upper | upper split stage: each NMOS in its own p-well inside one deep n-well held by a selector pair | inp, inn, vla, vlb, vha, vhb, gnd |
 | plain_stage_last | plain last stage: NMOS as in split_stage_upper, both PMOS and auxiliary PMOS on out | inp, inn, vla, vlb, out, gnd |
 | ccdd_conv2, ccdd_conv3, ccdd_conv4 | conventional ladders of 2, 3 and 4 stages with storage and output reservoir inside | inp, inn, out, gnd |
+| ccdd_aux2, ccdd_aux3, ccdd_aux4 | auxiliary-path ladders of 2, 3 and 4 split and plain stages with the output reservoir inside; ccdd_aux3 is the product | inp, inn, out, gnd |
 
 The pairs, the pump pair and the stacked reservoir array are described in "Central cells of the stage"
 (`docs/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`), the
-stages of the auxiliary-path ladder in "Split stages" (`docs/split_stages.md`), and the tiler in "Conventional ladders" (`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn
-ccdd_conv3 against the plan's budget, and "CI budget" (`docs/budget.md`) the measured cost of CI.
+stages of the auxiliary-path ladder in "Split stages" (`docs/split_stages.md`), and both tilers in "Ladders"
+(`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn ccdd_aux3 and ccdd_conv3 against the plan's
+budget, and "CI budget" (`docs/budget.md`) the measured cost of CI.
 
 `hue-ladder model RUN_FILE` evaluates the hand model (equations 7 and 12 of the reference) from the run file
 that a model bench writes, and prints its error against the simulation with the pump droop beside it. The bench

@@ -2,7 +2,50 @@
 
 The area row of the specification holds ccdd_aux3 to 100,000 um2. The plan sets a unit-by-unit budget at the
 low-capacitance corner, where a 30 x 30 um MIM unit gives about 1.6 pF. This page holds that budget against the
-drawn ccdd_conv3, the first ladder with its storage and reservoir inside, and projects ccdd_aux3 from it.
+drawn ccdd_aux3, and against ccdd_conv3, the first ladder with its storage and reservoir inside.
+
+## ccdd_aux3 against the plan
+
+The drawn ccdd_aux3 is 90,066 um2, 608.06 x 148.12 um, which meets the area row with 9,934 um2 (9.9 %) to spare.
+The total is signoff's `ccdd_aux3.area_um2` from `signoff run` of a scratch configuration with the three
+auxiliary-path ladders, `--only drc,lvs,pex`, on 2026-12-24. The areas of the items below are read from the drawn
+sizes of the stage cells, the reservoir and the tiler's gaps, and add up to that total.
+
+| item | plan | drawn in ccdd_aux3 | drawn area |
+|---|---|---|---|
+| pump capacitors | 6 x 10 pF, 36 units, 34,200 um2 | 6 x 9.65 pF, 36 units in three arrays of 187.78 x 67.06 um | 37,778 um2 |
+| split halves | not in the plan's table | 4 halves of 3 units (4.82 pF each at the low-capacitance corner), in two arrays of 93.28 x 67.06 um, each 3 um from its pump array | 12,913 um2 |
+| switches, selectors and rings | inside the 10,000 um2 below | under the lower rows of the pump and split arrays | 0 |
+| output reservoir, stacked | 80 pF, 25 units, 23,800 um2 | 83.6 pF, 26 stacked units, 408.28 x 65.94 um | 26,922 um2 |
+| routing channel | inside the 10,000 um2 below | six tracks, 608.06 x 14 um | 8,513 um2 |
+| gap between the split stages | inside the 10,000 um2 below | 5 x 67.06 um, with the two jogs | 335 um2 |
+| verticals beside the stages | inside the 10,000 um2 below | 12 x 67.06 um left of the last stage, and the 34.94 x 67.06 um right of the stage row, which holds four verticals in its first 8 um | 3,148 um2 |
+| unused | | 1.12 um under the reservoir, which is lower than the last stage | 457 um2 |
+| margin | 24,400 um2 | against 100,000 um2 | 9,934 um2 |
+| total | 100,000 um2 | 608.06 x 148.12 um | 90,066 um2 |
+
+The split halves, which the plan's table does not hold, take 12,913 um2 of the plan's margin. The second row sets
+the width: the reservoir, the last stage and the verticals between them are 608.06 um, 34.94 um more than the row of
+split stages.
+
+## Placements of the split halves
+
+The plan asked for both placements of the split halves to be weighed with the area row in view. Only the first row
+of the table below is drawn. The other two are estimates made by hand from the drawn sizes of the stage cells,
+arrays, channel and gaps, and were not drawn or run through signoff.
+
+| placement | rows | area |
+|---|---|---|
+| halves inside each split stage, the last stage beside the reservoir (drawn) | split stages; channel of 6 tracks; reservoir and last stage | 90,066 um2 |
+| halves inside each split stage, every stage in one row as in ccdd_conv3 | 765.90 um of stages; channel of 2 tracks, 6 um; reservoir | about 106,500 um2 |
+| halves in the second row beside the reservoir, stages of pump width | 573.34 um of stages; channel of 8 tracks, 18 um; reservoir, two split arrays and their verticals, about 616 um | about 93,700 um2 |
+
+Every stage in one row misses the area row by about 6,500 um2. The halves beside the reservoir would take about
+3,600 um2 more than the drawn placement, because four more tracks join the channel, and they would carry the
+halves, which swing by about twice the drive amplitude, across the channel on long wires with their capacitance
+to the substrate. The drawn placement keeps each half beside its own stage.
+
+
 
 At the low-capacitance corner one 30 x 30 um unit of either MIM device gives 1.608 pF (the device-forms deck of
 "Central cells of the stage" with the low R and C models in place of tt, run by hand on 2026-12-23). Every drawn
@@ -27,21 +70,3 @@ The pump arrays take 3,741 um2 more than the plan's 36 units at 950 um2 each, be
 6.5 um routing channel between its two rows. The reservoir has one unit more than the plan, 26 against 25, so that
 its two rows are equal, and its port band adds 4.2 um of height. The second row is 93 um shorter than the stage
 row, and the difference is most of the unused area.
-
-## Projection for ccdd_aux3
-
-The auxiliary-path ladder changes three things relative to ccdd_conv3 (plan, "Auxiliary-path ladder"). The
-projection keeps everything else as drawn.
-
-| change | assumption | area |
-|---|---|---|
-| interstage storage removed | the split halves take its place | -2,086 um2 |
-| four split storage halves of 2 pF | one stacked unit of 30 x 20 um each (2.14 pF at the low-capacitance corner), about 31.5 x 25 um with its port band | +3,150 um2 |
-| two more channel tracks | the halves link the drive lines to the stage outputs, so inp and inn join the channel, each 2 um of height over 565.78 um | +2,263 um2 |
-| auxiliary PMOS | under the lower pump rows, where the upper stage's switches use 82 um of the 188 um row | 0 |
-| ccdd_aux3 | | 84,234 um2 |
-
-The projection leaves 15,766 um2 (15.8 %) under the area row. The split halves fit in the unused part of the
-second row, which would save another 3,150 um2. The two split PMOS wells and the second p-well of each split stage
-(plan, "Auxiliary-path ladder") are not in the projection. They widen the switches under the pump row but should
-not add to the bounding box while the switches stay shorter than the row.

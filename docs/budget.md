@@ -44,6 +44,51 @@ The runs also gave a first figure, which is not a bench result, because the deck
 20 periods the mean output was 1.898 V on the R and C netlist and 1.958 V on the C-only netlist, with 9.8 and
 9.1 mV of ripple.
 
+### ccdd_aux3 beside ccdd_conv3
+
+On 2026-12-24 both ladders were extracted again from the same tree on the same 8-core machine.
+
+| run | what | wall time | size |
+|---|---|---|---|
+| `signoff extract signoff/rectifier.toml ccdd_aux3`, eight cores | extraction with R and C | 10.5 s | 312 devices, 5,619 resistors, 432 capacitors |
+| `signoff extract signoff/rectifier.toml ccdd_conv3`, eight cores | extraction with R and C | 11.8 s | 248 devices, 4,398 resistors, 239 capacitors |
+
+The devices are 212 transistor fingers and 100 MIM units in ccdd_aux3, against 156 and 92 in ccdd_conv3.
+
+One steady transient of each extracted netlist was then run at the same time, each pinned to a core of its own.
+The runs follow the rules of the bench plan: KLU, 200 periods (16 us), a maximum step of T/200 (0.4 ns), one
+thread, and the tt models of `make study-models` at 27 C, with the drive and load given above. The deck and its
+script are committed, and both runs are started by
+
+    sh benches/study/cost_steady.sh build/cost-aux3 5 6
+
+which pins ccdd_aux3 to core 5 and ccdd_conv3 to core 6 with taskset. ccdd_aux3 starts from the means of the
+schematic steady run of three reference stages at tt (`ref3` in the topology study, section "Three stages"),
+which was run again here with `benches/study/topology_point.sh` as `make reference` runs it. These are 2.315 V
+on out, 0.755 V on h1a and h1b, and 1.624 V on h2a and h2b. ccdd_conv3 starts from the values of its
+conv_steady bench, which are 1.86, 0.62 and 1.24 V on out, n1 and n2.
+
+The command was run twice, each time into a folder of its own. The first run shared the machine with 6 to 8
+ngspice runs of other work, and the one-minute load rose from 6.9 to 9.9, so both runs lost part of their cores.
+During the second, no other ngspice run was active after its first 10 s, and the load stayed between 3.0 and 5.6.
+
+| netlist | machine | simulated | wall time | rate |
+|---|---|---|---|---|
+| ccdd_aux3, R and C | second run, quiet | 16 us | 127.8 s | 8.0 s per us |
+| ccdd_conv3, R and C | second run, quiet | 16 us | 93.6 s | 5.9 s per us |
+| ccdd_aux3, R and C | first run, shared | 16 us | 151.0 s | 9.4 s per us |
+| ccdd_conv3, R and C | first run, shared | 16 us | 109.8 s | 6.9 s per us |
+
+ccdd_aux3 took 1.37 times as long as ccdd_conv3 in both runs, for 1.26 times the devices and 1.28 times the
+resistors. The quiet run of ccdd_conv3 is within 6 % of the 99 s a run that the spec check gave (see "Measured
+again with the first benches").
+
+Both runs gave the same figures to every printed digit. These are not bench results. Over the last 20 periods
+the mean output was 2.151 V for ccdd_aux3 and 1.898 V for ccdd_conv3, with 9.2 and 9.7 mV of ripple, and the
+last two windows of 20 periods differed by 0.22 and 0.004 mV. The extracted ccdd_aux3 settles 164 mV (7.1 %)
+below the schematic's 2.315 V, against 3.8 % for ccdd_conv3 below its schematic's 1.973 V in the same study. Its
+run therefore started further from its settled state than the 2 % that the bench load below assumes.
+
 ## Bench load
 
 The bench set of the plan, counted for ccdd_aux3 and for the baseline benches of ccdd_conv3, is about 87 runs.
@@ -68,6 +113,14 @@ about 10 us. The set then simulates about 920 us.
 | C only, KLU, T/400 | 5.0 s per us | 77 min | 38 min |
 
 ccdd_aux3 carries more devices than ccdd_conv3 and will be slower than these rates.
+
+The steady run of ccdd_aux3 at tt (see "ccdd_aux3 beside ccdd_conv3") costs 128 s for 200 periods, 8.0 s per us.
+If each of the about 60 runs of ccdd_aux3 in the table costs as much, they need 128 CPU-minutes, 64 minutes on
+two cores. After the benches of ccdd_conv3 the bench line has about 19 minutes left (see "Measured again with
+the first benches"), which hold about 18 such runs. The 20 runs at five corners need 21 minutes on two cores by
+themselves, and the 40 mismatch samples need 43 minutes. The benches of ccdd_aux3 therefore cannot join CI at
+the plan's count of runs on the R and C netlist, and their count must be measured against these figures before
+they join, as rule 4 under "Budget" requires. Only tt was run, and the other corners may cost more or less.
 
 ## Budget
 

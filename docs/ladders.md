@@ -1,4 +1,9 @@
-# Conventional ladders
+# Ladders
+
+Every ladder has the ports inp, inn, out and gnd, and draws its output reservoir inside the cell. The conventional
+ladders are the baseline, and the auxiliary-path ladders are the product, ccdd_aux3 among them.
+
+## Conventional ladders
 
 A conventional ladder is N conventional stages in a row with the storage of each interstage node and the output
 reservoir drawn inside the cell. It is built from one description of kind `conv_ladder`, which holds the stage
@@ -15,7 +20,7 @@ Every stage uses the sizes of the stage cells (W = 20 um NMOS and 40 um PMOS, L 
 cells of the stage". The areas are signoff's `area_um2` figures from
 `signoff run signoff/rectifier.toml --only drc,lvs` on 2026-12-23.
 
-## Ports and nets
+### Ports and nets
 
 | port | layer | use |
 |---|---|---|
@@ -36,7 +41,7 @@ the low-capacitance corner, above the 80 pF of the plan. The unit values are tho
 "Central cells of the stage". The low-capacitance figure, 1.608 pF for each device of a unit, came from the same
 deck with `models_ff_low.spice` in place of the tt models, run by hand on 2026-12-23.
 
-## Floor plan
+### Floor plan
 
 The stages abut on the unit pitch of their pump arrays, 1.22 um between the met3 plates of neighbouring stages,
 which keeps capm.2b and Magic's 1.34 um between a capm and another stage's met3. The inp and inn buses of the
@@ -55,9 +60,104 @@ reservoir, 2 um apart, with their met2 pads at the top. The reservoir is moved r
 met2 vertical of one net comes within spacing of another's, and a description for which no step up to 200 um
 works is refused.
 
-## Checks
+### Checks
 
 signoff's drc (both decks), lvs and pex pass on all three ladders, and `make guard-rings` finds one ring on vh for
 every upper stage. ccdd_conv3 carries `parasitics = "rc"`, so that its extraction has wire resistance for the
 benches. The stage_short fault, a KLayout script that bridges the out track to the n1 track in the built GDS of
 ccdd_conv2 (the last stage's output to its input), is caught by lvs.
+
+## Auxiliary-path ladders
+
+An auxiliary-path ladder is a split first stage, N-2 split upper stages and a plain last stage, the three stage
+kinds of "Split stages", with the output reservoir drawn inside the cell. It is built from one description of kind
+`aux_ladder`, which holds the stage count, one table for each stage kind (`[first]`, `[upper]` and `[last]`, each
+with its `kind` and the tables of that stage kind's own description) and the `[reservoir]` table. A ladder of two
+stages has no `[upper]` table. Each stage kind is sized by its own table, so a sizing step can change one kind
+alone.
+
+| cell | stages | split halves | reservoir | drawn area | deep n-wells |
+|---|---|---|---|---|---|
+| ccdd_aux2 | 2 | 2 halves of 3 units | 2 x 13 stacked units | 90,066 um2 | 1 |
+| ccdd_aux3 | 3 | 4 halves of 3 units | 2 x 13 stacked units | 90,066 um2 | 2 |
+| ccdd_aux4 | 4 | 6 halves of 3 units | 2 x 13 stacked units | 128,891 um2 | 3 |
+
+Every stage uses the sizes of the stage cells (NMOS W = 20 um, PMOS W = 40 um, auxiliary PMOS W = 10 um and
+selectors W = 2.5 um, all at L = 1.0 um, 6 units of 30 x 30 um per pump capacitor and 3 units per split half).
+The areas are signoff's `area_um2` figures from `signoff run` of a scratch configuration with the three ladders,
+`--only drc,lvs,pex`, on 2026-12-24. ccdd_aux2 has the area of ccdd_aux3, because the second row sets the width of
+both.
+
+### Ports and nets
+
+| port | layer | use |
+|---|---|---|
+| inp | met2 | drive, positive side, on the first stage's bus |
+| inn | met2 | drive, negative side, on the first stage's bus |
+| out | met1 | the last stage's PMOS sources and n-well, on the out track |
+| gnd | met1 | the first stage's NMOS sources, every guard ring and the substrate, on the gnd track |
+
+The output halves of split stage k are the nets hka and hkb (h1a and h1b for the first stage). They are the vla
+and vlb of stage k+1. The netlist is hierarchical, with the stage kinds as subcircuits (`ccdd_aux3_first`,
+`ccdd_aux3_upper` and `ccdd_aux3_last`) instantiated as X1 to XN, and the reservoir devices in the ladder itself.
+Each stage holds its own split halves, as in its own cell.
+
+### Floor plan
+
+The split stages stand in a row, stage 1 on the left, with the split array of each stage on the right of its pump
+array as in the stage cell. They are aligned on their drive buses, which met2 bridges join across each gap. The gap
+between two split stages is 5 um. Within it, two met1 jogs 2 um apart join stage k's vha and vhb tracks to stage
+k+1's vla and vlb tracks, which lie at other heights, through met2 stubs at each end. The tiler picks which half
+takes the inner jog so that no stub meets the other half's jog, and refuses the description if neither order
+works.
+
+The plain last stage stands in a second row under a routing channel, mirrored top to bottom, so that the pad of its
+guard ring faces the channel. The reservoir stands on its left. The channel has six met1 tracks 1 um wide on a 2 um
+pitch, from the top: gnd, inp, inn, the last split stage's two halves, and out. Met2 verticals feed them, as
+follows.
+
+| source | nets | where the verticals stand |
+|---|---|---|
+| last split stage | its vha, vhb and both drive buses | right of the stage, the lowest port nearest |
+| last stage | its vla, vlb, out and both drive buses | left of the stage, the port nearest the channel nearest |
+| last stage's guard pad | gnd | over the pad, through a met1 stub and two via1 |
+| reservoir | out and gnd | over its port band |
+| first stage | gnd | 3 um left of its NMOS rail, as in the conventional ladder |
+
+Each upper split stage's guard pad reaches the gnd track by a met1 drop. The second row starts at the left edge
+of the stage row, or further right where the stage row is wider, so that its right edge lines up with the end of
+the stage row. It is moved right in steps of 5 um until no met2 vertical comes within spacing of another net's, and
+a description for which no step up to 200 um works is refused.
+
+Where the split halves stand was chosen with the area row in view; "Area budget" gives the figures of the other
+placements.
+
+### Checks
+
+signoff's drc (both decks), lvs and pex pass on all three ladders, in the scratch run named above and in
+`signoff run signoff/rectifier.toml` on 2026-12-24, where the area row passed at 90,066 um2. `make guard-rings` finds 1, 2 and 3 deep n-wells and 2, 4 and 6 split n-wells in ccdd_aux2 to ccdd_aux4, and every
+ring on the common drain of its own selector pair between the two p-wells inside it. The plain last stage's n-well
+on out is not judged by that check, and lvs holds it. ccdd_aux3 carries `parasitics = "rc"`, so that its
+extraction has wire resistance for the benches. The compiler's tests hold
+the chaining of the halves, the reservoir and the capacitor and deep n-well counts of each ladder, and a sizing of
+one stage kind that leaves the other two alone. Six bad descriptions are refused with file, key and reason: a
+stage count of 1, a split stage kind in the last place, split halves of zero units in the first or an upper stage,
+an upper stage in a ladder of two, and a ladder of three without one. The fault stage_short_aux on ccdd_aux2, the same
+KLayout script as stage_short on ccdd_conv2, bridges the out track to the track above it (h1b, the last stage's
+input) in the built GDS, and lvs refuses it.
+
+The generated schematic of ccdd_aux3 was simulated a second time in the steady set-up of the topology study, as
+the point `gen3` of `benches/study/topology_point.sh`, which takes the committed `netlists/ccdd_aux3.spice` into
+the study's cell library. Run beside the study's `ref3` point (the stages of `reference/split_stage.spice` with the
+study's reservoir) at tt, 0.5 V per side and 50 kOhm, with the same models and lengths, on 2026-12-24, both
+printed the same figures to every digit, and their steady waveform files were byte-identical.
+
+| point | mean out | VCR | PCE | ripple |
+|---|---|---|---|---|
+| ref3 | 2.31549 V | 4.63097 | 47.4361 % | 9.148 mV |
+| gen3 | 2.31549 V | 4.63097 | 47.4361 % | 9.148 mV |
+
+The two netlists differ only in their cell names, the order of the split units, the name of stage 1's halves and
+the reservoir, which the study nests in a subcircuit of its own and the generated netlist places in the ladder.
+The command, from the project's root after `make study-models`, is
+`sh benches/study/topology_point.sh build/study gen3 gen3 tt 0.5 50k 3 4 out`.

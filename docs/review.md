@@ -8,7 +8,7 @@ These tables track each finding of "Design review of the plan" and of its second
 |---|---|---|---|---|
 | R1 | Split stages forward-bias well junctions | Each split half gets its own well on its own net, every deep n-well is tied above both of its p-wells, the steady bench prints `junction_mv` and the topology study settles the ties | in part: every pair and stage description names the net of each well and ring, and the netlist and the layout both take it from there. Held by the tests `body_net_comes_from_the_description` and `stage_netlists_take_every_well_from_the_description`, by the refused descriptions `stage_ring_on_vl`, `stage_guard_on_vh`, `stage_body_without_well`, `stage_body_gnd_in_well` and `stage_pmos_well`, by signoff's drc and lvs of pmos_pair_well, nmos_pair_body, conv_stage_first and conv_stage_upper, and by `make guard-rings`, which finds the upper stage's ring on vh. The device-stress check (`checks/device_stress.py`) prints `junction_mv` for the conventional benches. The topology study ("Topology study of the split-capacitor and auxiliary-path stages", `make study-topology` at tt, ss_cold and ff_hot, schematic, 2026-12-24) ran six well ties on the chosen two-stage split ladder. One shared n-well reproduced the finding (779 mV forward on the source of mp2 in steady state, VCR 3.02 against 3.25). Own static wells kept every well junction reverse-biased in steady state and idle, and own wells held at the higher of their two nodes by selector PMOS left at most 52 mV, so the selector wells are the ones in `reference/split_stage.spice`. At start-up from zero charge no tie stayed within 200 mV at every corner (selector wells 255 mV at ss_cold, static wells 491 to 545 mV). The selector wells are drawn in split_stage_first, split_stage_upper and plain_stage_last ("Split stages"): each description names every well's net, and the refused descriptions `split_aux_body`, `split_mp_body_vha`, `split_nmos_body_vlb`, `split_ring_on_vha` and `split_selector_wrong_pair` hold them; signoff's drc and lvs pass the three cells, `make reference` matches them with `reference/split_stage.spice`, and `make guard-rings` finds each selector-held well on the common drain of its selector pair. No auxiliary-path ladder or bench exists yet, so no `junction_mv` is measured on the drawn split stages | open |
 | R2 | Hand model misses the pump-capacitor droop | V_DN and V_DP are node excursions beyond each rail, the droop is printed beside the model, and Cp is sized with the model rows in view | in part: the model_conv bench on the extracted ccdd_conv3 writes V_DN, V_DP (as excursions beyond each rail), V_DCN, I_L and C_p, and `hue-ladder model` prints the model error with the droop beside it (tests in `tests/model.rs`). `signoff run signoff/rectifier.toml --only spec` on 2026-12-23 gave 18.19 to 25.04 % over the corners, and the droop of 110 to 159 mV a stage accounts for the gap within 2.3 % ("Baseline: the conventional three-stage ladder"). C_p is not sized yet, and model_aux is not built | open |
-| R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | in part: ccdd_conv2, ccdd_conv3 and ccdd_conv4 each draw 26 stacked units (94.5 pF at tt) between out and gnd inside the cell, held by the test `ladder_chains_its_stages_and_draws_every_capacitor` and by signoff's lvs and `area_um2`; "Area budget" (`docs/area.md`) sets the drawn ccdd_conv3 against the plan's budget and projects ccdd_aux3. No steady bench yet, so the ripple at 50 kOhm is not measured | open |
+| R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | in part: ccdd_conv2 to ccdd_conv4 and ccdd_aux2 to ccdd_aux4 each draw 26 stacked units (94.5 pF at tt) between out and gnd inside the cell, held by the tests `ladder_chains_its_stages_and_draws_every_capacitor` and `aux_ladder_joins_each_stage_to_the_halves_below` and by signoff's lvs and `area_um2`. "Area budget" (`docs/area.md`) sets the drawn ccdd_aux3 (90,066 um2, which meets the area row in signoff's run of 2026-12-24) and ccdd_conv3 against the plan's budget. No steady bench yet, so the ripple at 50 kOhm is not measured | open |
 | R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held by an own check at 1.8 V | in part: no ladder places a MOS capacitor (the storage and the reservoir are stacked MIM units, held by `ladder_chains_its_stages_and_draws_every_capacitor`). `checks/device_stress.py` (tests in `tests/test_device_stress.py`) prints `stress_v` over every transistor and `stress_mim_v` over every MIM capacitor after the steady, idle and startup runs of ccdd_conv3, and the binding rows stress_conv_steady, stress_conv_idle and stress_conv_startup hold `stress_v` at 1.8 V at every corner: at most 0.959 V (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). Not yet for ccdd_aux3, and the datasheet's marking of sweep points is not built | open |
 | R5 | Faults on the design end in an LVS error | The schematic that signoff reads is the netlist that `make` writes into `build/netlists/`, and `[[rebuilt]]` keeps `netlists/` equal to it | `signoff/rectifier.toml` names `build/netlists/{cell}.spice` as each cell's schematic and compares `netlists/*.spice` with `build/netlists/*.spice` under `[[rebuilt]]`, judged by `signoff run signoff/rectifier.toml` | in place for nmos_pair, pmos_pair, pump_pair and their three size variants; no fault on a description is planted yet, and no stage or ladder exists |
 | R6 | CI past 60 minutes on two cores | Benches start from `.ic` near the settled state, faults have their own budget line and the smallest cell, and the budget is rewritten from the first extracted ladder | in part: "CI budget" (`docs/budget.md`) holds the first extracted ladder's cost, measured on 2026-12-23: `signoff extract` of ccdd_conv3 with R and C in 10.7 s (248 devices, 4,398 resistors, 239 capacitors), one 20 us transient of it in 276 s with KLU, and `.ci/run` in 109 s on two cores. stage_short is planted in ccdd_conv2, the smallest ladder. dnwell_no_ring and ring_on_gnd patch the generator, and the guard-ring check that catches them reads every cell in a few seconds (4.5 s for `make guard-rings` on eight cores). No bench exists yet, and the budget shows that the plan's bench set does not fit on the R and C netlist at the measured rates | open |
@@ -32,7 +32,7 @@ These tables track each finding of "Design review of the plan" and of its second
 | T1 | Spec faults end as void runs: with the pump capacitors cut to one tenth, the steady run from the tt state settles only after about 360 periods | A steady, idle or model deck whose settling test fails runs on in blocks up to a cap of 600 periods before it voids, and the fault runs have a line in the CI budget | none yet. The issue "Steady, idle, model and heavy benches of ccdd_aux3" builds the blocks and the cap and records the scratch run of the cut pumps | open |
 | T2 | The model_aux verdict depends on the reading of V_DN and V_DP on swinging rails (4.8 % against 69 %) | Each drop is read with both nodes at the instant of the pumped node's extreme, fixed before any auxiliary-path result, with a hand case of swinging rails among the model's tests | none yet. The same issue fixes the reading in model_conv and model_aux, with the hand case and equation 12 term by term in `tests/model.rs` | open |
 | T3 | The startup bench cannot fail the rise row, because the rise is taken against the final mean of the same run | The final value is the corner's settled value from the committed table, the tail must agree within 0.5 %, and a run that never reaches 90 % prints no figure | none yet. The issue "Start-up, leakage and 40 mismatch samples of ccdd_aux3 within the CI budget" builds it, for conv_startup too | open |
-| T4 | The CI budget does not close on two cores with ccdd_aux3's bench set | The cost of each bench on the extracted ccdd_aux3 is measured as soon as the ladder exists, runs stop once settled, the leakage deck lifts the step limit after the drive stops, and the baseline moves to C-only extraction only if the set still does not fit | none yet. The issue "Tiler for the auxiliary-path ladders ccdd_aux2 to ccdd_aux4" measures one steady run of the extracted ccdd_aux3, and the two bench issues measure each bench on two cores | open |
+| T4 | The CI budget does not close on two cores with ccdd_aux3's bench set | The cost of each bench on the extracted ccdd_aux3 is measured as soon as the ladder exists, runs stop once settled, the leakage deck lifts the step limit after the drive stops, and the baseline moves to C-only extraction only if the set still does not fit | in part: "CI budget" (`docs/budget.md`, section "ccdd_aux3 beside ccdd_conv3") holds one steady run of the extracted ccdd_aux3 at tt, run by `sh benches/study/cost_steady.sh` on 2026-12-24 (200 periods, KLU, T/200, one thread): 128 s, 8.0 s per us, 1.37 times the same run of ccdd_conv3, with 312 devices and 5,619 resistors against 248 and 4,398. At that rate the plan's 60 runs of ccdd_aux3 need 64 minutes on two cores, so the bench issues must first bring the set within the budget by the plan's rules. No bench of ccdd_aux3 exists yet, and no cost was measured on two cores | open |
 | T5 | The stress figure fails on capacitors by construction, because the reservoir and the last pumps carry out | `stress_v` covers MOS terminal pairs with the body, and MIM capacitors are printed apart as `stress_mim_v` | for ccdd_conv3: `checks/device_stress.py` prints the two figures apart, with tests in `tests/test_device_stress.py` (among them a capacitor at 2.3 V beside a transistor at 1.1 V), and the rows stress_conv_steady, stress_conv_idle and stress_conv_startup judge `stress_v` alone (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). ccdd_aux3's rows come with the issue "Steady, idle, model and heavy benches of ccdd_aux3" | rule in place, not yet on ccdd_aux3 |
 
 In the study for case 1, the conventional three-stage ladder gave a mean output of 2.052 V (VCR 4.10, PCE 74.0 %) from the specification's 0.5 V sine. It gave 0.595 V (VCR 1.19 over 0.5 V, 2.38 over its own 0.25 V peak, PCE 40.3 %) when each pin was driven by a square wave from 0 to 0.5 V. A 0.25 V sine gave 0.251 V (VCR 0.50, PCE 17.7 %). The ladder therefore misses the VCR row of 3.0 by a wide margin when it is driven over the 0.5 V supply alone.
