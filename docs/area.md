@@ -31,7 +31,7 @@ split stages.
 ## Placements of the split halves
 
 The plan asked for both placements of the split halves to be weighed with the area row in view. Only the first row
-of the table below is drawn. The other two are estimates made by hand from the drawn sizes of the stage cells,
+of the table below is drawn. The other two are estimates computed from the drawn sizes of the stage cells,
 arrays, channel and gaps, and were not drawn or run through signoff.
 
 | placement | rows | area |
@@ -48,7 +48,7 @@ to the substrate. The drawn placement keeps each half beside its own stage.
 
 
 At the low-capacitance corner one 30 x 30 um unit of either MIM device gives 1.608 pF (the device-forms deck of
-"Central cells of the stage" with the low R and C models in place of tt, run by hand on 2026-12-23). Every drawn
+"Central cells of the stage" with the low R and C models in place of tt, run outside CI on 2026-12-23). Every drawn
 area below is read from `build/gds/ccdd_conv3.gds` as built on 2026-12-23, and the total equals signoff's
 `ccdd_conv3.area_um2` from `signoff run signoff/rectifier.toml --only drc,lvs` on the same date.
 

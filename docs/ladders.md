@@ -39,7 +39,7 @@ The storage of each interstage node is one stacked unit of cap_mim_m3_2 over cap
 place of the 4 pF of the channel-length study. The reservoir is 26 stacked units, 94.5 pF at tt and 83.6 pF at
 the low-capacitance corner, above the 80 pF of the plan. The unit values are those of the device-forms deck in
 "Central cells of the stage". The low-capacitance figure, 1.608 pF for each device of a unit, came from the same
-deck with `models_ff_low.spice` in place of the tt models, run by hand on 2026-12-23.
+deck with `models_ff_low.spice` in place of the tt models, run outside CI on 2026-12-23.
 
 ### Floor plan
 

@@ -11,7 +11,7 @@ These tables track each finding of "Design review of the plan" and of its second
 | R3 | Ripple met by a capacitor outside the cell | The reservoir is drawn inside every ladder and counted in its area, and the steady bench loads out with 50 kOhm alone | in part: ccdd_conv2 to ccdd_conv4 and ccdd_aux2 to ccdd_aux4 each draw 26 stacked units (94.5 pF at tt) between out and gnd inside the cell, held by the tests `ladder_chains_its_stages_and_draws_every_capacitor` and `aux_ladder_joins_each_stage_to_the_halves_below` and by signoff's lvs and `area_um2`. "Area budget" (`docs/area.md`) sets the drawn ccdd_aux3 (90,066 um2, which meets the area row in signoff's run of 2026-12-24) and ccdd_conv3 against the plan's budget. No steady bench yet, so the ripple at 50 kOhm is not measured | open |
 | R4 | Thin oxide over-stressed at the output | No thin-oxide MOS capacitor at out, and the steady bench prints `stress_v`, held by an own check at 1.8 V | in part: no ladder places a MOS capacitor (the storage and the reservoir are stacked MIM units, held by `ladder_chains_its_stages_and_draws_every_capacitor`). `checks/device_stress.py` (tests in `tests/test_device_stress.py`) prints `stress_v` over every transistor and `stress_mim_v` over every MIM capacitor after the steady, idle and startup runs of ccdd_conv3, and the binding rows stress_conv_steady, stress_conv_idle and stress_conv_startup hold `stress_v` at 1.8 V at every corner: at most 0.959 V (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). Not yet for ccdd_aux3, and the datasheet's marking of sweep points is not built | open |
 | R5 | Faults on the design end in an LVS error | The schematic that signoff reads is the netlist that `make` writes into `build/netlists/`, and `[[rebuilt]]` keeps `netlists/` equal to it | `signoff/rectifier.toml` names `build/netlists/{cell}.spice` as each cell's schematic and compares `netlists/*.spice` with `build/netlists/*.spice` under `[[rebuilt]]`, judged by `signoff run signoff/rectifier.toml` | in place for nmos_pair, pmos_pair, pump_pair and their three size variants; no fault on a description is planted yet, and no stage or ladder exists |
-| R6 | CI past 60 minutes on two cores | Benches start from `.ic` near the settled state, faults have their own budget line and the smallest cell, and the budget is rewritten from the first extracted ladder | in part: "CI budget" (`docs/budget.md`) holds the first extracted ladder's cost, measured on 2026-12-23: `signoff extract` of ccdd_conv3 with R and C in 10.7 s (248 devices, 4,398 resistors, 239 capacitors), one 20 us transient of it in 276 s with KLU, and `.ci/run` in 109 s on two cores. stage_short is planted in ccdd_conv2, the smallest ladder. dnwell_no_ring and ring_on_gnd patch the generator, and the guard-ring check that catches them reads every cell in a few seconds (4.5 s for `make guard-rings` on eight cores). No bench exists yet, and the budget shows that the plan's bench set does not fit on the R and C netlist at the measured rates | open |
+| R6 | CI past 60 minutes on two cores | Benches start from `.ic` near the settled state, faults have their own budget line and the smallest cell, and the budget is rewritten from the first extracted ladder | in part: "CI budget" (`docs/budget.md`) holds the first extracted ladder's cost, measured on 2026-12-23: `signoff extract` of ccdd_conv3 with R and C in 10.7 s (248 devices, 4,398 resistors, 239 capacitors), one 20 us transient of it in 276 s with KLU, and `.ci/run` in 109 s on two cores. stage_short is planted in ccdd_conv2, the smallest ladder, and stage_short_aux in ccdd_aux2, the smallest auxiliary-path ladder; signoff ran the six faults in 44 s in the clean-clone `.ci/run` of 2026-12-24 on eight cores. dnwell_no_ring and ring_on_gnd patch the generator, and the guard-ring check that catches them reads every cell in a few seconds (4.5 s for `make guard-rings` on eight cores). No bench exists yet, and the budget shows that the plan's bench set does not fit on the R and C netlist at the measured rates | open |
 | R7 | Units of work far beyond three hours | The order of work is cut into units of about three hours, each closed by its narrow flow | no test, answered by the order of work | answered in the plan |
 | R8 | Sweep points void at low drive | The sweep sets its period count from `{vdd}` and settles to 0.2 % or 1 mV, whichever is larger | none yet (sweep not built) | open |
 | R9 | Guard ring on the wrong net passes | The guard-ring check traces the ring's net without labels, its tests tie rings to gnd, vl and the next vh, and the ring_on_gnd fault is planted | `checks/guard_ring.py`, run on every built GDS by `make guard-rings`, with its tests in `tests/test_guard_ring.py` (rings tied to gnd, to the stage's vl, to a drain and to the next stage's vh, a floating ring and a floating ring with a vh label, each of which fails), and the faults dnwell_no_ring and ring_on_gnd in `signoff/rectifier.toml`, both caught by `signoff run signoff/rectifier.toml --only faults` on 2026-12-23. With ring_on_gnd applied, drc and lvs both passed in a scratch run, as the finding says. For the selector-held wells of the split stages the check resolves each ring and split n-well from the extracted devices ("Split stages"), and its tests tie a selector-held ring to one p-well net, to gnd, to out, to a pumped node and to the next stage's half, leave it floating, give a selector pair one source on the wrong net, and put a split n-well on its output half alone, each of which fails. The fault ring_on_vla ties the ring of split_stage_upper to vla and is held by the guard-ring check in `signoff run signoff/rectifier.toml`; signoff's lvs also failed it in a scratch run on 2026-12-24 | covered for the conventional stages, ccdd_conv2 to ccdd_conv4, split_stage_first, split_stage_upper and plain_stage_last |
