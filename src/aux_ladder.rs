@@ -11,7 +11,7 @@
 //! left side of the last stage, and from the reservoir's port band.
 
 use crate::geom::{Cell, Rect};
-use crate::ladder::{clear, Vertical, CHANNEL_CLEAR, GND_RUN, TRACK_SPACE, WIRE};
+use crate::ladder::{clear, Channel, Vertical, TRACK_SPACE, WIRE};
 use crate::netlist::{Device, Subckt};
 use crate::prim::stack::StackSpec;
 use crate::split::SplitStageSpec;
@@ -186,48 +186,38 @@ impl AuxLadderSpec {
 
         // tracks of the channel, from the top
         let [ha, hb] = self.halves(top_n);
-        let tracks = ["gnd".to_string(), "inp".into(), "inn".into(), ha.clone(), hb.clone(), "out".into()];
+        let nets = ["gnd".to_string(), "inp".into(), "inn".into(), ha.clone(), hb.clone(), "out".into()];
         let top_y0 = (1..=top_n).map(|k| bbox(k).y0).min().expect("a split stage");
-        let track_y = |t: usize| top_y0 - CHANNEL_CLEAR - WIRE - t as i64 * PITCH;
-        let track_of = |net: &str| tracks.iter().position(|t| t == net).expect("channel net");
+        let mut channel = Channel::new(nets.to_vec(), top_y0);
         let mut verticals: Vec<(String, Vertical)> = Vec::new();
-        let mut spans: Vec<(i64, i64)> = vec![(i64::MAX, i64::MIN); tracks.len()];
 
-        // from the right side of the last split stage, the nearest rising least
+        // from the right side of the last split stage, the lowest port nearest; a half's stub
+        // leaves the end of its track, a drive bus's the stage's edge
         let right = bbox(top_n).x1;
+        let (vha, vhb) = (port(top_n, "vha"), port(top_n, "vhb"));
         let mut side = vec![
-            (ha.clone(), port(top_n, "vha")),
-            (hb.clone(), port(top_n, "vhb")),
-            ("inp".to_string(), port(top_n, "inp")),
-            ("inn".to_string(), port(top_n, "inn")),
+            (ha.clone(), vha, vha.x1),
+            (hb.clone(), vhb, vhb.x1),
+            ("inp".to_string(), port(top_n, "inp"), right),
+            ("inn".to_string(), port(top_n, "inn"), right),
         ];
-        side.sort_by_key(|(_, r)| r.y0);
-        for (i, (net, r)) in side.iter().enumerate() {
+        side.sort_by_key(|(_, r, _)| r.y0);
+        for (i, (net, r, from)) in side.iter().enumerate() {
             let x = right + SIDE_CLEAR + WIRE / 2 + i as i64 * PITCH;
-            let from = if net.starts_with('h') { r.x1 } else { right } - WIRE;
-            cell.add(Layer::Met2, Rect::new(from, r.y0, x + WIRE / 2, r.y1));
-            verticals.push((net.clone(), Vertical { x, y0: track_y(track_of(net)), y1: r.y1 }));
+            cell.add(Layer::Met2, Rect::new(from - WIRE, r.y0, x + WIRE / 2, r.y1));
+            verticals.push((net.clone(), Vertical { x, y0: channel.y(channel.track(net)), y1: r.y1 }));
         }
 
-        // gnd of the split stages: the first stage's NMOS rail run out to the left, and each
-        // upper stage's guard pad straight down in met1
-        let rail = port(1, "gnd");
-        let x_gnd = rail.x0 - GND_RUN;
-        cell.add(Layer::Met2, Rect::new(x_gnd - WIRE / 2, rail.y0, rail.x0 + WIRE, rail.y1));
-        verticals.push(("gnd".into(), Vertical { x: x_gnd, y0: track_y(0), y1: rail.y1 }));
-        for k in 2..=top_n {
-            let pad = port(k, "gnd");
-            let x = ((pad.x0 + pad.x1) / 2).div_euclid(tech::GRID) * tech::GRID;
-            cell.add(Layer::Met1, Rect::new(x - WIRE / 2, track_y(0), x + WIRE / 2, pad.y1));
-            spans[0] = (spans[0].0.min(x - WIRE / 2), spans[0].1.max(x + WIRE / 2));
-        }
+        // gnd of the split stages
+        let pads: Vec<Rect> = (2..=top_n).map(|k| port(k, "gnd")).collect();
+        verticals.push(channel.ground(&mut cell, port(1, "gnd"), &pads));
 
         // second row: the reservoir, the last stage's verticals, the last stage
         let reservoir = self.reservoir.layout();
         let rb = reservoir.bbox().expect("shapes");
         let lb = last.bbox().expect("shapes");
         let side_nets = ["vla", "vlb", "out", "inp", "inn"];
-        let row_top = track_y(tracks.len() - 1) - CHANNEL_CLEAR;
+        let row_top = channel.bottom();
         let row_width = rb.width() + ROW_SPACE + side_nets.len() as i64 * PITCH + SIDE_CLEAR + lb.width();
         let row_x0 = (right - row_width).max(0);
         let mut placed = None;
@@ -239,8 +229,7 @@ impl AuxLadderSpec {
             let mut all = verticals.clone();
             let mut stubs = Vec::new();
             for p in &reservoir.ports {
-                let r = p.rect.shift(res_dx, res_dy);
-                all.push((p.name.clone(), Vertical { x: (r.x0 + r.x1) / 2, y0: r.y0, y1: track_y(track_of(&p.name)) + WIRE }));
+                all.push(channel.drop(&p.name, p.rect.shift(res_dx, res_dy)));
             }
             // the last stage's ports on its left side, the nearest to the channel nearest
             let mut side: Vec<(String, Rect)> = side_nets
@@ -251,12 +240,12 @@ impl AuxLadderSpec {
             for (i, (net, r)) in side.iter().enumerate() {
                 let x = last_x0 - SIDE_CLEAR - WIRE / 2 - i as i64 * PITCH;
                 stubs.push(Rect::new(x - WIRE / 2, r.y0, r.x0 + WIRE, r.y1));
-                all.push((net.clone(), Vertical { x, y0: r.y0, y1: track_y(track_of(net)) + WIRE }));
+                all.push((net.clone(), Vertical { x, y0: r.y0, y1: channel.y(channel.track(net)) + WIRE }));
             }
             // the last stage's guard pad, lifted to met2 and up to the gnd track
             let pad = last.port("gnd").expect("guard pad").rect.shift(last_dx, last_dy);
             let px = ((pad.x0 + pad.x1) / 2).div_euclid(tech::GRID) * tech::GRID;
-            all.push(("gnd".into(), Vertical { x: px, y0: pad.y1 + PAD_STUB - WIRE, y1: track_y(0) + WIRE }));
+            all.push(("gnd".into(), Vertical { x: px, y0: pad.y1 + PAD_STUB - WIRE, y1: channel.y(channel.track("gnd")) + WIRE }));
             if clear(&all) {
                 placed = Some((res_dx, res_dy, last_dx, last_dy, stubs, pad, px, all));
                 break;
@@ -273,25 +262,7 @@ impl AuxLadderSpec {
         cell.add(Layer::Met1, Rect::new(px - WIRE / 2, pad.y0, px + WIRE / 2, pad.y1 + PAD_STUB));
         via_pair(&mut cell, px, pad.y1 + PAD_STUB - WIRE / 2);
 
-        // verticals in met2, each joined to its track by via1
-        for (net, v) in &all {
-            let t = track_of(net);
-            let y = track_y(t);
-            cell.add(Layer::Met2, Rect::new(v.x - WIRE / 2, v.y0.min(y), v.x + WIRE / 2, v.y1.max(y + WIRE)));
-            via_pair(&mut cell, v.x, y + WIRE / 2);
-            spans[t] = (spans[t].0.min(v.x - WIRE / 2), spans[t].1.max(v.x + WIRE / 2));
-        }
-        for (t, (x0, x1)) in spans.iter().enumerate() {
-            if x0 > x1 {
-                return Err(format!("nothing reaches the channel's track of {}", tracks[t]));
-            }
-            let y = track_y(t);
-            let r = Rect::new(*x0, y, *x1, y + WIRE);
-            cell.add(Layer::Met1, r);
-            if tracks[t] == "gnd" || tracks[t] == "out" {
-                cell.add_port(&tracks[t], Layer::Met1, r);
-            }
-        }
+        channel.draw(&mut cell, &all)?;
         Ok(cell)
     }
 }

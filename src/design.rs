@@ -488,13 +488,6 @@ fn parse_ladder(r: &mut Reader, cell: String) -> Result<LadderSpec, DesignError>
     Ok(spec)
 }
 
-/// Where a stage stands in an auxiliary-path ladder, and the kind that it must be.
-const AUX_PLACES: [(&str, SplitKind, &str); 3] = [
-    ("first", SplitKind::First, "stage 1 takes the drive on the substrate"),
-    ("upper", SplitKind::Upper, "stages 2 to N-1 sit on the halves below and have halves of their own"),
-    ("last", SplitKind::Last, "stage N feeds out and has no split halves"),
-];
-
 fn parse_aux_ladder(r: &mut Reader, cell: String) -> Result<AuxLadderSpec, DesignError> {
     if let Some(toml::Value::Integer(v)) = r.table.get("stages") {
         if *v < 2 {
@@ -503,47 +496,44 @@ fn parse_aux_ladder(r: &mut Reader, cell: String) -> Result<AuxLadderSpec, Desig
     }
     let stages = r.count("stages", 2)?;
     if stages > 10 {
-        return Err(r.err("stages", format!("{stages} is over the 10 stages that the tiler lays in one row")));
+        return Err(r.err("stages", format!("{stages} is over the 10 stages that the tiler draws")));
     }
     if stages == 2 && r.table.contains_key("upper") {
         return Err(r.err("upper", "a ladder of 2 stages has no split upper stage"));
     }
-    let mut parsed = Vec::new();
-    for (place, want, why) in AUX_PLACES {
-        if place == "upper" && stages == 2 {
-            parsed.push(None);
-            continue;
-        }
-        let mut sub = r.table(place)?;
-        let kind = sub.string("kind")?;
-        let found = match kind.as_str() {
-            "split_stage_first" => SplitKind::First,
-            "split_stage_upper" => SplitKind::Upper,
-            "plain_stage_last" => SplitKind::Last,
-            other => return Err(sub.err("kind", format!("unknown stage kind '{other}' (split_stage_first, split_stage_upper, plain_stage_last)"))),
-        };
-        if found != want {
-            return Err(sub.err("kind", format!("'{kind}' cannot stand in the {place} place, which takes a {}: {why}", want.name())));
-        }
-        let stage = parse_split_stage(&mut sub, format!("{cell}_{place}"), found)?;
-        sub.finish()?;
-        parsed.push(Some(stage));
-    }
+    let first = parse_aux_place(r, &cell, "first", SplitKind::First, "stage 1 takes the drive on the substrate")?;
+    let upper = if stages > 2 {
+        let why = "stages 2 to N-1 sit on the halves below and have halves of their own";
+        Some(parse_aux_place(r, &cell, "upper", SplitKind::Upper, why)?)
+    } else {
+        None
+    };
+    let last = parse_aux_place(r, &cell, "last", SplitKind::Last, "stage N feeds out and has no split halves")?;
     let mut sub = r.table("reservoir")?;
     let reservoir = parse_stack_units(&mut sub, format!("{cell}_reservoir"), "out".into())?;
     sub.finish()?;
-    let [first, upper, last]: [Option<SplitStageSpec>; 3] = parsed.try_into().expect("three places");
-    let spec = AuxLadderSpec {
-        cell,
-        stages,
-        first: first.expect("first stage"),
-        upper,
-        last: last.expect("last stage"),
-        reservoir,
-    };
+    let spec = AuxLadderSpec { cell, stages, first, upper, last, reservoir };
     let key = if spec.upper.is_some() { "upper" } else { "reservoir" };
     spec.draw().map_err(|reason| r.err(key, reason))?;
     Ok(spec)
+}
+
+/// The stage table at `place` of an auxiliary-path ladder, which must be of the kind `want`.
+fn parse_aux_place(r: &mut Reader, cell: &str, place: &str, want: SplitKind, why: &str) -> Result<SplitStageSpec, DesignError> {
+    let mut sub = r.table(place)?;
+    let kind = sub.string("kind")?;
+    let found = match kind.as_str() {
+        "split_stage_first" => SplitKind::First,
+        "split_stage_upper" => SplitKind::Upper,
+        "plain_stage_last" => SplitKind::Last,
+        other => return Err(sub.err("kind", format!("unknown stage kind '{other}' (split_stage_first, split_stage_upper, plain_stage_last)"))),
+    };
+    if found != want {
+        return Err(sub.err("kind", format!("'{kind}' cannot stand in the {place} place, which takes a {}: {why}", want.name())));
+    }
+    let stage = parse_split_stage(&mut sub, format!("{cell}_{place}"), found)?;
+    sub.finish()?;
+    Ok(stage)
 }
 
 fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {

@@ -32,12 +32,12 @@ pub struct LadderSpec {
 const STAGE_GAP: i64 = 1220;
 pub(crate) const WIRE: i64 = 1000;
 pub(crate) const TRACK_SPACE: i64 = 1000;
-pub(crate) const CHANNEL_CLEAR: i64 = 1500;
+const CHANNEL_CLEAR: i64 = 1500;
 // between the stacked arrays of the second row: met5 sheets keep m5.2 (1.6 um)
 const ROW_SPACE: i64 = 2000;
 // how far the out and stage 1's gnd run sideways from their rail tracks
 const OUT_RUN: i64 = 3000;
-pub(crate) const GND_RUN: i64 = 3000;
+const GND_RUN: i64 = 3000;
 const NUDGE: i64 = 5000;
 const NUDGES: i64 = 40;
 
@@ -145,14 +145,8 @@ impl LadderSpec {
         }
 
         // tracks of the routing channel, from the top: gnd, n1 .. n(N-1), out
-        let track_y = |t: u32| fb.y0 - CHANNEL_CLEAR - WIRE - t as i64 * (WIRE + TRACK_SPACE);
-        let track_of = |net: &str| -> u32 {
-            match net {
-                "gnd" => 0,
-                "out" => n,
-                other => other[1..].parse().expect("interstage node"),
-            }
-        };
+        let mut channel = Channel::new((0..=n).map(|k| if k == 0 { "gnd".into() } else { self.node(k) }).collect(), fb.y0);
+        let track_y = |k: u32| channel.y(k as usize);
         let mut verticals: Vec<(String, Vertical)> = Vec::new();
 
         // interstage nodes, met2 at the rail heights, down at the middle of each gap
@@ -172,23 +166,13 @@ impl LadderSpec {
         verticals.push(("out".into(), Vertical { x: x_out, y0: track_y(n), y1: vh.y1 }));
 
         // gnd: the first stage's NMOS rail, run out to the left, and each guard ring's pad
-        let rail = port(1, "gnd");
-        let x_gnd = rail.x0 - GND_RUN;
-        cell.add(Layer::Met2, Rect::new(x_gnd - WIRE / 2, rail.y0, rail.x0 + WIRE, rail.y1));
-        verticals.push(("gnd".into(), Vertical { x: x_gnd, y0: track_y(0), y1: rail.y1 }));
-        let mut track_span: Vec<(i64, i64)> = vec![(i64::MAX, i64::MIN); n as usize + 1];
-        for k in 2..=n {
-            let pad = port(k, "gnd");
-            let x = (pad.x0 + pad.x1) / 2;
-            cell.add(Layer::Met1, Rect::new(x - WIRE / 2, track_y(0), x + WIRE / 2, pad.y1));
-            let span = &mut track_span[0];
-            *span = (span.0.min(x - WIRE / 2), span.1.max(x + WIRE / 2));
-        }
+        let pads: Vec<Rect> = (2..=n).map(|k| port(k, "gnd")).collect();
+        verticals.push(channel.ground(&mut cell, port(1, "gnd"), &pads));
 
         // second row, left to right: the storage of each node, then the reservoir
         let mut row: Vec<Cell> = (1..n).map(|k| self.storage_at(k).layout()).collect();
         row.push(self.reservoir.layout());
-        let row_top = track_y(n) - CHANNEL_CLEAR;
+        let row_top = channel.bottom();
         let mut placed = None;
         for nudge in 0..=NUDGES {
             let mut x = fb.x0;
@@ -201,13 +185,7 @@ impl LadderSpec {
                 }
                 let (dx, dy) = (x - b.x0, row_top - b.y1);
                 for port in &part.ports {
-                    let r = port.rect.shift(dx, dy);
-                    let v = Vertical {
-                        x: (r.x0 + r.x1) / 2,
-                        y0: r.y0,
-                        y1: track_y(track_of(&port.name)) + WIRE,
-                    };
-                    drops.push((port.name.clone(), v));
+                    drops.push(channel.drop(&port.name, port.rect.shift(dx, dy)));
                 }
                 offsets.push((dx, dy));
                 x += b.width() + ROW_SPACE;
@@ -226,26 +204,87 @@ impl LadderSpec {
             cell.merge(part, *dx, *dy);
         }
 
-        // verticals in met2, each joined to its track by via1
-        for (net, v) in &all {
-            let t = track_of(net);
-            let y = track_y(t);
-            cell.add(Layer::Met2, Rect::new(v.x - WIRE / 2, v.y0.min(y), v.x + WIRE / 2, v.y1.max(y + WIRE)));
-            via_pair(&mut cell, v.x, y + WIRE / 2);
-            let span = &mut track_span[t as usize];
-            *span = (span.0.min(v.x - WIRE / 2), span.1.max(v.x + WIRE / 2));
+        channel.draw(&mut cell, &all)?;
+        Ok(cell)
+    }
+}
+
+/// The routing channel under a row of stages: met1 tracks of the named nets, from the top,
+/// fed by met2 verticals.
+pub(crate) struct Channel {
+    nets: Vec<String>,
+    top: i64,
+    spans: Vec<(i64, i64)>,
+}
+
+impl Channel {
+    /// A channel whose top edge keeps its clearance from `top`, the lowest edge of the stages.
+    pub(crate) fn new(nets: Vec<String>, top: i64) -> Channel {
+        let spans = vec![(i64::MAX, i64::MIN); nets.len()];
+        Channel { nets, top, spans }
+    }
+
+    pub(crate) fn y(&self, t: usize) -> i64 {
+        self.top - CHANNEL_CLEAR - WIRE - t as i64 * (WIRE + TRACK_SPACE)
+    }
+
+    pub(crate) fn track(&self, net: &str) -> usize {
+        self.nets.iter().position(|n| n == net).expect("channel net")
+    }
+
+    /// The top of the row under the channel.
+    pub(crate) fn bottom(&self) -> i64 {
+        self.y(self.nets.len() - 1) - CHANNEL_CLEAR
+    }
+
+    fn widen(&mut self, t: usize, x: i64) {
+        let span = &mut self.spans[t];
+        *span = (span.0.min(x - WIRE / 2), span.1.max(x + WIRE / 2));
+    }
+
+    /// A vertical from a port below the channel up to its net's track.
+    pub(crate) fn drop(&self, net: &str, port: Rect) -> (String, Vertical) {
+        let v = Vertical { x: (port.x0 + port.x1) / 2, y0: port.y0, y1: self.y(self.track(net)) + WIRE };
+        (net.to_string(), v)
+    }
+
+    /// gnd of the stage row: the first stage's NMOS rail run out to the left to a vertical, which
+    /// is returned, and each guard pad straight down to the gnd track in met1.
+    pub(crate) fn ground(&mut self, cell: &mut Cell, rail: Rect, pads: &[Rect]) -> (String, Vertical) {
+        let x_gnd = rail.x0 - GND_RUN;
+        cell.add(Layer::Met2, Rect::new(x_gnd - WIRE / 2, rail.y0, rail.x0 + WIRE, rail.y1));
+        let t = self.track("gnd");
+        for pad in pads {
+            let x = ((pad.x0 + pad.x1) / 2).div_euclid(tech::GRID) * tech::GRID;
+            cell.add(Layer::Met1, Rect::new(x - WIRE / 2, self.y(t), x + WIRE / 2, pad.y1));
+            self.widen(t, x);
         }
-        for (t, (x0, x1)) in track_span.iter().enumerate() {
-            let y = track_y(t as u32);
+        ("gnd".into(), Vertical { x: x_gnd, y0: self.y(t), y1: rail.y1 })
+    }
+
+    /// The verticals in met2, each joined to its track by via1, then the tracks over their
+    /// span, with gnd and out labelled as the ladder's ports.
+    pub(crate) fn draw(&mut self, cell: &mut Cell, verticals: &[(String, Vertical)]) -> Result<(), String> {
+        for (net, v) in verticals {
+            let t = self.track(net);
+            let y = self.y(t);
+            cell.add(Layer::Met2, Rect::new(v.x - WIRE / 2, v.y0.min(y), v.x + WIRE / 2, v.y1.max(y + WIRE)));
+            via_pair(cell, v.x, y + WIRE / 2);
+            self.widen(t, v.x);
+        }
+        for (t, (x0, x1)) in self.spans.iter().enumerate() {
+            let net = &self.nets[t];
+            if x0 > x1 {
+                return Err(format!("nothing reaches the channel's track of {net}"));
+            }
+            let y = self.y(t);
             let r = Rect::new(*x0, y, *x1, y + WIRE);
             cell.add(Layer::Met1, r);
-            match t as u32 {
-                0 => cell.add_port("gnd", Layer::Met1, r),
-                t if t == n => cell.add_port("out", Layer::Met1, r),
-                _ => {}
+            if net == "gnd" || net == "out" {
+                cell.add_port(net, Layer::Met1, r);
             }
         }
-        Ok(cell)
+        Ok(())
     }
 }
 

@@ -187,13 +187,17 @@ def aux3_own():
             ".ends lad_aux3_own"]
 
 
-def reference_ladders(path):
-    """The stages of reference/split_stage.spice, copied in, and two ladders built from them."""
+def read_netlist(path):
     try:
         with open(path, encoding="utf-8") as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise SystemExit(f"topology_cells.py: {path}: cannot read: {error.strerror or error}")
+
+
+def reference_ladders(path):
+    """The stages of reference/split_stage.spice, copied in, and two ladders built from them."""
+    text = read_netlist(path)
     lines = [f"* copied from {os.path.basename(path)}, the reference of the chosen reading"]
     lines += text.rstrip("\n").splitlines()
     lines += ["* end of the copy", "",
@@ -215,11 +219,7 @@ def reference_ladders(path):
 
 def generated_ladder(path):
     """The generated netlist of a three-stage ladder, copied in, and lad_gen3 from its top cell."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise SystemExit(f"topology_cells.py: {path}: cannot read: {error.strerror or error}")
+    text = read_netlist(path)
     top = os.path.basename(path).removesuffix(".spice")
     copy = text.rstrip("\n").splitlines()
     try:
