@@ -4,7 +4,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 BIN := target/release/hue-ladder
 DESIGNS := $(sort $(wildcard designs/*.toml))
 
-.PHONY: all check test signoff netlists clean guard-rings reference decks
+.PHONY: all check test signoff netlists clean guard-rings reference decks settle
 
 all:
 	$(CARGO) build --release --locked
@@ -24,6 +24,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_device_stress.py
 	$(PYTHON) -m unittest tests/test_topology_wells.py
 	$(PYTHON) -m unittest tests/test_topology_cells.py
+	$(PYTHON) -m unittest tests/test_decks.py
 	sh benches/decks.sh build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 	$(PYTHON) benches/study/topology_cells.py | cmp - benches/study/topology_cells.spice
@@ -32,6 +33,10 @@ test: all
 # the bench decks typed out from their template
 decks:
 	sh benches/decks.sh
+
+# the table of settled values from long runs of the extracted ladders at every corner, outside CI
+settle: all
+	sh benches/settle.sh
 
 # every deep n-well closed by its tapped ring on the net that its description names
 guard-rings: all

@@ -1,42 +1,172 @@
 #!/bin/sh
-# usage: decks.sh [DIR]
+# usage: decks.sh [DIR [TABLE]]
 # Types out the ladder decks from the templates in this folder into DIR (default:
-# this folder). steady.sp.in gives the steady deck, its unloaded form (idle) and the
-# model deck, which probes every stage and writes the run file of the hand model.
-# startup.sp.in and leakage.sp.in give the other two benches.
+# this folder), with the starting values of TABLE (default: settled.txt here). steady.sp.in gives the steady, idle, model and heavy decks and the
+# settle decks that benches/settle.sh runs to write settled.txt, whose rows give the
+# starting values of all of them. startup.sp.in and leakage.sp.in give the other two
+# benches. Nothing is written unless every deck can be typed.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
-dir=$(mkdir -p "${1:-$here}" && cd "${1:-$here}" && pwd)
+dir=${1:-$here}
+table=${2:-$here/settled.txt}
+work=$(mktemp -d "${TMPDIR:-/tmp}/decks.XXXXXX")
+trap 'rm -rf "$work"' EXIT
 
-# ladder node k: 0 is ground, the last stage's is out
-node() {
-  if [ "$1" -eq 0 ]; then echo 0
-  elif [ "$1" -eq "$stages" ]; then echo out
-  else echo "xdut.n$1"
-  fi
+fail() {
+  echo "decks.sh: $*" >&2
+  exit 1
 }
 
-# .ic on every interstage node and out, stage k at k times the given stage voltage
-starting() {
-  ic="v(out)={$stages*$1}"
-  k=$((stages - 1))
-  while [ "$k" -ge 1 ]; do
-    ic="v(xdut.n$k)={$k*$1} $ic"
-    k=$((k - 1))
-  done
-  echo "$ic"
+[ -f "$table" ] || fail "$table: not found"
+
+# ladder topology: kind (conv or aux), stage count, instance and the deck's net on its out port
+
+# net of stage k's half (a or b) on the low or high side
+rail() {
+  kind=$1 stages=$2 inst=$3 out=$4 k=$5 half=$6 side=$7
+  if [ "$side" = low ]; then
+    j=$((k - 1))
+  else
+    j=$k
+  fi
+  if [ "$j" -eq 0 ]; then echo 0
+  elif [ "$j" -eq "$stages" ]; then echo "$out"
+  elif [ "$kind" = conv ]; then echo "$inst.n$j"
+  else echo "$inst.h$j$half"
+  fi
 }
 
 # every net of the ladder that a device touches, for the stress post script
 nets() {
-  list="v(out) v(inp) v(inn)"
+  kind=$1 stages=$2 inst=$3 out=$4
+  list="v($out) v(inp) v(inn)"
   k=1
   while [ "$k" -le "$stages" ]; do
-    list="$list v(xdut.x$k.a) v(xdut.x$k.b)"
-    [ "$k" -lt "$stages" ] && list="$list v(xdut.n$k)"
+    list="$list v($inst.x$k.a) v($inst.x$k.b)"
+    if [ "$kind" = conv ]; then
+      [ "$k" -lt "$stages" ] && list="$list v($inst.n$k)"
+    else
+      [ "$k" -lt "$stages" ] && list="$list v($inst.h${k}a) v($inst.h${k}b) v($inst.x$k.nwa) v($inst.x$k.nwb)"
+      [ "$k" -gt 1 ] && list="$list v($inst.x$k.dnw)"
+    fi
     k=$((k + 1))
   done
   echo "$list"
+}
+
+# the nets that a row of the settled table may give, comma-separated
+table_nets() {
+  nets "$1" "$2" xdut out | sed 's/v(\([^)]*\))/\1/g; s/ inp inn//; s/xdut\.//g; s/ /,/g'
+}
+
+# settled table: lines of CELL LOAD PROCESS TEMP NET=VOLTS ..., one for each corner; MODE is
+# params (the .param line), ic (the .ic list) or rows (the control lines that pick the row).
+# Each ladder is given as CELL/LOAD/PREFIX/INSTANCE/OUT/NETS.
+settled() {
+  mode=$1
+  shift
+  awk -v mode="$mode" -v ladders="$*" -v file="$table" '
+    function refuse(line, reason) {
+      printf "decks.sh: %s: %s%s\n", file, (line ? "line " line ": " : ""), reason > "/dev/stderr"
+      failed = 1
+      exit 1
+    }
+    function number(text) {
+      return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
+    }
+    BEGIN {
+      count = split(ladders, ladder, " ")
+      for (i = 1; i <= count; i++) {
+        split(ladder[i], part, "/")
+        cell[i] = part[1]; load[i] = part[2]; prefix[i] = part[3]; inst[i] = part[4]; out[i] = part[5]
+        known[i] = "," part[6] ","
+      }
+    }
+    /^\*/ || /^[ \t]*$/ { next }
+    {
+      if (NF < 5)
+        refuse(NR, "expected CELL LOAD PROCESS TEMP NET=VOLTS ..., got \"" $0 "\"")
+      if ($3 != "tt" && $3 != "ss" && $3 != "ff")
+        refuse(NR, "process \"" $3 "\" is none of tt, ss and ff")
+      if (!number($4))
+        refuse(NR, "temperature \"" $4 "\" is not a number")
+      temp = $4 + 0
+      key = $1 "/" $2 "/" $3 "/" temp
+      if (key in seen)
+        refuse(NR, $1 " at " $2 ", " $3 " and " $4 " C is also given on line " seen[key])
+      seen[key] = NR
+      names = ""
+      for (f = 5; f <= NF; f++) {
+        at = index($f, "=")
+        net = substr($f, 1, at - 1)
+        value = substr($f, at + 1)
+        if (at < 2 || !number(value))
+          refuse(NR, "net \"" net "\": \"" $f "\" is not NET=VOLTS")
+        if ((key "/" net) in volts)
+          refuse(NR, "net \"" net "\" is given twice")
+        volts[key "/" net] = value
+        names = names " " net
+      }
+      group = $1 "/" $2
+      if (group in netlist && netlist[group] != names)
+        refuse(NR, "the nets of " $1 " at " $2 " differ from line " first[group])
+      if (!(group in netlist)) { netlist[group] = names; first[group] = NR }
+      corner[group] = corner[group] " " $3 "/" temp
+    }
+    END {
+      if (failed) exit 1
+      for (i = 1; i <= count; i++) {
+        group = cell[i] "/" load[i]
+        if (!(group in netlist))
+          refuse(0, "no row of " cell[i] " at " load[i])
+        n = split(netlist[group], member, " ")
+        for (j = 1; j <= n; j++)
+          if (index(known[i], "," member[j] ",") == 0)
+            refuse(first[group], "net \"" member[j] "\" is not a net of " cell[i])
+        if (corner[group] != corner[cell[1] "/" load[1]])
+          refuse(0, "the corners of " cell[i] " at " load[i] " differ from those of " cell[1] " at " load[1])
+      }
+      params = ""; ic = ""
+      for (i = 1; i <= count; i++) {
+        n = split(netlist[cell[i] "/" load[i]], member, " ")
+        for (j = 1; j <= n; j++) {
+          name = "ic_" prefix[i] member[j]
+          gsub(/\./, "_", name)
+          params = params " " name "=0"
+          node = (member[j] == "out") ? out[i] : inst[i] "." member[j]
+          ic = ic " v(" node ")={" name "}"
+        }
+      }
+      if (mode == "params") { print ".param" params; exit }
+      if (mode == "ic") { print substr(ic, 2); exit }
+      print "* the row of the settled table: the process from the oxide, and the temperature"
+      print "let temp = $temp"
+      print "let row = 0"
+      m = split(corner[cell[1] "/" load[1]], rows, " ")
+      for (r = 1; r <= m; r++) {
+        split(rows[r], pt, "/")
+        if (pt[1] == "ss") test = "tox >= 4.224e-9"
+        else if (pt[1] == "ff") test = "tox <= 4.074e-9"
+        else test = "tox > 4.074e-9 & tox < 4.224e-9"
+        print "if " test " & temp = " pt[2]
+        for (i = 1; i <= count; i++) {
+          key = cell[i] "/" load[i] "/" pt[1] "/" pt[2]
+          n = split(netlist[cell[i] "/" load[i]], member, " ")
+          for (j = 1; j <= n; j++) {
+            name = "ic_" prefix[i] member[j]
+            gsub(/\./, "_", name)
+            print "  alterparam " name " = " volts[key "/" member[j]]
+          }
+        }
+        print "  let row = " r
+        print "end"
+      }
+      print "if row = 0"
+      print "  echo \"error: the settled table has no row for this corner (oxide $&tox, $&temp C)\""
+      print "  quit 1"
+      print "end"
+    }
+  ' "$table"
 }
 
 # template, output, then KEY=value pairs: a line that is only @KEY@ becomes the
@@ -66,90 +196,236 @@ fill() {
       }
       print line
     }
-  ' "$here/$template" > "$dir/$out.sp"
+  ' "$here/$template" > "$work/$out.sp"
 }
 
-# steady, idle or model deck of a ladder
-steady() {
-  out=$1 form=$2
-  load="rl out 0 {rload}"
-  start="* starting values: equation 7 with V_DN + V_DP = 0.24 V, less a pump droop of 0.14 V a stage (model_conv at tt)
-.param vstage={max(2*vdd - 0.38, 0)}"
-  power="let pload_inst = v(out)*v(out)/rload
-let pin_inst = v(inp)*i(vmp) + v(inn)*i(vmn)
-meas tran p_load avg pload_inst from=\$&t1 to=\$&tstop
-meas tran p_in avg pin_inst from=\$&t1 to=\$&tstop
-let pce_pct = 100*p_load/p_in"
-  print_power='echo "pce_pct = $&pce_pct"'
-  if [ "$form" = idle ]; then
-    load="* no load on out"
-    start="* starting values: equation 7 with V_DN + V_DP = 0.2 V and no droop (conv_idle at tt)
-.param vstage={max(2*vdd - 0.2, 0)}"
-    power=""
-    print_power=""
-  fi
+# drive of one ladder: two sines in antiphase behind 25 Ohm each, on INP and INN, with the
+# current meters named after SUFFIX
+drive() {
+  suffix=$1 inp=$2 inn=$3
+  echo "* drive: two sines in antiphase, each behind 25 Ohm
+vsinp$suffix gp$suffix 0 sin(0 {vdd} {1/period})
+vsinn$suffix gn$suffix 0 sin(0 {-vdd} {1/period})
+rsp$suffix gp$suffix pp$suffix 25
+rsn$suffix gn$suffix pn$suffix 25
+vmp$suffix pp$suffix $inp 0
+vmn$suffix pn$suffix $inn 0"
+}
 
-  save="v(out) v(inp) v(inn) i(vmp) i(vmn)"
-  [ "$form" = model ] || save="$(nets) i(vmp) i(vmn)"
-  probes="" measure="" report=""
+# settling test of one output over the two windows before tb: 0.2 % or 1 mV, whichever is
+# larger, or for a settle deck 0.05 % or 0.25 mV
+settle_test() {
+  node=$1 suffix=$2 strict=$3
+  per_volt=2 floor=1
+  if [ "$strict" = strict ]; then
+    per_volt=0.5 floor=0.25
+  fi
+  echo "  meas tran mean_prev$suffix avg v($node) from=\$&t0 to=\$&t1
+  meas tran mean_last$suffix avg v($node) from=\$&t1 to=\$&tb
+  let drift$suffix = 1e3*abs(mean_last$suffix - mean_prev$suffix)
+  let allowed$suffix = $floor
+  if $per_volt*abs(mean_last$suffix) > allowed$suffix
+    let allowed$suffix = $per_volt*abs(mean_last$suffix)
+  end
+  if drift$suffix > allowed$suffix
+    let settled = 0
+  end"
+}
+
+unsettled_line() {
+  node=$1 suffix=$2
+  echo "      echo \"error: the last two windows of 20 periods of $node differ by \$&drift$suffix mV, more than \$&allowed$suffix mV\""
+}
+
+# steady figures of one ladder over the last window: mean, ripple and, with a load, PCE
+figures() {
+  node=$1 suffix=$2 loaded=$3
+  echo "meas tran vout$suffix avg v($node) from=\$&t1 to=\$&tstop
+meas tran out_max$suffix max v($node) from=\$&t1 to=\$&tstop
+meas tran out_min$suffix min v($node) from=\$&t1 to=\$&tstop
+let vcr$suffix = vout$suffix/vin
+let ripple$suffix = 1e3*(out_max$suffix - out_min$suffix)"
+  if [ "$loaded" = loaded ]; then
+    echo "let pload_inst$suffix = v($node)*v($node)/rload
+let pin_inst$suffix = v(inp$suffix)*i(vmp$suffix) + v(inn$suffix)*i(vmn$suffix)
+meas tran p_load$suffix avg pload_inst$suffix from=\$&t1 to=\$&tstop
+meas tran p_in$suffix avg pin_inst$suffix from=\$&t1 to=\$&tstop
+let pce$suffix = 100*p_load$suffix/p_in$suffix"
+  fi
+}
+
+# steady, idle or model deck of one ladder, or its settle deck
+steady() {
+  out=$1 form=$2 load=$3
+  strict=""
+  [ "$form" = settle ] && strict=strict
+  dut="xdut inp inn out 0 $cell"
+  case $load in
+    none) dut="$dut
+* no load on out" ;;
+    *) dut="$dut
+.param rload=$load
+.csparam rload={rload}
+rl out 0 {rload}" ;;
+  esac
+  loaded=loaded
+  [ "$load" = none ] && loaded=""
+
+  save="$(nets "$kind" "$stages" xdut out) i(vmp) i(vmn)"
+  measure=$(figures out "" "$loaded")
+  report='echo "vout_v = $&vout"
+echo "vcr = $&vcr"'
+  [ -n "$loaded" ] && report="$report
+echo \"pce_pct = \$&pce\""
+  report="$report
+echo \"ripple_mv = \$&ripple\"
+echo \"drift_mv = \$&drift\""
+  probes=""
+  first=60 block=20 cap=600
+
   if [ "$form" = model ]; then
-    probes="* one pump unit alone, whose current gives the pump capacitance at the corner
+    probes="* one capacitor unit alone, whose current gives the pump and split capacitance at the corner
 vcu cu 0 sin(0 1 {1/period})
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 W=$unit_w L=$unit_l"
-    measure="* V_DN and V_DP: how far each switching node falls below its stage's vl and rises above its vh"
-    terms=""
+    save="$save i(vcu)"
+    columns=""
+    lets=""
     k=1
     while [ "$k" -le "$stages" ]; do
-      low=$(node $((k - 1)))
-      high=$(node "$k")
-      vl="v($low)"
-      [ "$low" = 0 ] && vl="0"
       for half in a b; do
-        measure="$measure
-let dn$k$half = $vl - v(xdut.x$k.$half)
-let dp$k$half = v(xdut.x$k.$half) - v($high)
-meas tran vdn$k$half max dn$k$half from=\$&t1 to=\$&tstop
-meas tran vdp$k$half max dp$k$half from=\$&t1 to=\$&tstop"
-        terms="$terms $k$half"
+        low=$(rail "$kind" "$stages" xdut out "$k" "$half" low)
+        high=$(rail "$kind" "$stages" xdut out "$k" "$half" high)
+        low_v="v($low)"
+        [ "$low" = 0 ] && low_v="0*v(xdut.x$k.$half)"
+        lets="$lets
+let node_$k$half = v(xdut.x$k.$half)
+let low_$k$half = $low_v
+let high_$k$half = v($high)"
+        columns="$columns node_$k$half low_$k$half high_$k$half"
       done
       k=$((k + 1))
     done
-    save="$(nets) i(vmp) i(vmn) i(vcu)"
-    sum_dn=$(for t in $terms; do printf ' + vdn%s' "$t"; done | sed 's/^ + //')
-    sum_dp=$(for t in $terms; do printf ' + vdp%s' "$t"; done | sed 's/^ + //')
     measure="$measure
-let vdn = ($sum_dn)/$((2 * stages))
-let vdp = ($sum_dp)/$((2 * stages))
+* the pumped nodes with the rails of their halves, which hue-ladder model reads at each node's extremes$lets
+set wr_singlescale
+set wr_vecnames
+wrdata $out.waves$columns
 meas tran icu_max max i(vcu) from=\$&t1 to=\$&tstop
 meas tran icu_min min i(vcu) from=\$&t1 to=\$&tstop
-let cp = $units*(icu_max - icu_min)/2/(2*pi/tper)
-let iload = mean_last/rload"
-    report="echo \"kind $kind\" > $out.txt
+let cunit = (icu_max - icu_min)/2/(2*pi/tper)
+let cp = $units*cunit
+let iload = vout/rload"
+    report="$report
+echo \"kind $model_kind\" > $out.txt
 echo \"stages $stages\" >> $out.txt
 echo \"vin \$&vin\" >> $out.txt
-echo \"vdn \$&vdn\" >> $out.txt
-echo \"vdp \$&vdp\" >> $out.txt
-echo \"vdcn \$&mean_last\" >> $out.txt
+echo \"vdcn \$&vout\" >> $out.txt
 echo \"iload \$&iload\" >> $out.txt
 echo \"period \$&tper\" >> $out.txt
 echo \"cp \$&cp\" >> $out.txt"
+    if [ "$kind" = aux ]; then
+      measure="$measure
+let cs = $split_units*cunit"
+      report="$report
+echo \"cs \$&cs\" >> $out.txt"
+    fi
+    report="$report
+echo \"waves $out.waves\" >> $out.txt
+echo \"from \$&t1\" >> $out.txt
+echo \"to \$&tstop\" >> $out.txt"
   fi
 
-  title="$cell steady: 50 kOhm alone, started near its settled state, measured over the last 20 periods"
-  [ "$form" = idle ] && title="$cell idle: no load on out, started near its settled state, measured over the last 20 periods"
-  [ "$form" = model ] && title="$cell hand model: 50 kOhm alone, started near its settled state, measured over the last 20 periods"
-  fill steady.sp.in "$out" "TITLE=$title" "CELL=$cell" "OUT=$out" "PERIODS=$periods" \
-    "IC=$(starting vstage)" "SAVE=$save" "START=$start" "LOAD=$load" "POWER=$power" \
-    "PRINT_POWER=$print_power" "PROBES=$probes" "MEASURE=$measure" "REPORT=$report"
+  if [ "$form" = settle ]; then
+    first=400 block=100 cap=1500
+    # every net of the table at the start of the next period
+    report=""
+    for net in $(nets "$kind" "$stages" xdut out | sed 's/v(\([^)]*\))/\1/g; s/ inp inn//'); do
+      name=${net#xdut.}
+      value="ic_$(echo "$name" | tr . _)"
+      measure="$measure
+meas tran $value find v($net) at=\$&tstop"
+      report="$report
+echo \"$value = \$&$value\""
+    done
+    report="echo \"drift_mv = \$&drift\"$report"
+  fi
+
+  title="$cell steady: 50 kOhm alone, started from its settled state, measured over the last 20 periods"
+  case $form in
+    idle) title="$cell idle: no load on out, started from its settled state, measured over the last 20 periods" ;;
+    model) title="$cell hand model: 50 kOhm alone, started from its settled state, measured over the last 20 periods" ;;
+    settle) title="$cell settle: load $load, a long run whose last period gives a row of the settled table" ;;
+  esac
+  ladder="$cell/$load//xdut/out/$(table_nets "$kind" "$stages")"
+  icparams=$(settled params "$ladder") || exit 1
+  ic=$(settled ic "$ladder") || exit 1
+  rows=$(settled rows "$ladder") || exit 1
+  fill steady.sp.in "$out" "TITLE=$title" "OUT=$out" "DRIVE=$(drive "" inp inn)" "DUT=$dut" \
+    "PROBES=$probes" "ICPARAMS=$icparams" "IC=$ic" "ROWS=$rows" "SAVE=$save" "FIRST=$first" "BLOCK=$block" "CAP=$cap" \
+    "SETTLE=$(settle_test out "" "$strict")" "UNSETTLED=$(unsettled_line out "")" \
+    "MEASURE=$measure" "REPORT=$report"
 }
 
-# the conventional three-stage ladder: six pump units of 30 x 30 um a half
-cell=ccdd_conv3 stages=3 kind=conv units=6 unit_w=30 unit_l=30
-periods=200
-steady conv_steady steady
-steady conv_idle idle
-steady model_conv model
-periods=400
-fill startup.sp.in conv_startup "CELL=$cell" "OUT=conv_startup" "PERIODS=$periods" "SAVE=$(nets)"
+# both ladders at 600 Ohm in one deck, each from a drive of its own
+heavy() {
+  out=$1
+  dut="xaux inpa inna outa 0 ccdd_aux3
+xconv inpc innc outc 0 ccdd_conv3
+.param rload=600
+.csparam rload={rload}
+rla outa 0 {rload}
+rlc outc 0 {rload}"
+  ladders="ccdd_aux3/600/aux_/xaux/outa/$(table_nets aux 3) ccdd_conv3/600/conv_/xconv/outc/$(table_nets conv 3)"
+  icparams=$(settled params $ladders) || exit 1
+  ic=$(settled ic $ladders) || exit 1
+  rows=$(settled rows $ladders) || exit 1
+  measure="$(figures outa a loaded)
+$(figures outc c loaded)
+let vcr_gain_pct = 100*(vcra - vcrc)/vcrc"
+  report='echo "vcr_aux = $&vcra"
+echo "vcr_conv = $&vcrc"
+echo "vcr_gain_pct = $&vcr_gain_pct"
+echo "pce_aux_pct = $&pcea"
+echo "pce_conv_pct = $&pcec"
+echo "ripple_aux_mv = $&ripplea"
+echo "ripple_conv_mv = $&ripplec"
+echo "drift_aux_mv = $&drifta"
+echo "drift_conv_mv = $&driftc"'
+  fill steady.sp.in "$out" \
+    "TITLE=ccdd_aux3 against ccdd_conv3: both at 600 Ohm, started from their settled states, measured over the last 20 periods" \
+    "OUT=$out" "DRIVE=$(drive a inpa inna)
+$(drive c inpc innc)" "DUT=$dut" "PROBES=" \
+    "ICPARAMS=$icparams" "IC=$ic" "ROWS=$rows" \
+    "SAVE=v(outa) v(outc) v(inpa) v(inna) v(inpc) v(innc) i(vmpa) i(vmna) i(vmpc) i(vmnc)" \
+    "FIRST=60" "BLOCK=20" "CAP=600" \
+    "SETTLE=$(settle_test outa a "")
+$(settle_test outc c "")" "UNSETTLED=$(unsettled_line outa a)
+$(unsettled_line outc c)" "MEASURE=$measure" "REPORT=$report"
+}
+
+# the product: the auxiliary-path ladder of three stages, six pump units and three split
+# units of 30 x 30 um a half
+cell=ccdd_aux3 kind=aux model_kind=split stages=3 units=6 split_units=3 unit_w=30 unit_l=30
+steady steady steady 50k
+steady idle idle none
+steady model_aux model 50k
+steady settle_aux3 settle 50k
+steady settle_aux3_idle settle none
+steady settle_aux3_heavy settle 600
+
+# the baseline: the conventional three-stage ladder, six pump units of 30 x 30 um a half
+cell=ccdd_conv3 kind=conv model_kind=conv stages=3 units=6 unit_w=30 unit_l=30
+steady conv_idle idle none
+steady model_conv model 50k
+steady settle_conv3 settle 50k
+steady settle_conv3_idle settle none
+steady settle_conv3_heavy settle 600
+fill startup.sp.in conv_startup "CELL=$cell" "OUT=conv_startup" "PERIODS=400" "SAVE=$(nets conv 3 xdut out)"
+# the held output shared evenly between the stages
 fill leakage.sp.in conv_leakage "CELL=$cell" "DRIVE=50" "WINDOW=10e-6" "WINDOWS=5" \
-  "IC=$(starting 0.5)" "DUT=xdut inp inn out 0 $cell"
+  "IC=v(xdut.n1)={1*0.5} v(xdut.n2)={2*0.5} v(out)={3*0.5}" "DUT=xdut inp inn out 0 $cell"
+
+heavy heavy
+
+mkdir -p "$dir"
+mv "$work"/*.sp "$dir/"

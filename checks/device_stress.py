@@ -18,6 +18,14 @@ DUT = "xdut"
 DECK_NODES = (("inp",), ("inn",), ("out",), ("0",))
 GROUND = ("0",)
 
+LADDERS = ("conv_ladder", "aux_ladder")
+# stage kind, deep n-well, n-wells beside it and isolated p-wells in it, for each place of an auxiliary-path ladder
+AUX_PLACES = {
+    "first": ("split_stage_first", False, 2, 0),
+    "upper": ("split_stage_upper", True, 2, 2),
+    "last": ("plain_stage_last", True, 1, 2),
+}
+
 
 class Card:
     def __init__(self, number, name, nets, model, parameters):
@@ -192,19 +200,46 @@ def read_description(path):
     if not isinstance(cell, str) or not cell:
         raise Refused(f"{path}: no cell name")
     kind = data.get("kind")
-    if kind != "conv_ladder":
-        raise Refused(f"{path}: kind {kind!r} is not conv_ladder, the only kind whose wells are known here")
+    if kind not in LADDERS:
+        raise Refused(f"{path}: kind {kind!r} is not {' or '.join(LADDERS)}, the kinds whose wells are known here")
     stages = data.get("stages")
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
         raise Refused(f"{path}: no stage count")
-    description = {"cell": cell.lower(), "stages": stages}
-    for table, key in (("pmos", "body"), ("nmos", "body"), ("dnwell", "ring")):
-        section = data.get(table)
-        value = section.get(key) if isinstance(section, dict) else None
-        if not isinstance(value, str) or not value:
-            raise Refused(f"{path}: [{table}] names no {key} net")
-        description[f"{table}_{key}"] = value.lower()
+    description = {"cell": cell.lower(), "kind": kind, "stages": stages}
+
+    if kind == "conv_ladder":
+        for table, key in (("pmos", "body"), ("nmos", "body"), ("dnwell", "ring")):
+            description[f"{table}_{key}"] = named_net(data, path, table, key)
+        return description
+
+    if stages < 2:
+        raise Refused(f"{path}: stages = {stages}, but an auxiliary-path ladder has a first and a last stage")
+    for role, (stage_kind, has_ring, _, _) in AUX_PLACES.items():
+        if role == "upper" and stages == 2:
+            continue
+        section = data.get(role)
+        if not isinstance(section, dict):
+            raise Refused(f"{path}: no [{role}] table, which a ladder of {stages} stages needs")
+        if section.get("kind") != stage_kind:
+            raise Refused(f"{path}: [{role}] kind is {section.get('kind')!r}, not {stage_kind}")
+        stage = {"nmos_body": named_net(data, path, f"{role}.nmos", "body"),
+                 "pmos_body": named_net(data, path, f"{role}.pmos", "body")}
+        if has_ring:
+            stage["ring"] = named_net(data, path, f"{role}.dnwell", "ring")
+        elif "dnwell" in section:
+            raise Refused(f"{path}: [{role}.dnwell] is given, but a {stage_kind} stage has no deep n-well")
+        description[role] = stage
     return description
+
+
+def named_net(data, path, table, key):
+    section = data
+    for part in table.split("."):
+        section = section.get(part) if isinstance(section, dict) else None
+    value = section.get(key) if isinstance(section, dict) else None
+    if not isinstance(value, str) or not value:
+        raise Refused(f"{path}: [{table}] names no {key} net")
+    return value.lower()
 
 
 def display(node):
@@ -220,6 +255,8 @@ def junctions(subcircuits, description, netlist, design):
     if sorted(instances) != sorted(expected):
         raise Refused(f"{netlist}: {cell} holds instances {', '.join(sorted(instances)) or 'none'}, "
                       f"not x1 to x{stages} for the {stages} stages of {design}")
+    if description["kind"] == "aux_ladder":
+        return aux_junctions(subcircuits, description, netlist, design, node, instances, expected)
 
     # name, p side and n side of each junction, forward when the p side is higher
     found = []
@@ -244,6 +281,64 @@ def junctions(subcircuits, description, netlist, design):
                       f"({description['dnwell_ring']}, {display(ring)})", pwell, ring))
         found.append((f"deep n-well of {name} ({description['dnwell_ring']}, {display(ring)}) to substrate",
                       GROUND, ring))
+    return found
+
+
+def aux_junctions(subcircuits, description, netlist, design, node, instances, expected):
+    stages = description["stages"]
+    found = []
+    for k, name in enumerate(expected, 1):
+        role = "first" if k == 1 else "last" if k == stages else "upper"
+        stage_kind, has_ring, want_nwells, want_pwells = AUX_PLACES[role]
+        stage = description[role]
+        card = instances[name]
+        subcircuit = subcircuits[card.model]
+        where = f"{netlist}: stage {name} ({card.model})"
+        local = resolver(dict(zip(subcircuit["ports"], (node(net) for net in card.nets))), (DUT, name))
+
+        # every well is the body net of a transistor placed in the stage, apart from the ring
+        nets = set(subcircuit["ports"])
+        bodies = {"n": [], "p": []}
+        for device in subcircuit["cards"]:
+            if device.kind == "instance":
+                raise Refused(f"{where} holds instance {device.name}, but the wells are read from "
+                              "transistors placed in the stage itself")
+            nets.update(device.nets)
+            if device.kind == "transistor":
+                polarity = device.model[len("sky130_fd_pr__")]
+                if device.nets[3] not in bodies[polarity]:
+                    bodies[polarity].append(device.nets[3])
+
+        named = [("nmos", "body", stage["nmos_body"]), ("pmos", "body", stage["pmos_body"])]
+        if has_ring:
+            named.append(("dnwell", "ring", stage["ring"]))
+        for table, key, net in named:
+            if net not in nets:
+                raise Refused(f"{where} has no port or net {net}, the [{role}.{table}] {key} of {design}")
+        for polarity, table in (("n", "nmos"), ("p", "pmos")):
+            if stage[f"{table}_body"] not in bodies[polarity]:
+                raise Refused(f"{where} has no {table.upper()} with its body on {stage[f'{table}_body']}, "
+                              f"the [{role}.{table}] body of {design}")
+
+        ring = stage.get("ring")
+        nwells = [net for net in bodies["p"] if net != ring]
+        pwells = [net for net in bodies["n"] if local(net) != GROUND]
+        if len(nwells) != want_nwells:
+            raise Refused(f"{where} has PMOS bodies on {', '.join(nwells) or 'no net'} outside the deep n-well, "
+                          f"but a {stage_kind} stage has {want_nwells} n-well{'s' if want_nwells > 1 else ''}")
+        if len(pwells) != want_pwells:
+            raise Refused(f"{where} has NMOS bodies on {', '.join(pwells) or 'no net'} off the substrate, "
+                          f"but a {stage_kind} stage has {want_pwells or 'no'} isolated p-wells")
+
+        for net in nwells:
+            found.append((f"n-well of {name} ({net}, {display(local(net))}) to substrate", GROUND, local(net)))
+        if not has_ring:
+            continue
+        for net in pwells:
+            found.append((f"p-well of {name} ({net}, {display(local(net))}) to deep n-well "
+                          f"({ring}, {display(local(ring))})", local(net), local(ring)))
+        found.append((f"deep n-well of {name} ({ring}, {display(local(ring))}) to substrate",
+                      GROUND, local(ring)))
     return found
 
 

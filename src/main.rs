@@ -40,13 +40,26 @@ fn run_model(file: &Path) -> Result<String, String> {
         model::RunError {
             file: file.to_path_buf(),
             line: None,
-            key: "(file)".into(),
+            subject: model::Subject::Key("(file)".into()),
             reason: format!("cannot read: {e}"),
         }
         .to_string()
     })?;
     let run = model::parse_run(file, &text).map_err(|e| e.to_string())?;
-    Ok(run.report())
+
+    let waves_file = run.waves_path(file);
+    let waves_text = fs::read_to_string(&waves_file).map_err(|e| {
+        model::RunError {
+            file: file.to_path_buf(),
+            line: None,
+            subject: model::Subject::Key("waves".into()),
+            reason: format!("cannot read {}: {e}", waves_file.display()),
+        }
+        .to_string()
+    })?;
+    let waves = model::read_waves(&waves_file, &waves_text).map_err(|e| e.to_string())?;
+    let drops = run.drops(&waves).map_err(|e| e.to_string())?;
+    Ok(run.report(drops))
 }
 
 fn main() -> ExitCode {

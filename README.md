@@ -60,12 +60,19 @@ stages of the auxiliary-path ladder in "Split stages" (`docs/split_stages.md`), 
 budget, and "CI budget" (`docs/budget.md`) the measured cost of CI.
 
 `hue-ladder model RUN_FILE` evaluates the hand model (equations 7 and 12 of the reference) from the run file
-that a model bench writes, and prints its error against the simulation with the pump droop beside it. The bench
-decks in `benches/` (steady, idle, model, startup and leakage of ccdd_conv3) are typed out by `benches/decks.sh`
-from the templates beside them (`make decks`), and `make test` checks that the committed decks equal what it
-types. `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage
-across any transistor and the worst forward bias of any well junction. The baseline figures of ccdd_conv3 are in
-"Baseline: the conventional three-stage ladder" (`docs/baseline.md`).
+that a model bench writes. It reads V_DN and V_DP off the saved waveforms, each rail at the instant of its
+pumped node's extreme, and prints the model's error against the simulation with the pump droop (and for the
+auxiliary-path ladder the split-half droop) beside it. The bench decks in `benches/` are typed out by
+`benches/decks.sh` from the templates beside them and from the table of settled node voltages
+`benches/settled.txt` (`make decks`), and `make test` checks that the committed decks equal what it types. The
+benches of ccdd_aux3 are steady, idle, model_aux and heavy (which also runs ccdd_conv3), and those of ccdd_conv3
+are model_conv, conv_idle, conv_startup and conv_leakage. The steady, idle, model and heavy decks start from the
+corner's row of the table and run in blocks until they settle, up to 600 periods. `make settle` writes the table
+again from long runs of the extracted ladders at every corner (`benches/settle.sh`, outside CI).
+`checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage across any
+transistor and the worst forward bias of any well junction. The figures of the product are in "The product
+ladder" (`docs/product.md`), and those of ccdd_conv3 in "Baseline: the conventional three-stage ladder"
+(`docs/baseline.md`).
 
 `make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the
 committed stage netlists with `reference/conv_stage.spice` and `reference/split_stage.spice` through netgen. It also runs three stages
