@@ -1,5 +1,11 @@
 # Baseline: the conventional three-stage ladder
 
+Since 2026-12-24 the steady figures of ccdd_conv3 come from the model_conv bench, into which conv_steady was
+folded, and its steady and idle runs start from `benches/settled.txt` and run in blocks like the benches of the
+product ("The product ladder"). The model_conv error is now read with V_DN and V_DP at each node's extreme:
+20.27, 19.56, 18.25, 22.77 and 25.03 % at tt, ss_cold, ss_hot, ff_cold and ff_hot (`signoff run
+signoff/rectifier.toml --only spec`, 2026-12-24). The figures below are those of 2026-12-23.
+
 ccdd_conv3 is the baseline against which the product is judged. Its steady figures and its hand-model error
 are measured on the extracted netlist with R and C at every corner, at 0.5 V peak per side, 12.5 MHz and
 50 kOhm, by the benches `conv_steady` and `model_conv`. The benches `conv_idle` (no load), `conv_startup` (from

@@ -193,3 +193,19 @@ process of 600 periods from zero charge and 200 periods after it.
 
 The own checks now take about 47 s of their 2 minutes. The spec check took 151 s less than in the run before on the
 same bench set, which is the spread between runs on this machine and not a saving.
+
+## The benches of ccdd_aux3
+
+The steady, idle, model_aux and heavy benches of ccdd_aux3 joined, with the 40 mismatch samples of steady at tt
+that the pending rows vcr_mismatch and pce_mismatch run. conv_steady was folded into model_conv. Every steady,
+idle, model and heavy deck now starts from its row of `benches/settled.txt` and runs 60 periods, then blocks of
+20 up to 600, and every run of the day settled in its first block.
+
+| run | what | wall time |
+|---|---|---|
+| `signoff run signoff/rectifier.toml --only spec`, eight cores, 2026-12-24 | 76 bench runs | 449 s, 52.5 CPU-minutes |
+| `benches/settle.sh`, eight cores, 2026-12-24 | 30 settle runs of 400 periods, all at once | not timed |
+
+The 52.5 CPU-minutes of benches come to about 26 minutes on two cores if both cores stay busy, against 22 CPU-minutes
+a core pair before. No two-core run of `.ci/run` was measured with these benches, so the 60-minute bound on two
+cores is an estimate here and not a measurement.

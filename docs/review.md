@@ -1,6 +1,6 @@
 # Review findings
 
-These tables track each finding of "Design review of the plan" and of its second and third reviews against the test or run that covers it. A finding counts as covered only where a test or run is named. Where none is named, nothing in the project checks the finding yet.
+These tables track each finding of "Design review of the plan" and of its second, third and fourth reviews against the test or run that covers it. A finding counts as covered only where a test or run is named. Where none is named, nothing in the project checks the finding yet.
 
 ## Design review of the plan
 
@@ -20,19 +20,25 @@ These tables track each finding of "Design review of the plan" and of its second
 
 ## Second review of the plan
 
-| case | finding | rule | covered by | status |
+| id | finding | rule | covered by | status |
 |---|---|---|---|---|
-| 1 | A clock driver on the 0.5 V harvester supply swings each pin from 0 to 0.5 V, which is 0.25 V peak per side, while every bench drives 0.5 V peak per side | The clock driver must give 0.5 V peak per side (1 V peak-to-peak on each pin) from the 0.5 V supply, so it is a boosted driver. A bench of driver and ladder at 50 kOhm is planned with it. | "Chopped drive study", run `ngspice -b ../../benches/study/chopped_drive.sp` in `build/study/` on 2026-12-23 at tt and 27 C (schematic, ideal capacitors). No driver or driver-and-ladder bench exists yet. | case held, rule open |
-| 2 | Device stress and well bias are checked only in steady state at 50 kOhm. At start-up a split stage's deep n-well tied to out stays near 0 V while the drive lifts the interstage p-wells, and unloaded the droop vanishes and the main PMOS may see up to 2.0 V. | The device-stress check must also read `stress_v` and `junction_mv` from the startup bench and from an unloaded steady run at every corner, held to the same limits (1.8 V, 200 mV of forward bias). Well ties must be chosen so that they pass from zero charge. | for ccdd_conv3: the benches conv_steady, conv_idle and conv_startup print both figures at every corner through `checks/device_stress.py`, held by the binding rows stress_BENCH and junction_BENCH (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). The case held: the start from zero forward-biased stage 1's n-well by 276 mV at ss_cold, and junction_conv_startup is pending with that figure. For split stages the topology study (`make study-topology`, schematic, 2026-12-24) ran steady, idle and start-up at tt, ss_cold and ff_hot. The case held there too: the three-stage reference put 2.33 V from the gate of a stage-2 PMOS to its n-well at ss_cold when idle (1.96 V at tt), and the best well ties forward-biased a p-well by 255 mV at start-up at ss_cold. The split stages are drawn ("Split stages"), but no bench holds these figures on them yet | case held on the conventional ladder and in the study of the split ladder, rule in place, one row pending |
+| S1 | A clock driver on the 0.5 V harvester supply swings each pin from 0 to 0.5 V, which is 0.25 V peak per side, while every bench drives 0.5 V peak per side | The clock driver must give 0.5 V peak per side (1 V peak-to-peak on each pin) from the 0.5 V supply, so it is a boosted driver. A bench of driver and ladder at 50 kOhm is planned with it. | "Chopped drive study", run `ngspice -b ../../benches/study/chopped_drive.sp` in `build/study/` on 2026-12-23 at tt and 27 C (schematic, ideal capacitors). No driver or driver-and-ladder bench exists yet. | case held, rule open |
+| S2 | Device stress and well bias are checked only in steady state at 50 kOhm. At start-up a split stage's deep n-well tied to out stays near 0 V while the drive lifts the interstage p-wells, and unloaded the droop vanishes and the main PMOS may see up to 2.0 V. | The device-stress check must also read `stress_v` and `junction_mv` from the startup bench and from an unloaded steady run at every corner, held to the same limits (1.8 V, 200 mV of forward bias). Well ties must be chosen so that they pass from zero charge. | for ccdd_conv3: the benches conv_steady, conv_idle and conv_startup print both figures at every corner through `checks/device_stress.py`, held by the binding rows stress_BENCH and junction_BENCH (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). The case held: the start from zero forward-biased stage 1's n-well by 276 mV at ss_cold, and junction_conv_startup is pending with that figure. For split stages the topology study (`make study-topology`, schematic, 2026-12-24) ran steady, idle and start-up at tt, ss_cold and ff_hot. The case held there too: the three-stage reference put 2.33 V from the gate of a stage-2 PMOS to its n-well at ss_cold when idle (1.96 V at tt), and the best well ties forward-biased a p-well by 255 mV at start-up at ss_cold. The split stages are drawn ("Split stages"), but no bench holds these figures on them yet | case held on the conventional ladder and in the study of the split ladder, rule in place, one row pending |
 
 ## Third review of the plan
 
 | id | finding | rule | covered by | status |
 |---|---|---|---|---|
-| T1 | Spec faults end as void runs: with the pump capacitors cut to one tenth, the steady run from the tt state settles only after about 360 periods | A steady, idle or model deck whose settling test fails runs on in blocks up to a cap of 600 periods before it voids, and the fault runs have a line in the CI budget | none yet. The issue "Steady, idle, model and heavy benches of ccdd_aux3" builds the blocks and the cap and records the scratch run of the cut pumps | open |
-| T2 | The model_aux verdict depends on the reading of V_DN and V_DP on swinging rails (4.8 % against 69 %) | Each drop is read with both nodes at the instant of the pumped node's extreme, fixed before any auxiliary-path result, with a hand case of swinging rails among the model's tests | none yet. The same issue fixes the reading in model_conv and model_aux, with the hand case and equation 12 term by term in `tests/model.rs` | open |
+| T1 | Spec faults end as void runs: with the pump capacitors cut to one tenth, the steady run from the tt state settles only after about 360 periods | A steady, idle or model deck whose settling test fails runs on in blocks up to a cap of 600 periods before it voids, and the fault runs have a line in the CI budget | in part: the steady, idle, model and heavy decks run 60 periods and then blocks of 20 up to a cap of 600 before they void, and start from the corner's row of `benches/settled.txt` (`benches/settle.sh`). The block logic is held by `tests/test_decks.py` (a stand-in that settles at 180 periods, one at 240, one that voids at the cap, and the 1 mV and 0.2 % limits on both sides). Every bench run of `signoff run signoff/rectifier.toml --only spec`, 2026-12-24 settled in its first block. The scratch run with the pump capacitors cut to one tenth was not run, and the fault runs have no line in the CI budget yet | open |
+| T2 | The model_aux verdict depends on the reading of V_DN and V_DP on swinging rails (4.8 % against 69 %) | Each drop is read with both nodes at the instant of the pumped node's extreme, fixed before any auxiliary-path result, with a hand case of swinging rails among the model's tests | `hue-ladder model` reads each rail at the instant of its pumped node's least and greatest value off the waveforms that model_aux and model_conv write, with the swinging-rail hand case, the least and greatest in both orders and equation 12 term by term in `tests/model.rs`. `signoff run signoff/rectifier.toml --only spec`, 2026-12-24: model_aux 2.63 to 35.98 % over the corners ("The product ladder") | reading fixed, row open |
 | T3 | The startup bench cannot fail the rise row, because the rise is taken against the final mean of the same run | The final value is the corner's settled value from the committed table, the tail must agree within 0.5 %, and a run that never reaches 90 % prints no figure | none yet. The issue "Start-up, leakage and 40 mismatch samples of ccdd_aux3 within the CI budget" builds it, for conv_startup too | open |
 | T4 | The CI budget does not close on two cores with ccdd_aux3's bench set | The cost of each bench on the extracted ccdd_aux3 is measured as soon as the ladder exists, runs stop once settled, the leakage deck lifts the step limit after the drive stops, and the baseline moves to C-only extraction only if the set still does not fit | in part: "CI budget" (`docs/budget.md`, section "ccdd_aux3 beside ccdd_conv3") holds one steady run of the extracted ccdd_aux3 at tt, run by `sh benches/study/cost_steady.sh` on 2026-12-24 (200 periods, KLU, T/200, one thread): 128 s, 8.0 s per us, 1.37 times the same run of ccdd_conv3, with 312 devices and 5,619 resistors against 248 and 4,398. At that rate the plan's 60 runs of ccdd_aux3 need 64 minutes on two cores, so the bench issues must first bring the set within the budget by the plan's rules. No bench of ccdd_aux3 exists yet, and no cost was measured on two cores | open |
-| T5 | The stress figure fails on capacitors by construction, because the reservoir and the last pumps carry out | `stress_v` covers MOS terminal pairs with the body, and MIM capacitors are printed apart as `stress_mim_v` | for ccdd_conv3: `checks/device_stress.py` prints the two figures apart, with tests in `tests/test_device_stress.py` (among them a capacitor at 2.3 V beside a transistor at 1.1 V), and the rows stress_conv_steady, stress_conv_idle and stress_conv_startup judge `stress_v` alone (`signoff run signoff/rectifier.toml --only spec`, 2026-12-23). ccdd_aux3's rows come with the issue "Steady, idle, model and heavy benches of ccdd_aux3" | rule in place, not yet on ccdd_aux3 |
+| T5 | The stress figure fails on capacitors by construction, because the reservoir and the last pumps carry out | `stress_v` covers MOS terminal pairs with the body, and MIM capacitors are printed apart as `stress_mim_v` | `checks/device_stress.py` prints `stress_v` over transistor terminal pairs with the body and `stress_mim_v` apart, for conv and aux ladders (tests in `tests/test_device_stress.py`). The rows stress_steady, junction_steady, stress_idle and junction_idle hold ccdd_aux3 (`signoff run signoff/rectifier.toml --only spec`, 2026-12-24): stress_idle misses at 2.246 V at ss_cold and is pending, the others are met | rule in place, one row pending |
 
 In the study for case 1, the conventional three-stage ladder gave a mean output of 2.052 V (VCR 4.10, PCE 74.0 %) from the specification's 0.5 V sine. It gave 0.595 V (VCR 1.19 over 0.5 V, 2.38 over its own 0.25 V peak, PCE 40.3 %) when each pin was driven by a square wave from 0 to 0.5 V. A 0.25 V sine gave 0.251 V (VCR 0.50, PCE 17.7 %). The ladder therefore misses the VCR row of 3.0 by a wide margin when it is driven over the 0.5 V supply alone.
+
+## Fourth review of the plan
+
+| id | finding | rule | covered by | status |
+|---|---|---|---|---|
+| E1 | Extraction costs the product twice what it costs the baseline, and PCE at ss_cold falls under the limit | The loss is attributed by net group and device parameters and cut in the layout with sizes held, until the extracted ccdd_aux3 reaches its C-only figures | the case held in the product's own bench: steady on the extracted ccdd_aux3 gave VCR 3.084 and PCE 27.51 % at ss_cold (`signoff run signoff/rectifier.toml --only spec`, 2026-12-24), as the review measured. The attribution and the layout changes are not built | open |
