@@ -71,3 +71,12 @@ listed miss. The scratch run with the pump capacitors cut to one tenth was not r
 V_DN and V_DP are read by `hue-ladder model` off the waveforms that the model deck writes: for each half, the
 rail at the instant of the pumped node's least and greatest value in the last window, averaged over both halves
 of every stage.
+
+## Second method at tt
+
+The heavy bench printed VCR 0.0944547 for ccdd_aux3 and 0.105045 for ccdd_conv3, and 100 (0.0944547 - 0.105045) /
+0.105045 = -10.082 %, the printed vcr_gain_pct (-10.0821). Equation 12 from the printed V_DN and V_DP gives
+3 (1.5 - 0.18103 - 0.33943) - 0.5 = 2.4386 V, the printed model, and (2.4386 - 2.1515) / 2.1515 = 13.34 %
+against the printed 13.348 % (rounded up from the unrounded drops). The idle stress at tt was read again by
+loading `build/signoff/rectifier/spec/idle/tt/idle.raw` into ngspice without the stress script: the largest
+|v(x2.a) - v(x2.nwb)|, the gate to body of x2.xmp2, is 1.96712 V at 63.61 ns, the printed stress_v and instant.
