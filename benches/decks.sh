@@ -213,9 +213,10 @@ vmn$suffix pn$suffix $inn 0"
 }
 
 # settling test of one output over the two windows before tb: 0.2 % or 1 mV, whichever is
-# larger, or for a settle deck 0.05 % or 0.25 mV
+# larger, or for a settle deck 0.05 % or 0.25 mV. With GRADE ripple, a run that is not a
+# mismatch sample also waits until the drift is at most 0.2 % of the last window's peak-to-peak
 settle_test() {
-  node=$1 suffix=$2 strict=$3
+  node=$1 suffix=$2 strict=$3 grade=${4:-}
   per_volt=2 floor=1
   if [ "$strict" = strict ]; then
     per_volt=0.5 floor=0.25
@@ -226,8 +227,14 @@ settle_test() {
   let allowed$suffix = $floor
   if $per_volt*abs(mean_last$suffix) > allowed$suffix
     let allowed$suffix = $per_volt*abs(mean_last$suffix)
-  end
-  if drift$suffix > allowed$suffix
+  end"
+  if [ "$grade" = ripple ]; then
+    echo "  meas tran swing_last$suffix pp v($node) from=\$&t1 to=\$&tb
+  if sample = 0 & 2*swing_last$suffix < allowed$suffix
+    let allowed$suffix = 2*swing_last$suffix
+  end"
+  fi
+  echo "  if drift$suffix > allowed$suffix
     let settled = 0
   end"
 }
@@ -254,9 +261,10 @@ let pce$suffix = 100*p_load$suffix/p_in$suffix"
   fi
 }
 
-# steady, idle or model deck of one ladder, or its settle deck
+# steady, idle or model deck of one ladder, or its settle deck; GRADE ripple for a deck whose
+# ripple a row reads (see settle_test)
 steady() {
-  out=$1 form=$2 load=$3
+  out=$1 form=$2 load=$3 grade=${4:-}
   strict=""
   [ "$form" = settle ] && strict=strict
   dut="xdut inp inn out 0 $cell"
@@ -360,9 +368,18 @@ echo \"$value = \$&$value\""
   icparams=$(settled params "$ladder") || exit 1
   ic=$(settled ic "$ladder") || exit 1
   rows=$(settled rows "$ladder") || exit 1
+  sample="" gradeline=""
+  if [ "$grade" = ripple ]; then
+    sample="* 1 in a mismatch sample, 0 in a run at a corner
+.csparam sample={MC_MM_SWITCH}"
+    gradeline="; a run at a corner also waits until
+* the drift is at most 0.2 % of the last window's peak-to-peak, so that the ripple is read settled,
+* while a mismatch sample, which no ripple row reads, keeps the first test"
+  fi
   fill steady.sp.in "$out" "TITLE=$title" "OUT=$out" "DRIVE=$(drive "" inp inn)" "DUT=$dut" \
+    "SAMPLE=$sample" "GRADE=$gradeline" \
     "PROBES=$probes" "ICPARAMS=$icparams" "IC=$ic" "ROWS=$rows" "SAVE=$save" "FIRST=$first" "BLOCK=$block" "CAP=$cap" \
-    "SETTLE=$(settle_test out "" "$strict")" "UNSETTLED=$(unsettled_line out "")" \
+    "SETTLE=$(settle_test out "" "$strict" "$grade")" "UNSETTLED=$(unsettled_line out "")" \
     "MEASURE=$measure" "REPORT=$report"
 }
 
@@ -393,7 +410,7 @@ echo "drift_aux_mv = $&drifta"
 echo "drift_conv_mv = $&driftc"'
   fill steady.sp.in "$out" \
     "TITLE=ccdd_aux3 against ccdd_conv3: both at 600 Ohm, started from their settled states, measured over the last 20 periods" \
-    "OUT=$out" "DRIVE=$(drive a inpa inna)
+    "OUT=$out" "SAMPLE=" "GRADE=" "DRIVE=$(drive a inpa inna)
 $(drive c inpc innc)" "DUT=$dut" "PROBES=" \
     "ICPARAMS=$icparams" "IC=$ic" "ROWS=$rows" \
     "SAVE=v(outa) v(outc) v(inpa) v(inna) v(inpc) v(innc) i(vmpa) i(vmna) i(vmpc) i(vmnc)" \
@@ -406,7 +423,7 @@ $(unsettled_line outc c)" "MEASURE=$measure" "REPORT=$report"
 # the product: the auxiliary-path ladder of three stages, six pump units and three split
 # units of 30 x 30 um a half
 cell=ccdd_aux3 kind=aux model_kind=split stages=3 units=6 split_units=3 unit_w=30 unit_l=30
-steady steady steady 50k
+steady steady steady 50k ripple
 steady idle idle none
 steady model_aux model 50k
 steady settle_aux3 settle 50k
@@ -416,7 +433,7 @@ steady settle_aux3_heavy settle 600
 # the baseline: the conventional three-stage ladder, six pump units of 30 x 30 um a half
 cell=ccdd_conv3 kind=conv model_kind=conv stages=3 units=6 unit_w=30 unit_l=30
 steady conv_idle idle none
-steady model_conv model 50k
+steady model_conv model 50k ripple
 steady settle_conv3 settle 50k
 steady settle_conv3_idle settle none
 steady settle_conv3_heavy settle 600

@@ -362,7 +362,9 @@ cb b gnd 1p
 """
 
 
-def stand_in(cell, nets, v_inf, tau, load=None):
+def stand_in(cell, nets, v_inf, tau, load=None, ripple=None):
+    """With RIPPLE (volts), out is the charged node plus a sine of that amplitude at the drive
+    frequency, whose load current is too small to move the charged node (under 1e-4 of it)."""
     resistance = 1e3
     source, parallel = v_inf, resistance
     if load is not None:
@@ -372,8 +374,12 @@ def stand_in(cell, nets, v_inf, tau, load=None):
              "x3 inp gnd stand_in_stage"]
     for net in nets:
         lines += [f"r{net} {net} gnd 10k", f"c{net} {net} gnd 1p"]
-    lines += [f"vfinal top gnd {source!r}", f"rcharge top out {resistance!r}", f"ccharge out gnd {tau / parallel!r}",
-              f".ends {cell}"]
+    charged = "out" if ripple is None else "charged"
+    lines += [f"vfinal top gnd {source!r}", f"rcharge top {charged} {resistance!r}",
+              f"ccharge {charged} gnd {tau / parallel!r}"]
+    if ripple is not None:
+        lines.append(f"vripple out charged sin(0 {ripple!r} {1 / PERIOD!r})")
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
 
@@ -385,13 +391,15 @@ def closed_form_drift(v0, v_inf, tau, periods):
 class Blocks(Scratch):
     """Typed decks run on stand-in ladders whose out settles in closed form."""
 
-    def run_deck(self, deck, cells, start=None):
+    def run_deck(self, deck, cells, start=None, row="ccdd_conv3 none tt 27 ", old="out=1.212", extra=()):
         lines = read_lines(TABLE)
         if start is not None:
-            at = line_of(lines, "ccdd_conv3 none tt 27 ")
-            lines[at] = lines[at].replace("out=1.212", f"out={start}")
+            at = line_of(lines, row)
+            self.assertIn(old, lines[at])
+            lines[at] = lines[at].replace(old, f"out={start}")
         folder = self.typed(lines)
-        header = ["block test on stand-in ladders", ".param vdd=0.5", ".param sw_tox_lv_corner=4.148e-9", ".temp 27"]
+        header = ["block test on stand-in ladders", ".param vdd=0.5", ".param sw_tox_lv_corner=4.148e-9", ".temp 27",
+                  *extra]
         text = "\n".join(header) + "\n" + STAGE + "".join(cells) + "\n".join(read_lines(os.path.join(folder, deck))[1:]) + "\n"
         run = self.fresh("run")
         code, stdout, stderr = ngspice(run, deck, text)
@@ -458,6 +466,91 @@ class Blocks(Scratch):
                                        delta=0.01)
                 self.assertAlmostEqual(float(figures["drift_conv_mv"]),
                                        closed_form_drift(1.312, 1.0, conv_tau, periods), delta=0.01)
+
+
+def window_swing(v0, v_inf, tau, amplitude, periods, points=200001):
+    """Peak-to-peak of v_inf + (v0 - v_inf) e^(-t/tau) + amplitude sin(2 pi t/T) over the last
+    window before PERIODS, by sampling the closed form."""
+    swing_min, swing_max = math.inf, -math.inf
+    start = (periods - 20) * PERIOD
+    for k in range(points):
+        t = start + WINDOW * k / (points - 1)
+        v = v_inf + (v0 - v_inf) * math.exp(-t / tau) + amplitude * math.sin(2 * math.pi * t / PERIOD)
+        swing_min, swing_max = min(swing_min, v), max(swing_max, v)
+    return swing_max - swing_min
+
+
+def graded_periods(v0, v_inf, tau, amplitude, sample):
+    """The period count at which the steady deck stops, by the hand rule: the drift at most
+    max(1 mV, 2 mV/V of the mean), and at a corner also at most 0.2 % of the window's swing."""
+    for periods in range(60, 601, 20):
+        drift = closed_form_drift(v0, v_inf, tau, periods)
+        allowed = max(1.0, 2 * v_inf)
+        if not sample:
+            allowed = min(allowed, 2 * window_swing(v0, v_inf, tau, amplitude, periods))
+        if drift <= allowed:
+            return periods
+    return None
+
+
+# the steady deck (GRADE ripple) on a stand-in ccdd_aux3 at 50 kOhm: out charged towards 1 V with
+# tau 2 us from the test table's tt row set to 1.0116 V, plus a sine of A. The first test passes at
+# 60 periods (drift 1.976 mV against 2.003 mV). The ripple grade asks at most 2 mV/V of the swing,
+# about 4 A in mV, so with A = 8.8 mV it allows 0.0352 mV, under the drift of 0.0362 mV at 160
+# periods, and the run stops at 180 (0.0163 mV); with A = 9.3 mV it allows 0.0372 mV and stops at
+# 160. The margins are 3 %, since ngspice's window means carry a few tenths of a per cent of the
+# sine, as its windows end 40 ps past a whole number of periods.
+class RippleGrade(Scratch):
+    """The corner runs of a deck whose ripple a row reads wait for a drift under 0.2 % of the swing."""
+
+    run_deck = Blocks.run_deck
+
+    def steady(self, amplitude, sample="0", v0=1.0116):
+        cell = stand_in("ccdd_aux3", ["h1a", "h1b", "h2a", "h2b"], 1.0, 2e-6, load=50e3, ripple=amplitude)
+        extra = () if sample is None else (f".param MC_MM_SWITCH={sample}",)
+        return self.run_deck("steady.sp", [cell], v0, row="ccdd_aux3 50k tt 27 ", old="out=1.111", extra=extra)
+
+    def assertGraded(self, amplitude, sample, periods):
+        self.assertEqual(graded_periods(1.0116, 1.0, 2e-6, amplitude, sample == "1"), periods)
+        code, figures, _, output = self.steady(amplitude, sample)
+        self.assertEqual(code, 0, output)
+        self.assertEqual(figures.get("periods"), str(periods), output)
+        self.assertAlmostEqual(float(figures["drift_mv"]), closed_form_drift(1.0116, 1.0, 2e-6, periods), delta=0.002)
+        swing = 1e3 * window_swing(1.0116, 1.0, 2e-6, amplitude, periods)
+        self.assertAlmostEqual(float(figures["ripple_mv"]), swing, delta=0.01 * swing)
+        return figures
+
+    def test_hand_counts(self):
+        self.assertAlmostEqual(closed_form_drift(1.0116, 1.0, 2e-6, 160), 0.0362, delta=0.0001)
+        self.assertAlmostEqual(closed_form_drift(1.0116, 1.0, 2e-6, 180), 0.0163, delta=0.0001)
+        self.assertAlmostEqual(2 * window_swing(1.0116, 1.0, 2e-6, 8.8e-3, 160), 0.0352, delta=0.0001)
+        self.assertAlmostEqual(2 * window_swing(1.0116, 1.0, 2e-6, 9.3e-3, 160), 0.0372, delta=0.0001)
+
+    def test_just_past_the_grade(self):
+        self.assertGraded(8.8e-3, "0", 180)
+
+    def test_just_inside_the_grade(self):
+        self.assertGraded(9.3e-3, "0", 160)
+
+    def test_sample_keeps_first_test(self):
+        self.assertGraded(8.8e-3, "1", 60)
+
+    def test_larger_ripple_stops_sooner(self):
+        self.assertGraded(25e-3, "0", 140)
+
+    def test_switch_missing(self):
+        code, figures, stdout, output = self.steady(8.8e-3, sample=None)
+        self.assertNotEqual(code, 0, output)
+        for key in ("periods", "vout_v", "vcr", "ripple_mv", "drift_mv"):
+            self.assertNotIn(key, figures)
+
+    def test_committed_decks_grade(self):
+        for deck in ("steady.sp", "model_conv.sp"):
+            lines = read_lines(os.path.join(BENCHES, deck))
+            self.assertIn(".csparam sample={MC_MM_SWITCH}", lines, deck)
+            self.assertIn("  if sample = 0 & 2*swing_last < allowed", lines, deck)
+        for deck in ("idle.sp", "model_aux.sp", "heavy.sp", "conv_idle.sp", "settle_aux3.sp"):
+            self.assertNotIn("MC_MM_SWITCH", "\n".join(read_lines(os.path.join(BENCHES, deck))), deck)
 
 
 if __name__ == "__main__":
