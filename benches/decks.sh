@@ -214,7 +214,9 @@ vmn$suffix pn$suffix $inn 0"
 
 # settling test of one output over the two windows before tb: 0.2 % or 1 mV, whichever is
 # larger, or for a settle deck 0.05 % or 0.25 mV. With GRADE ripple, a run that is not a
-# mismatch sample also waits until the drift is at most 0.2 % of the last window's peak-to-peak
+# mismatch sample also waits until the drift is at most 0.2 % of the last window's peak-to-peak,
+# but only up to 300 periods: from there the first test alone decides, so that a slow run (a
+# planted fault) ends at the count that the first test gives and never voids for want of the wait
 settle_test() {
   node=$1 suffix=$2 strict=$3 grade=${4:-}
   per_volt=2 floor=1
@@ -230,7 +232,7 @@ settle_test() {
   end"
   if [ "$grade" = ripple ]; then
     echo "  meas tran swing_last$suffix pp v($node) from=\$&t1 to=\$&tb
-  if sample = 0 & 2*swing_last$suffix < allowed$suffix
+  if sample = 0 & nper < 300 & 2*swing_last$suffix < allowed$suffix
     let allowed$suffix = 2*swing_last$suffix
   end"
   fi
@@ -374,7 +376,8 @@ echo \"$value = \$&$value\""
 .csparam sample={MC_MM_SWITCH}"
     gradeline="; a run at a corner also waits until
 * the drift is at most 0.2 % of the last window's peak-to-peak, so that the ripple is read settled,
-* while a mismatch sample, which no ripple row reads, keeps the first test"
+* up to 300 periods, from where the first test alone decides; a mismatch sample, which no ripple
+* row reads, keeps the first test"
   fi
   fill steady.sp.in "$out" "TITLE=$title" "OUT=$out" "DRIVE=$(drive "" inp inn)" "DUT=$dut" \
     "SAMPLE=$sample" "GRADE=$gradeline" \

@@ -482,11 +482,12 @@ def window_swing(v0, v_inf, tau, amplitude, periods, points=200001):
 
 def graded_periods(v0, v_inf, tau, amplitude, sample):
     """The period count at which the steady deck stops, by the hand rule: the drift at most
-    max(1 mV, 2 mV/V of the mean), and at a corner also at most 0.2 % of the window's swing."""
+    max(1 mV, 2 mV/V of the mean), and at a corner before 300 periods also at most 0.2 % of the
+    window's swing."""
     for periods in range(60, 601, 20):
         drift = closed_form_drift(v0, v_inf, tau, periods)
         allowed = max(1.0, 2 * v_inf)
-        if not sample:
+        if not sample and periods < 300:
             allowed = min(allowed, 2 * window_swing(v0, v_inf, tau, amplitude, periods))
         if drift <= allowed:
             return periods
@@ -505,18 +506,18 @@ class RippleGrade(Scratch):
 
     run_deck = Blocks.run_deck
 
-    def steady(self, amplitude, sample="0", v0=1.0116):
-        cell = stand_in("ccdd_aux3", ["h1a", "h1b", "h2a", "h2b"], 1.0, 2e-6, load=50e3, ripple=amplitude)
+    def steady(self, amplitude, sample="0", v0=1.0116, tau=2e-6):
+        cell = stand_in("ccdd_aux3", ["h1a", "h1b", "h2a", "h2b"], 1.0, tau, load=50e3, ripple=amplitude)
         extra = () if sample is None else (f".param MC_MM_SWITCH={sample}",)
         return self.run_deck("steady.sp", [cell], v0, row="ccdd_aux3 50k tt 27 ", old="out=1.111", extra=extra)
 
-    def assertGraded(self, amplitude, sample, periods):
-        self.assertEqual(graded_periods(1.0116, 1.0, 2e-6, amplitude, sample == "1"), periods)
-        code, figures, _, output = self.steady(amplitude, sample)
+    def assertGraded(self, amplitude, sample, periods, v0=1.0116, tau=2e-6):
+        self.assertEqual(graded_periods(v0, 1.0, tau, amplitude, sample == "1"), periods)
+        code, figures, _, output = self.steady(amplitude, sample, v0, tau)
         self.assertEqual(code, 0, output)
         self.assertEqual(figures.get("periods"), str(periods), output)
-        self.assertAlmostEqual(float(figures["drift_mv"]), closed_form_drift(1.0116, 1.0, 2e-6, periods), delta=0.002)
-        swing = 1e3 * window_swing(1.0116, 1.0, 2e-6, amplitude, periods)
+        self.assertAlmostEqual(float(figures["drift_mv"]), closed_form_drift(v0, 1.0, tau, periods), delta=0.002)
+        swing = 1e3 * window_swing(v0, 1.0, tau, amplitude, periods)
         self.assertAlmostEqual(float(figures["ripple_mv"]), swing, delta=0.01 * swing)
         return figures
 
@@ -538,6 +539,13 @@ class RippleGrade(Scratch):
     def test_larger_ripple_stops_sooner(self):
         self.assertGraded(25e-3, "0", 140)
 
+    def test_wait_ends_at_300_periods(self):
+        # tau 3 us and a ripple of 0.5 mV: the wait asks 0.0020 mV, and the drift is still 0.0062 mV at
+        # 280 periods, so the first test alone stops the run at 300
+        self.assertAlmostEqual(closed_form_drift(1.0116, 1.0, 3e-6, 280), 0.0062, delta=0.0001)
+        self.assertAlmostEqual(2 * window_swing(1.0116, 1.0, 3e-6, 0.5e-3, 280), 0.0020, delta=0.0001)
+        self.assertGraded(0.5e-3, "0", 300, tau=3e-6)
+
     def test_switch_missing(self):
         code, figures, stdout, output = self.steady(8.8e-3, sample=None)
         self.assertNotEqual(code, 0, output)
@@ -548,7 +556,7 @@ class RippleGrade(Scratch):
         for deck in ("steady.sp", "model_conv.sp"):
             lines = read_lines(os.path.join(BENCHES, deck))
             self.assertIn(".csparam sample={MC_MM_SWITCH}", lines, deck)
-            self.assertIn("  if sample = 0 & 2*swing_last < allowed", lines, deck)
+            self.assertIn("  if sample = 0 & nper < 300 & 2*swing_last < allowed", lines, deck)
         for deck in ("idle.sp", "model_aux.sp", "heavy.sp", "conv_idle.sp", "settle_aux3.sp"):
             self.assertNotIn("MC_MM_SWITCH", "\n".join(read_lines(os.path.join(BENCHES, deck))), deck)
 

@@ -140,6 +140,16 @@ class StressRun(ScratchFolder):
             self.assertAlmostEqual(figures[key], value, places=9, msg=key)
         return notes
 
+    def assertSpellingsAgree(self, nets, expected):
+        """The raw file's nets spelled as signoff's extraction writes them and as in the schematic give the same."""
+        results = []
+        for extracted in (True, False):
+            code, figures, notes, err = self.run_script(nets, extracted=extracted)
+            self.assertEqual(code, 0, err)
+            results.append((figures, notes))
+        self.assertEqual(results[0], results[1])
+        self.assertEqual(results[0][0], expected)
+
     def assertRefused(self, *words, **run):
         code, figures, notes, err = self.run_script(**run)
         self.assertEqual(code, 1, err)
@@ -200,13 +210,7 @@ class DeviceStress(StressRun):
 
     def test_extracted_and_schematic_spellings_agree(self):
         nets = self.waves(x1_a={2: 1.3}, n1={3: 1.2}, x2_b={1: 0.1})
-        results = []
-        for extracted in (True, False):
-            code, figures, notes, err = self.run_script(nets, extracted=extracted)
-            self.assertEqual(code, 0, err)
-            results.append((figures, notes))
-        self.assertEqual(results[0], results[1])
-        self.assertEqual(results[0][0], {"stress_v": 1.3, "stress_mim_v": 1.3, "junction_mv": 200.0})
+        self.assertSpellingsAgree(nets, {"stress_v": 1.3, "stress_mim_v": 1.3, "junction_mv": 200.0})
 
     def test_missing_raw_file(self):
         self.assertRefused("nothing.raw", "cannot read", raw="nothing.raw")
@@ -400,13 +404,7 @@ class AuxLadder(StressRun):
     def test_extracted_and_schematic_spellings_agree(self):
         # x3.a at 2.5 V is 1.5 V over the source of mn1 (h2a) and 2.5 V over inp
         nets = self.waves(x2_dnw={2: 0.4}, x3_a={3: 2.5})
-        results = []
-        for extracted in (True, False):
-            code, figures, notes, err = self.run_script(nets, extracted=extracted)
-            self.assertEqual(code, 0, err)
-            results.append((figures, notes))
-        self.assertEqual(results[0], results[1])
-        self.assertEqual(results[0][0], {"stress_v": 1.5, "stress_mim_v": 2.5, "junction_mv": 100.0})
+        self.assertSpellingsAgree(nets, {"stress_v": 1.5, "stress_mim_v": 2.5, "junction_mv": 100.0})
 
     def test_net_missing_from_raw_file(self):
         for net in ("x2.dnw", "x1.nwb", "x3.dnw", "h2b"):

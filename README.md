@@ -67,7 +67,8 @@ auxiliary-path ladder the split-half droop) beside it. The bench decks in `bench
 `benches/settled.txt` (`make decks`), and `make test` checks that the committed decks equal what it types. The
 benches of ccdd_aux3 are steady, idle, model_aux and heavy (which also runs ccdd_conv3), and those of ccdd_conv3
 are model_conv, conv_idle, conv_startup and conv_leakage. The steady, idle, model and heavy decks start from the
-corner's row of the table and run in blocks until they settle, up to 600 periods. `make settle` writes the table
+corner's row of the table and run in blocks until they settle, up to 600 periods; the corner runs of steady and
+model_conv also wait until the drift is under 0.2 % of the ripple. `make settle` writes the table
 again from long runs of the extracted ladders at every corner (`benches/settle.sh`, outside CI).
 `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage across any
 transistor and the worst forward bias of any well junction. The figures of the product are in "The product
