@@ -207,5 +207,42 @@ idle, model and heavy deck now starts from its row of `benches/settled.txt` and 
 | `benches/settle.sh`, eight cores, 2026-12-24 | 30 settle runs of 400 periods, all at once | not timed |
 
 The 52.5 CPU-minutes of benches come to about 26 minutes on two cores if both cores stay busy, against 22 CPU-minutes
-a core pair before. No two-core run of `.ci/run` was measured with these benches, so the 60-minute bound on two
-cores is an estimate here and not a measurement.
+a core pair before.
+
+### On two cores
+
+`.ci/run` was then run on clean clones pinned to two cores (`taskset -c 0,1`), with an empty HOME,
+RUSTUP_HOME=/root/.rustup and CI=true, on 2026-12-24. Other runs used cores 2 to 7 of the machine at the same
+time, so these walls include whatever the shared memory cost them. The cost of a bench is the sum of the wall
+times of its runs, each from the time of its run folder's `run.log.cmd` to the last write of its `run.log` or
+`post.log`; signoff ran two runs at a time, one a core, so the sum is close to the CPU time of the bench.
+
+| run | `make check` | signoff's spec check | faults check |
+|---|---|---|---|
+| commit e05c65c: steady, model_aux and model_conv at the first settling test | 2,454 s (40.9 min) | 2,140 s | 101 s |
+| commit 3445204: the corner runs of steady and model_conv wait for the ripple | 2,607 s (43.5 min) | 2,315 s | 85 s |
+
+| bench | runs | cost at e05c65c | cost at 3445204 |
+|---|---|---|---|
+| steady, five corners | 5 | 239 s | 634 s |
+| steady, 40 mismatch samples at tt | 40 | 1,630 s | 1,597 s |
+| model_aux | 5 | 243 s | 191 s |
+| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 539 s | 502 s |
+| idle | 5 | 198 s | 178 s |
+| model_conv | 5 | 151 s | 308 s |
+| conv_idle | 5 | 150 s | 145 s |
+| conv_startup | 5 | 997 s | 974 s |
+| conv_leakage | 1 | 11 s | 7 s |
+| all benches | 76 | 4,158 s (69.3 CPU-minutes) | 4,536 s (75.6 CPU-minutes) |
+
+A run on two cores takes about 1.5 times as long as the same run on eight: the steady corners took 239 s here
+against 164 s in the eight-core run above. The wait for the ripple (see "The product ladder", section "Runs in
+blocks") added 395 s to the steady corners and 157 s to model_conv, about 4.6 minutes of wall on two cores. The
+mismatch samples are the largest single item, 35 % of the bench cost, at 60 periods each.
+
+Commit 8428a6b ends the wait at 300 periods; no corner run of 3445204 needed more than 260, so its benches cost
+the same, and it was not measured on two cores. `.ci/run` on a clean clone of 8428a6b pinned to six cores
+(`taskset -c 2-7`) took 1,091 s. CI therefore ends within 60 minutes on two cores with 16 minutes to spare. What
+the issue "Start-up, leakage and 40 mismatch samples of ccdd_aux3 within the CI budget" adds (startup on
+ccdd_aux3 at five corners, up to a cap past 50 us, and leakage at ff_hot) has to fit in those 16 minutes, about
+32 CPU-minutes at the two-core rate.

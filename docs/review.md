@@ -32,7 +32,7 @@ These tables track each finding of "Design review of the plan" and of its second
 | T1 | Spec faults end as void runs: with the pump capacitors cut to one tenth, the steady run from the tt state settles only after about 360 periods | A steady, idle or model deck whose settling test fails runs on in blocks up to a cap of 600 periods before it voids, and the fault runs have a line in the CI budget | in part: the steady, idle, model and heavy decks run 60 periods and then blocks of 20 up to a cap of 600 before they void, and start from the corner's row of `benches/settled.txt` (`benches/settle.sh`). The block logic is held by `tests/test_decks.py` (a stand-in that settles at 180 periods, one at 240, one that voids at the cap, the 1 mV and 0.2 % limits on both sides, and the steady deck's wait for a drift under 0.2 % of the ripple at a corner, 3 % either side of it). A scratch copy of ccdd_aux3 with its pump units cut to 9.5 x 9.5 um (0.100 of the area), started from the tt row, settled after 380 periods at tt, out falling from 2.148 V to 0.661 V (`signoff sim` steady at tt, 2026-12-24, recorded in "The product ladder", section "Runs in blocks"); the planted faults pump_cap_tenth and nmos_width_cut are not built, so the fault runs have no line in the CI budget yet | open |
 | T2 | The model_aux verdict depends on the reading of V_DN and V_DP on swinging rails (4.8 % against 69 %) | Each drop is read with both nodes at the instant of the pumped node's extreme, fixed before any auxiliary-path result, with a hand case of swinging rails among the model's tests | `hue-ladder model` reads each rail at the instant of its pumped node's least and greatest value off the waveforms that model_aux and model_conv write, with the swinging-rail hand case, the least and greatest in both orders and equation 12 term by term in `tests/model.rs`. `signoff run signoff/rectifier.toml --only spec`, 2026-12-24: model_aux 2.63 to 35.98 % over the corners ("The product ladder") | reading fixed, row open |
 | T3 | The startup bench cannot fail the rise row, because the rise is taken against the final mean of the same run | The final value is the corner's settled value from the committed table, the tail must agree within 0.5 %, and a run that never reaches 90 % prints no figure | none yet. The issue "Start-up, leakage and 40 mismatch samples of ccdd_aux3 within the CI budget" builds it, for conv_startup too | open |
-| T4 | The CI budget does not close on two cores with ccdd_aux3's bench set | The cost of each bench on the extracted ccdd_aux3 is measured as soon as the ladder exists, runs stop once settled, the leakage deck lifts the step limit after the drive stops, and the baseline moves to C-only extraction only if the set still does not fit | in part: "CI budget" (`docs/budget.md`, section "ccdd_aux3 beside ccdd_conv3") holds one steady run of the extracted ccdd_aux3 at tt, run by `sh benches/study/cost_steady.sh` on 2026-12-24 (200 periods, KLU, T/200, one thread): 128 s, 8.0 s per us, 1.37 times the same run of ccdd_conv3, with 312 devices and 5,619 resistors against 248 and 4,398. At that rate the plan's 60 runs of ccdd_aux3 need 64 minutes on two cores, so the bench issues must first bring the set within the budget by the plan's rules. No bench of ccdd_aux3 exists yet, and no cost was measured on two cores | open |
+| T4 | The CI budget does not close on two cores with ccdd_aux3's bench set | The cost of each bench on the extracted ccdd_aux3 is measured as soon as the ladder exists, runs stop once settled, the leakage deck lifts the step limit after the drive stops, and the baseline moves to C-only extraction only if the set still does not fit | in part: "CI budget" (`docs/budget.md`, section "ccdd_aux3 beside ccdd_conv3") holds one steady run of the extracted ccdd_aux3 at tt, run by `sh benches/study/cost_steady.sh` on 2026-12-24 (200 periods, KLU, T/200, one thread): 128 s, 8.0 s per us, 1.37 times the same run of ccdd_conv3, with 312 devices and 5,619 resistors against 248 and 4,398. At that rate the plan's 60 runs of ccdd_aux3 need 64 minutes on two cores, so the bench issues must first bring the set within the budget by the plan's rules. The steady, idle, model_aux and heavy benches of ccdd_aux3 now stop once settled, from the table of settled values: `.ci/run` on a clean clone pinned to two cores took 2,607 s (43.5 minutes) at commit 3445204, with each bench's two-core cost in "CI budget", section "On two cores". The startup and leakage benches of ccdd_aux3 are not built, so the whole set has not been measured | in part |
 | T5 | The stress figure fails on capacitors by construction, because the reservoir and the last pumps carry out | `stress_v` covers MOS terminal pairs with the body, and MIM capacitors are printed apart as `stress_mim_v` | `checks/device_stress.py` prints `stress_v` over transistor terminal pairs with the body and `stress_mim_v` apart, for conv and aux ladders (tests in `tests/test_device_stress.py`). The rows stress_steady, junction_steady, stress_idle and junction_idle hold ccdd_aux3 (`signoff run signoff/rectifier.toml --only spec`, 2026-12-24): stress_idle misses at 2.246 V at ss_cold and is pending, the others are met | rule in place, one row pending |
 
 In the study for case 1, the conventional three-stage ladder gave a mean output of 2.052 V (VCR 4.10, PCE 74.0 %) from the specification's 0.5 V sine. It gave 0.595 V (VCR 1.19 over 0.5 V, 2.38 over its own 0.25 V peak, PCE 40.3 %) when each pin was driven by a square wave from 0 to 0.5 V. A 0.25 V sine gave 0.251 V (VCR 0.50, PCE 17.7 %). The ladder therefore misses the VCR row of 3.0 by a wide margin when it is driven over the 0.5 V supply alone.
