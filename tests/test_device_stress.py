@@ -363,21 +363,16 @@ class AuxLadder(StressRun):
         notes = self.assertFigures(self.waves(h2a={1: -0.3}, h2b={1: -0.3}, x3_dnw={1: -0.09}), junction_mv=90.0)
         self.assertIn("worst forward junction: deep n-well of x3 (dnw, xdut.x3.dnw) to substrate, at 1.000 ns", notes)
 
-    def test_pwell_vla_over_deep_nwell(self):
-        notes = self.assertFigures(self.waves(h1a={4: 0.93}), junction_mv=130.0)
-        self.assertIn("worst forward junction: p-well of x2 (vla, xdut.h1a) to deep n-well (dnw, xdut.x2.dnw), "
-                      "at 4.000 ns", notes)
-        notes = self.assertFigures(self.waves(h2a={2: 1.5}), junction_mv=150.0)
-        self.assertIn("worst forward junction: p-well of x3 (vla, xdut.h2a) to deep n-well (dnw, xdut.x3.dnw), "
-                      "at 2.000 ns", notes)
-
-    def test_pwell_vlb_over_deep_nwell(self):
-        notes = self.assertFigures(self.waves(h1b={4: 0.91}), junction_mv=110.0)
-        self.assertIn("worst forward junction: p-well of x2 (vlb, xdut.h1b) to deep n-well (dnw, xdut.x2.dnw), "
-                      "at 4.000 ns", notes)
-        notes = self.assertFigures(self.waves(h2b={2: 1.52}), junction_mv=170.0)
-        self.assertIn("worst forward junction: p-well of x3 (vlb, xdut.h2b) to deep n-well (dnw, xdut.x3.dnw), "
-                      "at 2.000 ns", notes)
+    def test_pwells_over_deep_nwell(self):
+        # net, sample and volts raised, stage, p-well and junction in mV
+        for net, sample, volts, stage, pwell, junction in (("h1a", 4, 0.93, "x2", "vla", 130.0),
+                                                           ("h2a", 2, 1.5, "x3", "vla", 150.0),
+                                                           ("h1b", 4, 0.91, "x2", "vlb", 110.0),
+                                                           ("h2b", 2, 1.52, "x3", "vlb", 170.0)):
+            with self.subTest(net=net):
+                notes = self.assertFigures(self.waves(**{net: {sample: volts}}), junction_mv=junction)
+                self.assertIn(f"worst forward junction: p-well of {stage} ({pwell}, xdut.{net}) to deep n-well "
+                              f"(dnw, xdut.{stage}.dnw), at {sample}.000 ns", notes)
 
     def test_last_nwell_under_substrate(self):
         notes = self.assertFigures(self.waves(out={1: -0.06}), junction_mv=60.0)
