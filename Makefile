@@ -21,6 +21,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_guard_ring.py
 	$(PYTHON) -m unittest tests/test_reference.py
 	$(PYTHON) -m unittest tests/test_second_method.py
+	$(PYTHON) -m unittest tests/test_mismatch_study.py
 	$(PYTHON) -m unittest tests/test_device_stress.py
 	$(PYTHON) -m unittest tests/test_topology_wells.py
 	$(PYTHON) -m unittest tests/test_topology_cells.py

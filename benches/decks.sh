@@ -60,7 +60,8 @@ table_nets() {
 }
 
 # settled table: lines of CELL LOAD PROCESS TEMP NET=VOLTS ..., one for each corner; MODE is
-# params (the .param line), ic (the .ic list) or rows (the control lines that pick the row).
+# params (the .param line), ic (the .ic list), rows (the control lines that pick the row) or
+# final (the same, setting final_v to the row's out).
 # Each ladder is given as CELL/LOAD/PREFIX/INSTANCE/OUT/NETS.
 settled() {
   mode=$1
@@ -149,7 +150,12 @@ settled() {
         else if (pt[1] == "ff") test = "tox <= 4.074e-9"
         else test = "tox > 4.074e-9 & tox < 4.224e-9"
         print "if " test " & temp = " pt[2]
-        for (i = 1; i <= count; i++) {
+        if (mode == "final") {
+          if (!((cell[1] "/" load[1] "/" pt[1] "/" pt[2] "/out") in volts))
+            refuse(first[cell[1] "/" load[1]], "the row of " cell[1] " at " load[1] " has no out for the start-up deck")
+          print "  let final_v = " volts[cell[1] "/" load[1] "/" pt[1] "/" pt[2] "/out"]
+        }
+        for (i = 1; i <= count && mode != "final"; i++) {
           key = cell[i] "/" load[i] "/" pt[1] "/" pt[2]
           n = split(netlist[cell[i] "/" load[i]], member, " ")
           for (j = 1; j <= n; j++) {
@@ -386,6 +392,53 @@ echo \"$value = \$&$value\""
     "MEASURE=$measure" "REPORT=$report"
 }
 
+# start-up from zero charge, judged against the out of the corner's 50 kOhm row
+startup() {
+  out=$1
+  final=$(settled final "$cell/50k//xdut/out/$(table_nets "$kind" "$stages")") || exit 1
+  fill startup.sp.in "$out" "CELL=$cell" "OUT=$out" "ROWS=$final" "SAVE=$(nets "$kind" "$stages" xdut out)" \
+    "FIRST=40" "BLOCK=20" "CAP=1500"
+}
+
+# out held at 1.5 V, the drive stopped after 50 periods; the driven run starts from the held
+# output shared evenly, 0.5 V a stage: each output rail at its share, each pumped node halfway
+# between its rails, each split n-well on its half and each deep n-well on the rail below
+leakage() {
+  out=$1
+  params="" ic="" ends="" floating="" report=""
+  for net in $(nets "$kind" "$stages" xdut out | sed 's/v(\([^)]*\))/\1/g; s/ inp inn//; s/^out //'); do
+    name=ic_$(echo "${net#xdut.}" | tr . _)
+    case ${net#xdut.} in
+      x*.a | x*.b) k=${net#xdut.x}; k=${k%%.*}; volts="$((k - 1)).5*0.5" ;;
+      x*.nw*) k=${net#xdut.x}; k=${k%%.*}; volts="$k*0.5" ;;
+      x*.dnw) k=${net#xdut.x}; k=${k%%.*}; volts="$((k - 1))*0.5" ;;
+      n* | h*) k=${net#xdut.}; k=${k#?}; k=${k%[ab]}; volts="$k*0.5" ;;
+      *) fail "leakage: no starting value for $net" ;;
+    esac
+    params="$params $name={$volts}"
+    ic="$ic v($net)={$name}"
+    ends="$ends
+let end_$name = v($net)[last]
+alterparam $name = \$&end_$name"
+    case $net in
+      *.dnw)
+        k=${net#xdut.x}; k=${k%%.*}
+        floating="$floating v($net)"
+        report="$report
+let dnw${k}_v = v($net)[length(time) - 1]
+echo \"dnw${k}_v = \$&dnw${k}_v\"" ;;
+    esac
+  done
+  windows=10 marks="vmark mark 0 pwl(0 0" k=1
+  while [ "$k" -le "$windows" ]; do
+    marks="$marks {$k*twindow} 0"
+    k=$((k + 1))
+  done
+  fill leakage.sp.in "$out" "CELL=$cell" "DRIVE=50" "WINDOW=10e-6" "WINDOWS=$windows" "MARKS=$marks)" \
+    "ICPARAMS=${params# }" "IC=${ic# }" "ENDS=${ends#?}" "SAVE=$(nets "$kind" "$stages" xdut out | sed 's/^v(out) //')" \
+    "FLOATING=$floating" "REPORT=${report#?}" "DUT=xdut inp inn out 0 $cell"
+}
+
 # both ladders at 600 Ohm in one deck, each from a drive of its own
 heavy() {
   out=$1
@@ -432,6 +485,8 @@ steady model_aux model 50k
 steady settle_aux3 settle 50k
 steady settle_aux3_idle settle none
 steady settle_aux3_heavy settle 600
+startup startup
+leakage leakage
 
 # the baseline: the conventional three-stage ladder, six pump units of 30 x 30 um a half
 cell=ccdd_conv3 kind=conv model_kind=conv stages=3 units=6 unit_w=30 unit_l=30
@@ -440,10 +495,8 @@ steady model_conv model 50k ripple
 steady settle_conv3 settle 50k
 steady settle_conv3_idle settle none
 steady settle_conv3_heavy settle 600
-fill startup.sp.in conv_startup "CELL=$cell" "OUT=conv_startup" "PERIODS=400" "SAVE=$(nets conv 3 xdut out)"
-# the held output shared evenly between the stages
-fill leakage.sp.in conv_leakage "CELL=$cell" "DRIVE=50" "WINDOW=10e-6" "WINDOWS=5" \
-  "IC=v(xdut.n1)={1*0.5} v(xdut.n2)={2*0.5} v(out)={3*0.5}" "DUT=xdut inp inn out 0 $cell"
+startup conv_startup
+leakage conv_leakage
 
 heavy heavy
 

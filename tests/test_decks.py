@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import tempfile
 import unittest
+import unittest.mock
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 BENCHES = os.path.join(ROOT, "benches")
@@ -362,7 +363,24 @@ cb b gnd 1p
 """
 
 
-def stand_in(cell, nets, v_inf, tau, load=None, ripple=None):
+# the stage of a split ladder, with the well nets that the start-up deck saves
+WELL_STAGE = """\
+.subckt stand_in_wells drive gnd
+ra drive a 10k
+ca a gnd 1p
+rb b gnd 10k
+cb b gnd 1p
+rnwa nwa gnd 10k
+cnwa nwa gnd 1p
+rnwb nwb gnd 10k
+cnwb nwb gnd 1p
+rdnw dnw gnd 10k
+cdnw dnw gnd 1p
+.ends stand_in_wells
+"""
+
+
+def stand_in(cell, nets, v_inf, tau, load=None, ripple=None, stage="stand_in_stage"):
     """With RIPPLE (volts), out is the charged node plus a sine of that amplitude at the drive
     frequency, whose load current is too small to move the charged node (under 1e-4 of it)."""
     resistance = 1e3
@@ -370,8 +388,7 @@ def stand_in(cell, nets, v_inf, tau, load=None, ripple=None):
     if load is not None:
         source = v_inf * (resistance + load) / load
         parallel = resistance * load / (resistance + load)
-    lines = [f".subckt {cell} inp inn out gnd", "x1 inp gnd stand_in_stage", "x2 inn gnd stand_in_stage",
-             "x3 inp gnd stand_in_stage"]
+    lines = [f".subckt {cell} inp inn out gnd", f"x1 inp gnd {stage}", f"x2 inn gnd {stage}", f"x3 inp gnd {stage}"]
     for net in nets:
         lines += [f"r{net} {net} gnd 10k", f"c{net} {net} gnd 1p"]
     charged = "out" if ripple is None else "charged"
@@ -391,16 +408,18 @@ def closed_form_drift(v0, v_inf, tau, periods):
 class Blocks(Scratch):
     """Typed decks run on stand-in ladders whose out settles in closed form."""
 
-    def run_deck(self, deck, cells, start=None, row="ccdd_conv3 none tt 27 ", old="out=1.212", extra=()):
+    def run_deck(self, deck, cells, start=None, row="ccdd_conv3 none tt 27 ", old="out=1.212", extra=(),
+                 corner=("tt", "27")):
         lines = read_lines(TABLE)
         if start is not None:
             at = line_of(lines, row)
             self.assertIn(old, lines[at])
             lines[at] = lines[at].replace(old, f"out={start}")
         folder = self.typed(lines)
-        header = ["block test on stand-in ladders", ".param vdd=0.5", ".param sw_tox_lv_corner=4.148e-9", ".temp 27",
-                  *extra]
-        text = "\n".join(header) + "\n" + STAGE + "".join(cells) + "\n".join(read_lines(os.path.join(folder, deck))[1:]) + "\n"
+        process, temp = corner
+        header = ["block test on stand-in ladders", ".param vdd=0.5", f".param sw_tox_lv_corner={kit_oxide(process)!r}",
+                  f".temp {temp}", *extra]
+        text = "\n".join(header) + "\n" + STAGE + WELL_STAGE + "".join(cells) + "\n".join(read_lines(os.path.join(folder, deck))[1:]) + "\n"
         run = self.fresh("run")
         code, stdout, stderr = ngspice(run, deck, text)
         figures = {}
@@ -559,6 +578,259 @@ class RippleGrade(Scratch):
             self.assertIn("  if sample = 0 & nper < 300 & 2*swing_last < allowed", lines, deck)
         for deck in ("idle.sp", "model_aux.sp", "heavy.sp", "conv_idle.sp", "settle_aux3.sp"):
             self.assertNotIn("MC_MM_SWITCH", "\n".join(read_lines(os.path.join(BENCHES, deck))), deck)
+
+
+def startup_hand(v_inf, final, tau, first=40, block=20, cap=1500):
+    """Where the start-up deck stops, by the hand rule, for out = V_inf (1 - e^(-t/tau)) from zero:
+    the first block end at which out has reached 0.9 FINAL, the mean of the last 20 periods,
+    V_inf - V_inf (tau/W) e^(-a/tau) (1 - e^(-W/tau)) from a = N - 20 periods, is within 0.5 % of
+    FINAL, and the two windows differ by at most max(1 mV, 2 mV/V of the tail). Gives (periods,
+    tail in per cent off FINAL), or (None, tail at the cap)."""
+    def mean(start):
+        return v_inf - v_inf * (tau / WINDOW) * math.exp(-start / tau) * (1 - math.exp(-WINDOW / tau))
+    for periods in range(first, cap + 1, block):
+        tail = mean((periods - 20) * PERIOD)
+        drift = 1e3 * abs(tail - mean((periods - 40) * PERIOD))
+        tail_pct = 100 * abs(tail - final) / final
+        crossed = v_inf * (1 - math.exp(-periods * PERIOD / tau)) >= 0.9 * final
+        if crossed and tail_pct <= 0.5 and drift <= max(1.0, 2 * tail):
+            return periods, tail_pct
+    return None, tail_pct
+
+
+def rise_hand(v_inf, final, tau):
+    return -1e6 * tau * math.log(1 - 0.9 * final / v_inf)
+
+
+# the start-up deck on stand-in ladders charged from zero, against the test table's 50 kOhm rows
+# (out 1.111 V for ccdd_aux3 at tt, 2.112 V for ccdd_conv3 at ss and -40 C)
+class Startup(Scratch):
+    """The start-up deck's final value is the table's, and it stops once out has crossed 90 % and
+    its tail agrees with the table within 0.5 %, up to 1500 periods."""
+
+    run_deck = Blocks.run_deck
+    FIGURES = ("periods", "final_v", "tail_pct", "drift_mv", "rise_us")
+
+    def startup(self, v_inf, tau):
+        nets = ["h1a", "h1b", "h2a", "h2b"]
+        cell = stand_in("ccdd_aux3", nets, v_inf, tau, load=50e3, stage="stand_in_wells")
+        return self.run_deck("startup.sp", [cell])
+
+    def assertStops(self, v_inf, tau, final=1.111):
+        periods, tail_pct = startup_hand(v_inf, final, tau)
+        self.assertIsNotNone(periods)
+        code, figures, _, output = self.startup(v_inf, tau)
+        self.assertEqual(code, 0, output)
+        self.assertEqual(figures.get("periods"), str(periods), output)
+        self.assertEqual(float(figures["final_v"]), final)
+        self.assertAlmostEqual(float(figures["tail_pct"]), tail_pct, delta=0.005)
+        self.assertAlmostEqual(float(figures["rise_us"]), rise_hand(v_inf, final, tau), delta=0.002)
+        self.assertTrue(os.path.exists(os.path.join(self.run_folder, "startup.raw")))
+        return periods
+
+    def assertNoFigure(self, v_inf, tau, message):
+        code, figures, stdout, output = self.startup(v_inf, tau)
+        self.assertNotEqual(code, 0, output)
+        match = re.search(message, stdout)
+        self.assertIsNotNone(match, output)
+        for key in self.FIGURES:
+            self.assertNotIn(key, figures)
+        self.assertFalse(os.path.exists(os.path.join(self.run_folder, "startup.raw")))
+        return match
+
+    def test_hand_counts(self):
+        # tau 2 us: the tail is 0.25 % under the table at 160 periods, but its windows differ by
+        # 3.47 mV against 2.22 allowed, so the run stops at 180 (0.11 %, 1.56 mV)
+        self.assertEqual(startup_hand(1.111, 1.111, 2e-6), (180, unittest.mock.ANY))
+        self.assertAlmostEqual(startup_hand(1.111, 1.111, 2e-6)[1], 0.114, delta=0.001)
+        self.assertAlmostEqual(rise_hand(1.111, 1.111, 2e-6), 4.605, delta=0.001)
+        # at 180 periods the windows differ by 2.197 mV for tau 2.14 us and by 2.248 mV for
+        # 2.15 us, against 2.218 mV allowed
+        self.assertEqual(startup_hand(1.111, 1.111, 2.14e-6)[0], 180)
+        self.assertEqual(startup_hand(1.111, 1.111, 2.15e-6)[0], 200)
+
+    def test_stops_once_all_hold(self):
+        self.assertStops(1.111, 2e-6)
+
+    def test_drift_just_inside(self):
+        self.assertEqual(self.assertStops(1.111, 2.14e-6), 180)
+
+    def test_drift_just_past(self):
+        self.assertEqual(self.assertStops(1.111, 2.15e-6), 200)
+
+    def test_crossing_from_the_table(self):
+        # out settles 0.45 % over the table, so it crosses 90 % of the table's value 0.9 % sooner
+        # than 90 % of its own
+        v_inf = 1.111 * 1.0045
+        self.assertLess(rise_hand(v_inf, 1.111, 1e-6), 0.995 * rise_hand(v_inf, v_inf, 1e-6))
+        self.assertStops(v_inf, 1e-6)
+
+    def test_tail_just_inside_under(self):
+        self.assertStops(1.111 * 0.9955, 1e-6)
+
+    def test_tail_just_past(self):
+        # a table 0.55 % off the run either way: the tail is never within 0.5 %, so the run ends
+        # at the cap. Over the table, the tail passes through it on the way up and is held then
+        # by the window test.
+        for factor in (1.0055, 0.9945):
+            with self.subTest(factor=factor):
+                match = self.assertNoFigure(1.111 * factor, 1e-6, r"error: the mean of the last 20 periods, (\S+) V, "
+                                            r"is (\S+) % off the settled (\S+) V after 1500 periods")
+                self.assertAlmostEqual(float(match.group(2)), 0.55, delta=0.002)
+                self.assertEqual(float(match.group(3)), 1.111)
+
+    def test_never_reaches_90_percent(self):
+        match = self.assertNoFigure(1.111 * 0.895, 1e-6, r"error: out never reached 90 % of the settled (\S+) V in "
+                                    r"1500 periods, peak (\S+) V")
+        self.assertAlmostEqual(float(match.group(2)), 1.111 * 0.895, delta=1e-4)
+
+    def test_slow_ladder_prints_no_figure(self):
+        # the third review's case: tau 25 us crosses 90 % at 57.6 us, and at the cap of 120 us its
+        # tail is still 0.85 % under the table, so the run prints no rise time at all
+        self.assertAlmostEqual(rise_hand(1.111, 1.111, 25e-6), 57.56, delta=0.01)
+        self.assertIsNone(startup_hand(1.111, 1.111, 25e-6)[0])
+        self.assertAlmostEqual(startup_hand(1.111, 1.111, 25e-6)[1], 0.850, delta=0.001)
+        match = self.assertNoFigure(1.111, 25e-6, r"error: the mean of the last 20 periods, \S+ V, is (\S+) % off")
+        self.assertAlmostEqual(float(match.group(1)), 0.850, delta=0.002)
+
+    def test_conv_takes_its_corner_row(self):
+        cell = stand_in("ccdd_conv3", ["n1", "n2"], 2.112, 2e-6, load=50e3)
+        code, figures, _, output = self.run_deck("conv_startup.sp", [cell], corner=("ss", "-40"))
+        self.assertEqual(code, 0, output)
+        self.assertEqual(float(figures["final_v"]), 2.112)
+        self.assertEqual(figures["periods"], str(startup_hand(2.112, 2.112, 2e-6)[0]))
+        self.assertAlmostEqual(float(figures["rise_us"]), rise_hand(2.112, 2.112, 2e-6), delta=0.002)
+
+    def test_corner_without_row(self):
+        cell = stand_in("ccdd_conv3", ["n1", "n2"], 1.0, 2e-6, load=50e3)
+        code, figures, stdout, output = self.run_deck("conv_startup.sp", [cell], corner=("tt", "0"))
+        self.assertNotEqual(code, 0, output)
+        self.assertIn("error: the settled table has no row for this corner", stdout)
+        for key in self.FIGURES:
+            self.assertNotIn(key, figures)
+
+    def test_table_without_out(self):
+        lines = [re.sub(r"^(ccdd_aux3 50k \S+ \S+) out=\S+", r"\1", line) for line in read_lines(TABLE)]
+        table = self.write_table(lines)
+        out = self.type_decks(table, os.path.join(self.fresh("decks"), "decks"))
+        self.assertNotEqual(out.returncode, 0)
+        self.assertIn(f"decks.sh: {table}: line 3: the row of ccdd_aux3 at 50k has no out for the start-up deck",
+                      out.stderr)
+
+
+def leakage_hand(base, decay, tau, window=10e-6, cap=10):
+    """Where the leakage deck stops for a drawn current of BASE + DECAY e^(-t/tau) after the stop:
+    window k from t = k W has the mean BASE + DECAY (tau/W) (1 - e^(-W/tau)) e^(-k W/tau), and the
+    deck stops at the first count of windows whose last two agree within 1 %. Gives (windows,
+    last mean, change in per cent), or None at the cap."""
+    def mean(k):
+        return base + decay * (tau / window) * (1 - math.exp(-window / tau)) * math.exp(-k * window / tau)
+    for count in range(2, cap + 1):
+        last, previous = mean(count - 1), mean(count - 2)
+        change = 100 * abs(last - previous) / abs(last)
+        if change <= 1:
+            return count, last, change
+    return None
+
+
+# stand-in for the leakage deck: out draws BASE through a resistor, DECAY e^(-t/tau) from the
+# start of the run after the stop, 1 uA/V^2 times v(inn)^2 while the drive runs, and 100 nA/V
+# times h1a. h1a starts at 0.5 V (its share of the held 1.5 V), and 1 uA/V^2 times v(inp)^2 charges
+# its 1 pF by 0.125 V a microsecond of drive, so the 50 periods (4 us) leave it at 1.0 V, and the
+# run after the stop draws 100 nA from it only if it starts where the driven run stopped. Each
+# stage's deep n-well charges the same way from its stage's drive pin, from 0.5 V (x2) and 1.0 V
+# (x3), and only 1e12 Ohm discharges it, a time constant of 1 s.
+LEAK_STAGE = """\
+.subckt leak_stage drive gnd
+ca a gnd 1p
+cb b gnd 1p
+cnwa nwa gnd 1p
+cnwb nwb gnd 1p
+cdnw dnw gnd 1p
+bdnw gnd dnw i = 1e-6*v(drive)*v(drive)
+ra a gnd 1e12
+rb b gnd 1e12
+rnwa nwa gnd 1e12
+rnwb nwb gnd 1e12
+rdnw dnw gnd 1e12
+.ends leak_stage
+"""
+
+
+def leak_stand_in(base=20e-9, decay=0.0, tau=1e-6):
+    return LEAK_STAGE + "\n".join([
+        ".subckt ccdd_aux3 inp inn out gnd",
+        "x1 inp gnd leak_stage", "x2 inn gnd leak_stage", "x3 inp gnd leak_stage",
+        "ch1a h1a gnd 1p", "bcharge gnd h1a i = 1e-6*v(inp)*v(inp)",
+        "ch1b h1b gnd 1p", "ch2a h2a gnd 1p", "ch2b h2b gnd 1p",
+        *(f"r{net} {net} gnd 1e12" for net in ("h1a", "h1b", "h2a", "h2b")),
+        f"rbase out gnd {1.5 / base!r}",
+        f"bdecay out gnd i = {decay!r}*exp(-time/{tau!r})",
+        "bdriven out gnd i = 1e-6*v(inn)*v(inn)",
+        "bstate out gnd i = 100e-9*v(h1a)",
+        ".ends ccdd_aux3"]) + "\n"
+
+
+class Leakage(Scratch):
+    """The leakage deck drives 50 periods, starts the run after the stop from the node voltages at
+    the stop with the drive at zero, and reads the current once two windows of 10 us agree."""
+
+    run_deck = Blocks.run_deck
+    FIGURES = ("windows", "drawn_na", "reverse_na", "change_pct", "dnw2_v", "dnw3_v")
+
+    def leakage(self, **stand_in):
+        return self.run_deck("leakage.sp", [leak_stand_in(**stand_in)], corner=("ff", "85"))
+
+    def assertReads(self, base, decay, tau):
+        windows, last, change = leakage_hand(base + 100e-9, decay, tau)
+        code, figures, _, output = self.leakage(base=base, decay=decay, tau=tau)
+        self.assertEqual(code, 0, output)
+        self.assertEqual(figures.get("windows"), str(windows), output)
+        self.assertAlmostEqual(float(figures["drawn_na"]), 1e9 * last, delta=1e-3 * 1e9 * last)
+        self.assertAlmostEqual(float(figures["reverse_na"]), 1e9 * last, delta=1e-3 * 1e9 * last)
+        self.assertAlmostEqual(float(figures["change_pct"]), change, delta=0.02)
+        return figures
+
+    def test_steady_current(self):
+        # 20 nA through the resistor and 100 nA from h1a at 1.0 V; any drive left on would add
+        # 125 nA, and a run after the stop started from the first starting values would read 70 nA
+        figures = self.assertReads(20e-9, 0.0, 1e-6)
+        self.assertEqual(figures["windows"], "2")
+        self.assertAlmostEqual(float(figures["reverse_na"]), 120.0, delta=0.1)
+
+    def test_floating_wells_read_at_the_end(self):
+        code, figures, _, output = self.leakage()
+        self.assertEqual(code, 0, output)
+        self.assertAlmostEqual(float(figures["dnw2_v"]), 1.0, delta=1e-3)
+        self.assertAlmostEqual(float(figures["dnw3_v"]), 1.5, delta=1e-3)
+
+    def test_hand_counts(self):
+        # tau 8 us: at four windows the last two differ by 0.985 % with 35.5 nA decaying and by
+        # 1.013 % with 36.5 nA, so the second run reads a fifth window
+        self.assertEqual(leakage_hand(120e-9, 35.5e-9, 8e-6)[0], 4)
+        self.assertAlmostEqual(leakage_hand(120e-9, 35.5e-9, 8e-6)[2], 0.985, delta=0.001)
+        self.assertEqual(leakage_hand(120e-9, 36.5e-9, 8e-6)[0], 5)
+
+    def test_change_just_inside(self):
+        self.assertEqual(self.assertReads(20e-9, 35.5e-9, 8e-6)["windows"], "4")
+
+    def test_change_just_past(self):
+        self.assertEqual(self.assertReads(20e-9, 36.5e-9, 8e-6)["windows"], "5")
+
+    def test_never_settles(self):
+        self.assertIsNone(leakage_hand(120e-9, 500e-9, 200e-6))
+        code, figures, stdout, output = self.leakage(decay=500e-9, tau=200e-6)
+        self.assertNotEqual(code, 0, output)
+        self.assertRegex(stdout, r"error: not settled, the last two windows differ by \S+ % after 10 windows")
+        for key in self.FIGURES:
+            self.assertNotIn(key, figures)
+
+    def test_current_into_the_source(self):
+        # out driving 200 nA into the hold source is a negative draw, and its magnitude is read
+        code, figures, _, output = self.leakage(base=20e-9, decay=-320e-9, tau=1e6)
+        self.assertEqual(code, 0, output)
+        self.assertLess(float(figures["drawn_na"]), 0)
+        self.assertAlmostEqual(float(figures["reverse_na"]), -float(figures["drawn_na"]))
 
 
 if __name__ == "__main__":

@@ -122,5 +122,50 @@ class SecondMethod(unittest.TestCase):
         self.assertIn("no vector v(n2)", err)
 
 
+    def run_startup(self, name, final, *extra):
+        path = os.path.join(self.scratch.name, name)
+        out = subprocess.run([sys.executable, SCRIPT, path, "--final", repr(final), *extra],
+                             capture_output=True, text=True, cwd=ROOT)
+        figures = {}
+        for line in out.stdout.splitlines():
+            key, _, value = line.partition(" = ")
+            figures[key] = float(value)
+        return out.returncode, figures, out.stderr
+
+    def test_startup_crossing(self):
+        # out = 2 (1 - e^(-t/tau)) with tau 2 us crosses 90 % of 2 V at tau ln 10 = 4.605 us,
+        # and of a table value of 1.9 V at tau ln(1/(1 - 0.855)) = 3.862 us
+        t = np.linspace(0, 200 * PERIOD, 200 * 200 + 1)
+        out = 2.0 * (1 - np.exp(-t / 2e-6))
+        raw(os.path.join(self.scratch.name, "s.raw"), [t, out], names=["time", "v(out)"])
+        for final, rise in ((2.0, 4.6052), (1.9, 3.8624)):
+            with self.subTest(final=final):
+                code, f, err = self.run_startup("s.raw", final)
+                self.assertEqual(code, 0, err)
+                self.assertAlmostEqual(f["rise_us"], rise, delta=0.0005)
+                self.assertAlmostEqual(f["tail_v"], 2.0 - 2.0 * 1.25 * np.exp(-180 * PERIOD / 2e-6)
+                                       * (1 - np.exp(-0.8)), delta=1e-5)
+
+    def test_startup_first_crossing_only(self):
+        # a run that crosses, dips back and crosses again keeps its first crossing
+        t = np.linspace(0, 100 * PERIOD, 100 * 200 + 1)
+        out = np.interp(t, [0, 2e-6, 3e-6, 4e-6, 8e-6], [0, 1.0, 0.8, 1.0, 1.0])
+        raw(os.path.join(self.scratch.name, "d.raw"), [t, out], names=["time", "v(out)"])
+        code, f, err = self.run_startup("d.raw", 1.0)
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(f["rise_us"], 1.8, delta=1e-6)
+
+    def test_startup_never_crossing_fails(self):
+        t = np.linspace(0, 100 * PERIOD, 100 * 200 + 1)
+        raw(os.path.join(self.scratch.name, "n.raw"), [t, 0.89 * (1 - np.exp(-t / 1e-6))], names=["time", "v(out)"])
+        code, f, err = self.run_startup("n.raw", 1.0)
+        self.assertNotEqual(code, 0)
+        self.assertIn("never crosses 90 % of 1 V", err)
+        self.assertEqual(f, {})
+        code, f, err = self.run_startup("missing.raw", 1.0)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(f, {})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""VCR, PCE and one stage's V_DN and V_DP from a bench's saved waveforms, by a second route.
+"""VCR, PCE and one stage's V_DN and V_DP from a bench's saved waveforms, or a start-up run's
+rise time, by a second route.
 
 The bench measures with ngspice's avg and max over the last 20 periods. Here the
 energy of each pin is integrated on its own by the trapezoid rule over the same
@@ -70,6 +71,23 @@ def figures(vectors, path, period, periods, rload, vin, stage=None):
     return result
 
 
+def startup(vectors, path, period, periods, final):
+    """First crossing of 90 % of FINAL by v(out), interpolated between the two samples around it,
+    and the mean of v(out) over the last PERIODS periods."""
+    time = vector(vectors, "time", path)
+    out = vector(vectors, "v(out)", path)
+    if np.any(np.diff(time) <= 0):
+        raise Refused(f"{path}: time does not rise")
+    target = 0.9 * final
+    above = np.nonzero(out >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise Refused(f"{path}: v(out) never crosses 90 % of {final:g} V from below")
+    k = above[0]
+    crossing = time[k - 1] + (target - out[k - 1]) * (time[k] - time[k - 1]) / (out[k] - out[k - 1])
+    t, (tail,) = window(time, time[-1] - periods * period, time[-1], [out])
+    return {"rise_us": 1e6 * crossing, "tail_v": integral(tail, t) / (t[-1] - t[0])}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("raw")
@@ -79,11 +97,15 @@ def main(argv=None):
     parser.add_argument("--vin", type=float, default=0.5)
     parser.add_argument("--stage", nargs=3, metavar=("NODE", "VL", "VH"),
                         help="switching node and its stage's rails, for V_DN and V_DP")
+    parser.add_argument("--final", type=float, help="a start-up run's final value, for its rise time")
     args = parser.parse_args(argv)
     try:
         vectors = read_raw(args.raw)
-        stage = [n.lower() for n in args.stage] if args.stage else None
-        result = figures(vectors, args.raw, args.period, args.periods, args.rload, args.vin, stage)
+        if args.final is not None:
+            result = startup(vectors, args.raw, args.period, args.periods, args.final)
+        else:
+            stage = [n.lower() for n in args.stage] if args.stage else None
+            result = figures(vectors, args.raw, args.period, args.periods, args.rload, args.vin, stage)
     except Refused as refusal:
         print(f"second_method: {refusal}", file=sys.stderr)
         return 1

@@ -65,11 +65,17 @@ pumped node's extreme, and prints the model's error against the simulation with 
 auxiliary-path ladder the split-half droop) beside it. The bench decks in `benches/` are typed out by
 `benches/decks.sh` from the templates beside them and from the table of settled node voltages
 `benches/settled.txt` (`make decks`), and `make test` checks that the committed decks equal what it types. The
-benches of ccdd_aux3 are steady, idle, model_aux and heavy (which also runs ccdd_conv3), and those of ccdd_conv3
-are model_conv, conv_idle, conv_startup and conv_leakage. The steady, idle, model and heavy decks start from the
-corner's row of the table and run in blocks until they settle, up to 600 periods; the corner runs of steady and
-model_conv also wait until the drift is under 0.2 % of the ripple. `make settle` writes the table
+benches of ccdd_aux3 are steady, idle, startup, leakage, model_aux and heavy (which also runs ccdd_conv3), and
+those of ccdd_conv3 are model_conv, conv_idle, conv_startup and conv_leakage. The steady, idle, model and heavy
+decks start from the corner's row of the table and run in blocks until they settle, up to 600 periods; the corner
+runs of steady and model_conv also wait until the drift is under 0.2 % of the ripple. The startup decks start
+uncharged and run until out has crossed 90 % of the table's out for the corner and the tail has settled within
+0.5 % of it, up to 1500 periods (120 us). The leakage decks drive 50 periods and then run a second transient
+with the drive at zero and a larger step until two windows of 10 us agree. `make settle` writes the table
 again from long runs of the extracted ladders at every corner (`benches/settle.sh`, outside CI).
+`benches/study/mismatch.py` gives the spread of the mismatch samples of a spec run and runs one of them again
+on its own, and `benches/study/second_method.py` reads a steady or start-up run's figures off its waveforms by a
+second route.
 `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage across any
 transistor and the worst forward bias of any well junction. The figures of the product are in "The product
 ladder" (`docs/product.md`), and those of ccdd_conv3 in "Baseline: the conventional three-stage ladder"
