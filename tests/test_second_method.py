@@ -58,15 +58,17 @@ class SecondMethod(unittest.TestCase):
     def tearDown(self):
         self.scratch.cleanup()
 
-    def run_script(self, name, *extra):
+    def run_with(self, name, *options):
         path = os.path.join(self.scratch.name, name)
-        out = subprocess.run([sys.executable, SCRIPT, path, "--stage", "v(x.a)", "v(n1)", "v(n2)", *extra],
-                             capture_output=True, text=True, cwd=ROOT)
+        out = subprocess.run([sys.executable, SCRIPT, path, *options], capture_output=True, text=True, cwd=ROOT)
         figures = {}
         for line in out.stdout.splitlines():
             key, _, value = line.partition(" = ")
             figures[key] = float(value)
         return out.returncode, figures, out.stderr
+
+    def run_script(self, name, *extra):
+        return self.run_with(name, "--stage", "v(x.a)", "v(n1)", "v(n2)", *extra)
 
     def test_hand_values(self):
         for binary in (True, False):
@@ -122,15 +124,8 @@ class SecondMethod(unittest.TestCase):
         self.assertIn("no vector v(n2)", err)
 
 
-    def run_startup(self, name, final, *extra):
-        path = os.path.join(self.scratch.name, name)
-        out = subprocess.run([sys.executable, SCRIPT, path, "--final", repr(final), *extra],
-                             capture_output=True, text=True, cwd=ROOT)
-        figures = {}
-        for line in out.stdout.splitlines():
-            key, _, value = line.partition(" = ")
-            figures[key] = float(value)
-        return out.returncode, figures, out.stderr
+    def run_startup(self, name, final):
+        return self.run_with(name, "--final", repr(final))
 
     def test_startup_crossing(self):
         # out = 2 (1 - e^(-t/tau)) with tau 2 us crosses 90 % of 2 V at tau ln 10 = 4.605 us,

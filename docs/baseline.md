@@ -12,7 +12,7 @@ are measured on the extracted netlist with R and C at every corner, at 0.5 V pea
 zero charge) and `conv_leakage` (output held at 1.5 V after the drive stops) complete the set, and the steady,
 idle and startup runs also give the device stress and the well bias. Every deck is typed out by
 `benches/decks.sh` from the templates `benches/steady.sp.in`, `benches/startup.sp.in` and
-`benches/leakage.sp.in`, which the benches of ccdd_aux3 will share.
+`benches/leakage.sp.in`, which the benches of ccdd_aux3 share.
 
 ## Figures
 
@@ -66,6 +66,12 @@ length at which the stages are drawn. The schematic of the drawn ladder gives 65
 The sense and scale of the leakage deck were checked once with a 10 MOhm resistor in place of the ladder, in a
 copy of the deck run by hand with ngspice outside signoff (`build/leak_check`, same date). It drew 150 nA from the
 1.5 V source with a positive sign, which is 1.5 V over 10 MOhm, in the same sense as the ladder's reverse current.
+
+From commit 3e72cf7 both decks are those of ccdd_aux3 ("The product ladder", sections "Start-up" and
+"Leakage"). conv_startup takes its final value from the table and stops once settled, and conv_leakage runs
+the time after the stop as a second transient. In the clean-clone `.ci/run` of that commit on two cores
+(2026-12-24) the rise times were 4.62, 7.54, 5.10, 4.34 and 3.34 us against final values of 1.895, 1.679,
+1.871, 1.913 and 1.836 V, after 160, 260, 180, 160 and 140 periods, and the leakage was 68.51 nA.
 
 ## Device stress and well bias
 

@@ -246,3 +246,41 @@ the same, and it was not measured on two cores. `.ci/run` on a clean clone of 84
 the issue "Start-up, leakage and 40 mismatch samples of ccdd_aux3 within the CI budget" adds (startup on
 ccdd_aux3 at five corners, up to a cap past 50 us, and leakage at ff_hot) has to fit in those 16 minutes, about
 32 CPU-minutes at the two-core rate.
+
+### Start-up, leakage and the whole set
+
+The startup and leakage benches of ccdd_aux3 then joined, and conv_startup and conv_leakage took the same decks
+(see "The product ladder", sections "Start-up" and "Leakage"). The plan's rules were taken in their order. Every
+run stops once settled: the startup runs stop after 160 to 300 periods, and conv_startup, which ran 400 periods
+before, after 140 to 260. The merged benches stay as they were (heavy runs both ladders, and model_conv gives the
+steady figures of ccdd_conv3), since the rows name startup and conv_startup apart on their own cells. The
+leakage decks lift the step after the drive stops, by a second transient. The set then fits on two cores, so
+the baseline keeps R and C extraction and no C-only run was made.
+
+`.ci/run` on a clean clone of commit 3e72cf7 pinned to two cores (`taskset -c 0,1`), with an empty HOME,
+RUSTUP_HOME=/root/.rustup and CI=true, on 2026-12-24, took 2,831 s (47.2 minutes), of which `make check` took
+2,830 s, signoff's spec check 2,463 s and its faults check 93 s. Cores 5 to 7 ran two single-core ngspice
+comparisons during its first 15 minutes and were idle after that.
+
+| bench | runs | cost at 3445204 | cost at 3e72cf7 |
+|---|---|---|---|
+| steady, five corners | 5 | 634 s | 641 s |
+| steady, 40 mismatch samples at tt | 40 | 1,597 s | 1,705 s |
+| startup | 5 | | 773 s |
+| leakage | 1 | | 39 s |
+| model_aux | 5 | 191 s | 196 s |
+| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 502 s | 351 s |
+| idle | 5 | 178 s | 191 s |
+| model_conv | 5 | 308 s | 302 s |
+| conv_idle | 5 | 145 s | 139 s |
+| conv_startup | 5 | 974 s | 457 s |
+| conv_leakage | 1 | 7 s | 26 s |
+| all benches | 82 | 4,536 s (75.6 CPU-minutes) | 4,820 s (80.3 CPU-minutes) |
+
+The costs are taken from the run folders as in the table above. The startup runs of ccdd_aux3 add 773 s, and
+the stop once settled takes 517 s off conv_startup. The leakage decks cost more than the one transient of
+conv_leakage before (26 against 7 s), because the 50 driven periods now run at T/200. heavy took 151 s less on
+the same deck, which is the spread between runs. CI ends 12.8 minutes inside its 60 minutes on two cores. The
+faults pump_cap_tenth and nmos_width_cut, the five-stage ladders and the other cells of the plan are not built,
+and each must be measured against the 12.8 minutes when it joins.
+
