@@ -54,9 +54,14 @@ nets() {
   echo "$list"
 }
 
+# the same nets by name, without the drive pins
+net_names() {
+  nets "$@" | sed 's/v(\([^)]*\))/\1/g; s/ inp inn//'
+}
+
 # the nets that a row of the settled table may give, comma-separated
 table_nets() {
-  nets "$1" "$2" xdut out | sed 's/v(\([^)]*\))/\1/g; s/ inp inn//; s/xdut\.//g; s/ /,/g'
+  net_names "$1" "$2" xdut out | sed 's/xdut\.//g; s/ /,/g'
 }
 
 # settled table: lines of CELL LOAD PROCESS TEMP NET=VOLTS ..., one for each corner; MODE is
@@ -154,8 +159,10 @@ settled() {
           if (!((cell[1] "/" load[1] "/" pt[1] "/" pt[2] "/out") in volts))
             refuse(first[cell[1] "/" load[1]], "the row of " cell[1] " at " load[1] " has no out for the start-up deck")
           print "  let final_v = " volts[cell[1] "/" load[1] "/" pt[1] "/" pt[2] "/out"]
-        }
-        for (i = 1; i <= count && mode != "final"; i++) {
+          count_rows = 0
+        } else
+          count_rows = count
+        for (i = 1; i <= count_rows; i++) {
           key = cell[i] "/" load[i] "/" pt[1] "/" pt[2]
           n = split(netlist[cell[i] "/" load[i]], member, " ")
           for (j = 1; j <= n; j++) {
@@ -355,7 +362,7 @@ echo \"to \$&tstop\" >> $out.txt"
     first=400 block=100 cap=1500
     # every net of the table at the start of the next period
     report=""
-    for net in $(nets "$kind" "$stages" xdut out | sed 's/v(\([^)]*\))/\1/g; s/ inp inn//'); do
+    for net in $(net_names "$kind" "$stages" xdut out); do
       name=${net#xdut.}
       value="ic_$(echo "$name" | tr . _)"
       measure="$measure
@@ -397,7 +404,7 @@ startup() {
   out=$1
   final=$(settled final "$cell/50k//xdut/out/$(table_nets "$kind" "$stages")") || exit 1
   fill startup.sp.in "$out" "CELL=$cell" "OUT=$out" "ROWS=$final" "SAVE=$(nets "$kind" "$stages" xdut out)" \
-    "FIRST=40" "BLOCK=20" "CAP=1500"
+    "FIRST=40" "BLOCK=20" "CAP=1500" "SETTLE=$(settle_test out "" "")" "UNSETTLED=$(unsettled_line out "")"
 }
 
 # out held at 1.5 V, the drive stopped after 50 periods; the driven run starts from the held
@@ -406,13 +413,19 @@ startup() {
 leakage() {
   out=$1
   params="" ic="" ends="" floating="" report=""
-  for net in $(nets "$kind" "$stages" xdut out | sed 's/v(\([^)]*\))/\1/g; s/ inp inn//; s/^out //'); do
-    name=ic_$(echo "${net#xdut.}" | tr . _)
-    case ${net#xdut.} in
-      x*.a | x*.b) k=${net#xdut.x}; k=${k%%.*}; volts="$((k - 1)).5*0.5" ;;
-      x*.nw*) k=${net#xdut.x}; k=${k%%.*}; volts="$k*0.5" ;;
-      x*.dnw) k=${net#xdut.x}; k=${k%%.*}; volts="$((k - 1))*0.5" ;;
-      n* | h*) k=${net#xdut.}; k=${k#?}; k=${k%[ab]}; volts="$k*0.5" ;;
+  for net in $(net_names "$kind" "$stages" xdut out | sed 's/^out //'); do
+    short=${net#xdut.}
+    name=ic_$(echo "$short" | tr . _)
+    # the stage: x2.a and x2.dnw are in stage 2, and n2, h2a and h2b are its output
+    case $short in
+      x*) k=${short#x}; k=${k%%.*} ;;
+      *) k=${short#?}; k=${k%[ab]} ;;
+    esac
+    case $short in
+      x*.a | x*.b) volts="$((k - 1)).5*0.5" ;;
+      x*.nw*) volts="$k*0.5" ;;
+      x*.dnw) volts="$((k - 1))*0.5" ;;
+      n* | h*) volts="$k*0.5" ;;
       *) fail "leakage: no starting value for $net" ;;
     esac
     params="$params $name={$volts}"
@@ -422,7 +435,6 @@ let end_$name = v($net)[last]
 alterparam $name = \$&end_$name"
     case $net in
       *.dnw)
-        k=${net#xdut.x}; k=${k%%.*}
         floating="$floating v($net)"
         report="$report
 let dnw${k}_v = v($net)[length(time) - 1]

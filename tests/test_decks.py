@@ -586,11 +586,10 @@ def startup_hand(v_inf, final, tau, first=40, block=20, cap=1500):
     V_inf - V_inf (tau/W) e^(-a/tau) (1 - e^(-W/tau)) from a = N - 20 periods, is within 0.5 % of
     FINAL, and the two windows differ by at most max(1 mV, 2 mV/V of the tail). Gives (periods,
     tail in per cent off FINAL), or (None, tail at the cap)."""
-    def mean(start):
-        return v_inf - v_inf * (tau / WINDOW) * math.exp(-start / tau) * (1 - math.exp(-WINDOW / tau))
     for periods in range(first, cap + 1, block):
-        tail = mean((periods - 20) * PERIOD)
-        drift = 1e3 * abs(tail - mean((periods - 40) * PERIOD))
+        start = (periods - 20) * PERIOD
+        tail = v_inf - v_inf * (tau / WINDOW) * math.exp(-start / tau) * (1 - math.exp(-WINDOW / tau))
+        drift = closed_form_drift(0.0, v_inf, tau, periods)
         tail_pct = 100 * abs(tail - final) / final
         crossed = v_inf * (1 - math.exp(-periods * PERIOD / tau)) >= 0.9 * final
         if crossed and tail_pct <= 0.5 and drift <= max(1.0, 2 * tail):
