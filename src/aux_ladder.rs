@@ -9,8 +9,12 @@
 //! channel carries gnd, the drive lines, the last split stage's two halves and out, in met1
 //! tracks, fed by met2 verticals: from the right side of the last split stage, from the
 //! left side of the last stage, and from the reservoir's port band.
+//!
+//! The drive lines run on the met3 sheets of the capacitor rows, joined from stage to stage,
+//! and two met3 straps on the right join the stage row's sheets to the last stage's. The
+//! ports stand on those straps.
 
-use crate::geom::{Cell, Rect};
+use crate::geom::{snap_up, Cell, Rect};
 use crate::ladder::{clear, Channel, Vertical, TRACK_SPACE, WIRE};
 use crate::netlist::{Device, Subckt};
 use crate::prim::stack::StackSpec;
@@ -44,6 +48,8 @@ const ROW_SPACE: i64 = 1000;
 const PAD_STUB: i64 = 1500;
 const NUDGE: i64 = 5000;
 const NUDGES: i64 = 40;
+// width of the met3 drive straps, about 0.05 ohm a square
+const STRAP: i64 = 8000;
 
 impl AuxLadderSpec {
     /// The output halves of split stage k (1 to N-1): its vha and vhb.
@@ -114,9 +120,19 @@ impl AuxLadderSpec {
     pub fn draw(&self) -> Result<Cell, String> {
         let n = self.stages;
         let top_n = n - 1;
-        let first = self.first.layout();
-        let upper = self.upper.as_ref().map(|u| u.layout());
-        let last = self.last.layout().mirrored_y();
+        let (first, first_sheets) = self.first.drawn()?;
+        let upper_drawn = match &self.upper {
+            Some(u) => Some(u.drawn()?),
+            None => None,
+        };
+        let (upper, upper_sheets) = match upper_drawn {
+            Some((c, s)) => (Some(c), s),
+            None => (None, Vec::new()),
+        };
+        let (last, last_sheets) = self.last.drawn()?;
+        let last = last.mirrored_y();
+        let last_sheets: Vec<(String, Rect)> =
+            last_sheets.into_iter().map(|(n, r)| (n, Rect::new(r.x0, -r.y0, r.x1, -r.y1))).collect();
         let split_cell = |k: u32| if k == 1 { &first } else { upper.as_ref().expect("upper stage") };
         let bus = |c: &Cell, net: &str| c.port(net).expect("drive bus").rect;
         if let Some(u) = &upper {
@@ -150,12 +166,32 @@ impl AuxLadderSpec {
             let (dx, dy) = shift(k);
             cell.merge(split_cell(k), dx, dy);
         }
+        let sheets = |k: u32| -> Vec<(String, Rect)> {
+            let (dx, dy) = shift(k);
+            let own = if k == 1 { &first_sheets } else { &upper_sheets };
+            own.iter().map(|(n, r)| (n.clone(), r.shift(dx, dy))).collect()
+        };
+        let sheet = |k: u32, net: &str, rightmost: bool| -> Option<Rect> {
+            let own: Vec<Rect> = sheets(k).into_iter().filter(|(n, _)| n == net).map(|(_, r)| r).collect();
+            if rightmost {
+                own.last().copied()
+            } else {
+                own.first().copied()
+            }
+        };
         for net in ["inp", "inn"] {
             for k in 1..top_n {
                 let b = port(k + 1, net);
                 cell.add(Layer::Met2, Rect::new(bbox(k).x1 - WIRE, b.y0, bbox(k + 1).x0 + WIRE, b.y1));
+                // the drive sheets of neighbouring stages joined across the gap
+                if let (Some(l), Some(r)) = (sheet(k, net, true), sheet(k + 1, net, false)) {
+                    let (y0, y1) = (l.y0.max(r.y0), l.y1.min(r.y1));
+                    if y1 - y0 < tech::M3_WIDTH {
+                        return Err(format!("the {net} sheets of stages {k} and {} do not face each other", k + 1));
+                    }
+                    cell.add(Layer::Met3, Rect::new(l.x1, y0, r.x0, y1));
+                }
             }
-            cell.add_port(net, Layer::Met2, port(1, net));
         }
 
         // the halves of stage k down to the lower rails of stage k+1, by two met1 jogs in the gap
@@ -263,6 +299,33 @@ impl AuxLadderSpec {
         via_pair(&mut cell, px, pad.y1 + PAD_STUB - WIRE / 2);
 
         channel.draw(&mut cell, &all)?;
+
+        // the drive enters on the right: inp runs under the stage row's inp sheet to the right
+        // end of the last stage's and drops onto it, and inn runs round the right end of both
+        let low = |net: &str| last_sheets.iter().find(|(n, _)| n == net).map(|(_, r)| r.shift(last_dx, last_dy));
+        let (Some(top_inp), Some(top_inn), Some(low_inp), Some(low_inn)) =
+            (sheet(top_n, "inp", true), sheet(top_n, "inn", true), low("inp"), low("inn"))
+        else {
+            return Err("the drive straps need a met3 sheet of each drive net in the last split stage and in the last stage (placement rows)".into());
+        };
+        if !(top_inn.y0 > top_inp.y1 && low_inp.y0 > low_inn.y1) {
+            return Err("the drive straps need inn above inp in the stage row and inp above inn in the last stage".into());
+        }
+        let run = Rect::new(top_inp.x1.min(low_inp.x1) - STRAP, top_inp.y0 - STRAP, top_inp.x1.max(low_inp.x1), top_inp.y0);
+        let inp_strap = Rect::new(low_inp.x1 - STRAP, low_inp.y1, low_inp.x1, run.y0);
+        if inp_strap.y1 <= inp_strap.y0 || run.y0 < row_top + tech::CAPM_TO_M3_MAGIC {
+            return Err("the inp strap does not fit between the stage row and the second row".into());
+        }
+        cell.add(Layer::Met3, run);
+        cell.add(Layer::Met3, inp_strap);
+        cell.add_port("inp", Layer::Met3, inp_strap);
+
+        let x2 = snap_up(top_inn.x1.max(run.x1) + tech::CAPM_TO_M3_MAGIC);
+        let inn_strap = Rect::new(x2, low_inn.y0, x2 + STRAP, top_inn.y1);
+        cell.add(Layer::Met3, Rect::new(top_inn.x1, top_inn.y1 - STRAP, x2, top_inn.y1));
+        cell.add(Layer::Met3, inn_strap);
+        cell.add(Layer::Met3, Rect::new(low_inn.x1, low_inn.y0, x2, low_inn.y0 + STRAP));
+        cell.add_port("inn", Layer::Met3, inn_strap);
         Ok(cell)
     }
 }

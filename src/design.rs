@@ -562,7 +562,8 @@ fn parse_mim(r: &mut Reader, cell: String) -> Result<MimSpec, DesignError> {
     let placement = match r.string("placement")?.as_str() {
         "common_centroid" => mim::Placement::CommonCentroid,
         "interleaved" => mim::Placement::Interleaved,
-        other => return Err(r.err("placement", format!("unknown placement '{other}' (common_centroid, interleaved)"))),
+        "rows" => mim::Placement::Rows,
+        other => return Err(r.err("placement", format!("unknown placement '{other}' (common_centroid, interleaved, rows)"))),
     };
     // common centroid alternates the halves between the rows too, so an odd count still splits evenly
     if columns % 2 != 0 && placement == mim::Placement::Interleaved {

@@ -135,13 +135,28 @@ impl LadderSpec {
             cell.merge(stage(k), self.stage_dx(k), 0);
         }
 
-        // drive buses bridged across each gap
+        // drive buses bridged across each gap, and the drive sheets joined there in met3; the
+        // port stands on the join nearest the middle of the row
+        let sheets = |k: u32| -> Vec<(String, Rect)> {
+            let own = if k == 1 { self.first.pump.sheets() } else { self.upper.pump.sheets() };
+            own.into_iter().map(|(n, r)| (n, r.shift(self.stage_dx(k), 0))).collect()
+        };
         for net in ["inp", "inn"] {
+            let mut joins = Vec::new();
             for k in 1..n {
                 let bus = port(k, net);
                 cell.add(Layer::Met2, Rect::new(bbox(k).x1 - WIRE, bus.y0, bbox(k + 1).x0 + WIRE, bus.y1));
+                let find = |k: u32| sheets(k).into_iter().find(|(s, _)| s == net).map(|(_, r)| r);
+                if let (Some(l), Some(r)) = (find(k), find(k + 1)) {
+                    let join = Rect::new(l.x1, l.y0.max(r.y0), r.x0, l.y1.min(r.y1));
+                    cell.add(Layer::Met3, join);
+                    joins.push(join);
+                }
             }
-            cell.add_port(net, Layer::Met2, port(1, net));
+            match joins.get(joins.len() / 2) {
+                Some(join) if joins.len() + 1 == n as usize => cell.add_port(net, Layer::Met3, *join),
+                _ => cell.add_port(net, Layer::Met2, port(1, net)),
+            }
         }
 
         // tracks of the routing channel, from the top: gnd, n1 .. n(N-1), out

@@ -439,6 +439,12 @@ impl SplitStageSpec {
 
     /// The stage's cell, or the reason why its nets can't be routed.
     pub fn draw(&self) -> Result<Cell, String> {
+        self.drawn().map(|(cell, _)| cell)
+    }
+
+    /// The stage's cell and its drive sheets, left to right: each row of one drive net's
+    /// plates, joined in met3 across the gap between the pump and the split array.
+    pub fn drawn(&self) -> Result<(Cell, Vec<(String, Rect)>), String> {
         let (row, mut risers) = self.switch_row();
         let mut cell = Cell::new(&self.cell);
         cell.merge(&row, 0, 0);
@@ -477,9 +483,22 @@ impl SplitStageSpec {
             let sy = dy + inp_y - s.port("inp").expect("bus").rect.y0;
             (sx, sy)
         });
+        let mut sheets: Vec<(String, Rect)> = self.pump.sheets().into_iter().map(|(n, r)| (n, r.shift(dx, dy))).collect();
         if let (Some(s), Some((sx, sy))) = (&split, split_at) {
             cell.merge(s, sx, sy);
             arrays.push((s, sx, sy));
+            let spec = self.split.as_ref().expect("split array");
+            for (net, r) in spec.sheets() {
+                let r = r.shift(sx, sy);
+                if let Some((_, left)) = sheets.iter().find(|(n, _)| *n == net) {
+                    let (y0, y1) = (left.y0.max(r.y0), left.y1.min(r.y1));
+                    if y1 - y0 < tech::M3_WIDTH {
+                        return Err(format!("the {net} rows of the pump and the split array do not face each other"));
+                    }
+                    cell.add(Layer::Met3, Rect::new(left.x1, y0, r.x0, y1));
+                }
+                sheets.push((net, r));
+            }
             // drive buses bridged across the gap
             for net in ["inp", "inn"] {
                 let y = pump.port(net).expect("bus").rect.shift(dx, dy);
@@ -541,6 +560,6 @@ impl SplitStageSpec {
                 cell.add_port(net, Layer::Met2, track);
             }
         }
-        Ok(cell)
+        Ok((cell, sheets))
     }
 }

@@ -649,3 +649,74 @@ fn split_stages_hold_the_reference_devices() {
         assert_eq!(layout.on_layer(Layer::Dnwell).count(), wells, "{cell}");
     }
 }
+
+/// The met3 shapes joined to `seed`, by overlap or touch.
+fn met3_component(cell: &hue_ladder::geom::Cell, seed: &hue_ladder::geom::Rect) -> Vec<hue_ladder::geom::Rect> {
+    let shapes: Vec<_> = cell.on_layer(Layer::Met3).copied().collect();
+    let touch = |a: &hue_ladder::geom::Rect, b: &hue_ladder::geom::Rect| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+    let mut seen = vec![false; shapes.len()];
+    let mut todo: Vec<usize> = (0..shapes.len()).filter(|&i| touch(&shapes[i], seed)).collect();
+    for &i in &todo {
+        seen[i] = true;
+    }
+    while let Some(i) = todo.pop() {
+        for j in 0..shapes.len() {
+            if !seen[j] && touch(&shapes[i], &shapes[j]) {
+                seen[j] = true;
+                todo.push(j);
+            }
+        }
+    }
+    (0..shapes.len()).filter(|&i| seen[i]).map(|i| shapes[i]).collect()
+}
+
+#[test]
+fn drive_plates_of_a_ladder_share_one_met3_sheet_with_their_port() {
+    use hue_ladder::netlist::Device;
+    for rel in ["designs/ccdd_aux2.toml", "designs/ccdd_aux3.toml", "designs/ccdd_aux4.toml", "designs/ccdd_conv3.toml"] {
+        let d = load(rel);
+        let layout = d.layout();
+        let mut components = Vec::new();
+        for net in ["inp", "inn"] {
+            let port = layout.ports.iter().find(|p| p.name == net).unwrap();
+            assert_eq!(port.layer, Layer::Met3, "{rel}: {net} is labelled on its sheet");
+            let sheet = met3_component(&layout, &port.rect);
+            let plates = layout
+                .on_layer(Layer::Capm)
+                .filter(|c| sheet.contains(&c.grow(hue_ladder::tech::M3_ENCL_CAPM)))
+                .count();
+            let drawn: usize = d
+                .subckts()
+                .iter()
+                .filter(|s| s.name != d.netlist().name)
+                .map(|s| {
+                    let per = s.devices.iter().filter(|x| matches!(x, Device::Mim { bottom, .. } if bottom == net)).count();
+                    let uses = d.netlist().devices.iter().filter(|x| matches!(x, Device::Instance { cell, .. } if *cell == s.name)).count();
+                    per * uses
+                })
+                .sum();
+            assert!(drawn > 0, "{rel}: no plate on {net}");
+            assert_eq!(plates, drawn, "{rel}: plates of {net} on its sheet");
+            components.push(sheet);
+        }
+        assert!(components[0].iter().all(|r| !components[1].contains(r)), "{rel}: inp and inn share met3");
+    }
+}
+
+#[test]
+fn rows_placement_gives_each_half_a_sheet_and_common_centroid_none() {
+    let Design::Mim(mut m) = load("designs/pump_pair.toml") else { panic!("not a mim pair") };
+    m.placement = hue_ladder::prim::mim::Placement::CommonCentroid;
+    assert!(m.sheets().is_empty());
+    m.placement = hue_ladder::prim::mim::Placement::Rows;
+    let sheets = m.sheets();
+    let nets: Vec<&str> = sheets.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(nets, ["inp", "inn"]);
+    assert!(sheets[0].1.y1 < sheets[1].1.y0, "inp in the lower row");
+    let layout = m.layout();
+    for (net, sheet) in &sheets {
+        let joined = met3_component(&layout, sheet);
+        let plates = layout.on_layer(Layer::Capm).filter(|c| joined.contains(&c.grow(hue_ladder::tech::M3_ENCL_CAPM))).count();
+        assert_eq!(plates, m.units as usize, "{net}: every plate of the half on one sheet");
+    }
+}

@@ -6,6 +6,10 @@
 //! met2 buses, the two bottom-plate nets nearest the rows and the two
 //! top-plate nets in the middle, where their met3 landings keep the capm.2b
 //! distance from every plate.
+//!
+//! Neighbouring units of one row whose bottom plates share a net are joined
+//! across their gap in met3, so that a row of one half is a single met3 sheet
+//! that carries its drive with a fraction of an ohm.
 
 use crate::geom::{cut_row, Cell, Rect};
 use crate::netlist::{Device, Subckt};
@@ -19,6 +23,8 @@ pub enum Placement {
     CommonCentroid,
     /// Halves alternate along each row, the same in both rows.
     Interleaved,
+    /// The first half fills the lower row and the second the upper row.
+    Rows,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -55,6 +61,48 @@ impl MimSpec {
         match self.placement {
             Placement::CommonCentroid => ((row + column) % 2) as usize,
             Placement::Interleaved => (column % 2) as usize,
+            Placement::Rows => row as usize,
+        }
+    }
+
+    /// The met3 sheet of each row whose plates all share one bottom-plate net, with that net,
+    /// in the array's own coordinates.
+    pub fn sheets(&self) -> Vec<(String, Rect)> {
+        let lead = if self.dummies { 1 } else { 0 };
+        let slots = self.columns + 2 * lead;
+        let width = slots as i64 * (self.unit_w + UNIT_SPACE) - UNIT_SPACE;
+        let mut sheets = Vec::new();
+        for row in 0..self.rows() {
+            let nets: Vec<&str> = (0..slots).map(|slot| self.bottom_of(row, slot)).collect();
+            if nets.iter().all(|n| *n == nets[0]) {
+                let y0 = self.row_y0(row);
+                let plate = Rect::new(0, y0, width, y0 + self.unit_l).grow(tech::M3_ENCL_CAPM);
+                sheets.push((nets[0].to_string(), plate));
+            }
+        }
+        sheets
+    }
+
+    /// The bottom-plate net of a slot, dummies included.
+    fn bottom_of(&self, row: u32, slot: u32) -> &str {
+        let lead = if self.dummies { 1 } else { 0 };
+        let slots = self.columns + 2 * lead;
+        if self.dummies && (slot == 0 || slot == slots - 1) {
+            &self.bottom[0]
+        } else {
+            &self.bottom[self.half_of(row, slot - lead)]
+        }
+    }
+
+    fn channel_height(&self) -> i64 {
+        2 * EDGE_GAP + 3 * BUS_GAP + 4 * BUS
+    }
+
+    fn row_y0(&self, row: u32) -> i64 {
+        if row == 0 {
+            0
+        } else {
+            self.unit_l + 2 * tech::M3_ENCL_CAPM + self.channel_height()
         }
     }
 
@@ -96,11 +144,7 @@ impl MimSpec {
         let slots = self.columns + 2 * lead;
 
         // channel between the rows: bottom net, two top nets, bottom net
-        let channel = 2 * EDGE_GAP + 3 * BUS_GAP + 4 * BUS;
-        let lower_y0 = 0;
-        let lower_y1 = self.unit_l;
-        let channel_y0 = lower_y1 + plate;
-        let upper_y0 = channel_y0 + channel + plate;
+        let channel_y0 = self.unit_l + plate;
         let bus_y = |k: i64| channel_y0 + EDGE_GAP + k * (BUS + BUS_GAP);
         // buses from the bottom: bottom[0], top[0], top[1], bottom[1]
         let bus_nets = [
@@ -120,7 +164,7 @@ impl MimSpec {
         }
 
         for row in 0..self.rows() {
-            let (y0, upper) = if row == 0 { (lower_y0, false) } else { (upper_y0, true) };
+            let (y0, upper) = (self.row_y0(row), row == 1);
             for slot in 0..slots {
                 let x0 = slot as i64 * pitch_x;
                 let capm = Rect::new(x0, y0, x0 + self.unit_w, y0 + self.unit_l);
@@ -132,6 +176,12 @@ impl MimSpec {
                     (self.bottom[half].as_str(), self.top[half].as_str())
                 };
                 self.unit(&mut cell, capm, upper, row, bus_y(bus_of(bottom_net)), bus_y(bus_of(top_net)));
+
+                // join the plate to its left neighbour where both are on one net
+                if slot > 0 && self.bottom_of(row, slot - 1) == bottom_net {
+                    let gap = Rect::new(x0 - UNIT_SPACE, y0, x0, y0 + self.unit_l).grow_xy(0, plate);
+                    cell.add(Layer::Met3, gap);
+                }
             }
         }
         cell

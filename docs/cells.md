@@ -83,6 +83,16 @@ each half is 10.9 pF at tt. The area term alone, 2 fF/um2 times 900 um2, gives 1
 perimeter term. The description may also ask for a dummy unit at each end of each row, with both plates on inp.
 The pump pair has none.
 
+### Drive sheets
+
+The placement `rows` puts the first half (inp to a) in the lower row and the second (inn to b) in the upper row.
+Neighbouring plates that share a bottom-plate net are then joined in met3 across their gap, so each row is one
+met3 sheet on its drive line. A sheet of six units is 187.78 x 30.28 um, about 0.3 ohm end to end at 0.047 ohm a
+square, where the 0.6 um met2 bus of the channel is about 40 ohm. The joins touch only plates of their own net,
+which Magic's capm.11 and KLayout's capm.11 and capm.2b accept. Every array of the stages and ladders is drawn in
+rows, and the pump pair keeps the checkerboard. In the extracted ccdd_aux3 of 2026-12-25 no drive plate is more
+than 1.5 ohm from its port, where it was up to 196 ohm with the checkerboard (see "Extraction loss").
+
 ## Channel length of the stages
 
 The stage descriptions start from L = 1.0 um for both pairs, with the widths of the central cells (W = 20 um for

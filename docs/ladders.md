@@ -24,8 +24,8 @@ cells of the stage". The areas are signoff's `area_um2` figures from
 
 | port | layer | use |
 |---|---|---|
-| inp | met2 | drive, positive side, on the first stage's bus |
-| inn | met2 | drive, negative side, on the first stage's bus |
+| inp | met3 | drive, positive side, on the join of the inp sheets nearest the middle of the stage row |
+| inn | met3 | drive, negative side, on the join of the inn sheets nearest the middle of the stage row |
 | out | met1 | the last stage's vh, on the out track |
 | gnd | met1 | the first stage's NMOS sources and the substrate, on the gnd track |
 
@@ -47,6 +47,11 @@ The stages abut on the unit pitch of their pump arrays, 1.22 um between the met3
 which keeps capm.2b and Magic's 1.34 um between a capm and another stage's met3. The inp and inn buses of the
 stage channels therefore line up, and met2 bridges join them across each gap. The a and b buses stop at each
 stage's edge.
+
+The pump arrays are drawn in rows (see "Drive sheets" in "Central cells of the stage"), so the lower row of
+every stage holds the inp plates and the upper row the inn plates. Met3 joins each row to the next stage's across
+the gap, which makes one met3 sheet of each drive net along the whole stage row. The ports stand on the join
+nearest the middle of the row.
 
 Stage k's vh (its PMOS rail) and stage k+1's vl (its NMOS rail) are joined in met2 at the rail height, under the
 lower capacitor rows, and meet at the middle of the gap between the two stages. The out node leaves the last
@@ -78,22 +83,22 @@ alone.
 
 | cell | stages | split halves | reservoir | drawn area | deep n-wells |
 |---|---|---|---|---|---|
-| ccdd_aux2 | 2 | 2 halves of 3 units | 2 x 13 stacked units | 90,066 um2 | 1 |
-| ccdd_aux3 | 3 | 4 halves of 3 units | 2 x 13 stacked units | 90,066 um2 | 2 |
-| ccdd_aux4 | 4 | 6 halves of 3 units | 2 x 13 stacked units | 128,891 um2 | 3 |
+| ccdd_aux2 | 2 | 2 halves of 3 units | 2 x 13 stacked units | 91,449 um2 | 1 |
+| ccdd_aux3 | 3 | 4 halves of 3 units | 2 x 13 stacked units | 91,449 um2 | 2 |
+| ccdd_aux4 | 4 | 6 halves of 3 units | 2 x 13 stacked units | 129,090 um2 | 3 |
 
 Every stage uses the sizes of the stage cells (NMOS W = 20 um, PMOS W = 40 um, auxiliary PMOS W = 10 um and
 selectors W = 2.5 um, all at L = 1.0 um, 6 units of 30 x 30 um per pump capacitor and 3 units per split half).
-The areas are signoff's `area_um2` figures from `signoff run` of a scratch configuration with the three ladders,
-`--only drc,lvs,pex`, on 2026-12-24. ccdd_aux2 has the area of ccdd_aux3, because the second row sets the width of
-both.
+The areas are signoff's `area_um2` figures from `signoff run signoff/rectifier.toml --only drc,lvs,pex` on
+2026-12-25, on the tree of commit 32ecd93 with the drive sheets of this section. ccdd_aux2 has the area of
+ccdd_aux3, because the second row sets the width of both.
 
 ### Ports and nets
 
 | port | layer | use |
 |---|---|---|
-| inp | met2 | drive, positive side, on the first stage's bus |
-| inn | met2 | drive, negative side, on the first stage's bus |
+| inp | met3 | drive, positive side, on the inp strap at the right end of the last stage |
+| inn | met3 | drive, negative side, on the inn strap at the right edge of the cell |
 | out | met1 | the last stage's PMOS sources and n-well, on the out track |
 | gnd | met1 | the first stage's NMOS sources, every guard ring and the substrate, on the gnd track |
 
@@ -132,15 +137,32 @@ a description for which no step up to 200 um works is refused.
 Where the split halves stand was chosen with the area row in view; "Area budget" gives the figures of the other
 placements.
 
+### Drive sheets and straps
+
+Every pump and split array is drawn in rows, inp plates in the lower row and inn plates in the upper row, and
+each row is one met3 sheet (see "Drive sheets" in "Central cells of the stage"). In each split stage the sheets
+of the pump and the split array are joined across their 3 um gap, and the tiler joins them again across the
+5 um gap between split stages. The drive enters on the right, where two met3 straps 8 um wide join the stage row
+to the last stage, whose rows are mirrored with the stage (inp above inn).
+
+| strap | path |
+|---|---|
+| inp | a run under the stage row's inp sheet from its right end to the right end of the last stage's inp sheet, and a drop from there onto that sheet |
+| inn | from the right end of the stage row's inn sheet, 1.34 um right of every inp plate and strap, down the right edge of the cell and left onto the last stage's inn sheet |
+
+The ports stand on the two straps. The drive buses in met2 and the inp and inn tracks of the channel still join
+the same plates, in parallel with the sheets. The inn strap widens the cell by 9.34 um.
+
 ### Checks
 
-signoff's drc (both decks), lvs and pex pass on all three ladders, in the scratch run named above and in
-`signoff run signoff/rectifier.toml` on 2026-12-24, where the area row passed at 90,066 um2. `make guard-rings` finds 1, 2 and 3 deep n-wells and 2, 4 and 6 split n-wells in ccdd_aux2 to ccdd_aux4, and every
+signoff's drc (both decks), lvs and pex pass on all three ladders in the run named above, where the area row
+passed at 91,449 um2. `make guard-rings` finds 1, 2 and 3 deep n-wells and 2, 4 and 6 split n-wells in ccdd_aux2 to ccdd_aux4, and every
 ring on the common drain of its own selector pair between the two p-wells inside it. The plain last stage's n-well
 on out is not judged by that check, and lvs holds it. ccdd_aux3 carries `parasitics = "rc"`, so that its
 extraction has wire resistance for the benches. The compiler's tests hold
-the chaining of the halves, the reservoir and the capacitor and deep n-well counts of each ladder, and a sizing of
-one stage kind that leaves the other two alone. Six bad descriptions are refused with file, key and reason: a
+the chaining of the halves, the reservoir and the capacitor and deep n-well counts of each ladder, a sizing of
+one stage kind that leaves the other two alone, and, in `drive_plates_of_a_ladder_share_one_met3_sheet_with_their_port`,
+that every plate of each drive net lies on one met3 sheet with that net's port and apart from the other net's. Six bad descriptions are refused with file, key and reason: a
 stage count of 1, a split stage kind in the last place, split halves of zero units in the first or an upper stage,
 an upper stage in a ladder of two, and a ladder of three without one. The fault stage_short_aux on ccdd_aux2, the same
 KLayout script as stage_short on ccdd_conv2, bridges the out track to the track above it (h1b, the last stage's

@@ -25,8 +25,8 @@ with the klayout module on 2026-12-24).
 | mpa1, mpa2 (pfet_01v8_lvt, auxiliary) | in nwa, nwb | in nwa, nwb | in the n-well on out | 4 fingers of 2.5 um, L = 1 um, one dummy each end |
 | msa1, msa2, msb1, msb2 (pfet_01v8_lvt, selectors) | in nwa, nwb | in nwa, nwb | none | 1 finger of 2.5 um, L = 1 um |
 | msd1, msd2 (pfet_01v8_lvt, selectors) | none | in the deep n-well's n-well | in the deep n-well's n-well | 1 finger of 2.5 um, L = 1 um |
-| Cpa, Cpb (cap_mim_m3_1) | 2 x 6 units | 2 x 6 units | 2 x 6 units | 30 x 30 um, common centroid |
-| Cs1a, Cs1b (cap_mim_m3_1) | 2 x 3 units | 2 x 3 units | none | 30 x 30 um, common centroid |
+| Cpa, Cpb (cap_mim_m3_1) | 2 x 6 units | 2 x 6 units | 2 x 6 units | 30 x 30 um, in rows |
+| Cs1a, Cs1b (cap_mim_m3_1) | 2 x 3 units | 2 x 3 units | none | 30 x 30 um, in rows |
 
 A selector pair is drawn on one diffusion with the two devices' drains on a shared column. With one finger each,
 the columns run a, nwa, vha from left to right, and each gate is on the net of the far column (vha over the a
@@ -53,15 +53,17 @@ the key and the reason.
 | `split.units`, `split.columns` | at least 1 | at least 1 | (no table) | each split half needs a unit, and the last stage has no split capacitor |
 
 The selector tables also give `device`, `l_um`, `finger_w_um` and `fingers`. A selector source that is not a net
-of the stage is refused with the stage's net list. The split array may have an odd column count only under
-common centroid, which alternates the halves between the rows as well.
+of the stage is refused with the stage's net list. The split array may have an odd column count under common
+centroid, which alternates the halves between the rows as well, and under rows, which gives each half a row.
 
 ## Floor plan
 
 The pump array (2 rows of 6 units) and the split array (2 rows of 3 units) stand side by side, 3 um apart, with
 their channels level. Both channels carry inp at the bottom and inn at the top, and these buses are bridged in
 met2 across the gap, so the split halves' bottom plates and the pump's share the drive buses. Between them run
-a and b in the pump's channel, and vhb and vha in the split array's channel.
+a and b in the pump's channel, and vhb and vha in the split array's channel. Both arrays are drawn in rows, inp
+plates below and inn plates above, and met3 joins each row of the pump array to the same row of the split array,
+so that each drive line is one met3 sheet across the stage (see "Drive sheets" in "Central cells of the stage").
 
 The switches stand in one row under the lower row of capacitors, centred on the two arrays. From left to right:
 

@@ -11,7 +11,8 @@ Cpb), at the starting sizes of the stages.
 | conv_stage_upper | vl (isolated p-well) | vh | vh | gnd | inp, inn, vl, vh, gnd |
 
 Both stages use W = 20 um for each NMOS (8 fingers of 2.5 um), W = 40 um for each PMOS (16 fingers of 2.5 um),
-L = 1.0 um, and a pump pair of 2 x 6 units of 30 x 30 um cap_mim_m3_1. Their drawn area is 12,593 um2 each,
+L = 1.0 um, and a pump pair of 2 x 6 units of 30 x 30 um cap_mim_m3_1, drawn in rows so that each drive line
+is one met3 sheet ("Drive sheets" in "Central cells of the stage"). Their drawn area is 12,593 um2 each,
 the area of the pump pair, because the switches sit under its lower row (signoff's `area_um2` from
 `signoff run signoff/rectifier.toml --only drc,lvs,pex` on 2026-12-23).
 
