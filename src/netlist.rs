@@ -15,6 +15,8 @@ pub enum Device {
         w_nm: i64,
         l_nm: i64,
         fingers: u32,
+        /// Drain and source diffusion of the drawn fingers, written as ad, as, pd and ps.
+        diffusion: Option<Diffusion>,
     },
     Mim {
         name: String,
@@ -42,6 +44,59 @@ impl Device {
             }
         }
         d
+    }
+}
+
+/// Diffusion of a transistor's drain and source, summed over its fingers: areas in nm2 and
+/// perimeters in nm.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Diffusion {
+    pub drain_area: i64,
+    pub source_area: i64,
+    pub drain_perimeter: i64,
+    pub source_perimeter: i64,
+}
+
+/// Fill in the diffusion of every transistor from the drawn fingers whose gate, drain and source
+/// are its nets.
+pub fn attach_diffusion(devices: &mut [Device], arrays: &[&crate::prim::mos::MosArray]) {
+    for d in devices.iter_mut() {
+        if let Device::Mos { name, drain, gate, source, diffusion, .. } = d {
+            let mut total = Diffusion::default();
+            let mut found = 0;
+            for finger in arrays.iter().flat_map(|a| a.finger_diffusion()) {
+                let [(n0, a0, p0), (n1, a1, p1)] = &finger.sides;
+                if finger.gate != *gate {
+                    continue;
+                }
+                let ((da, dp), (sa, sp)) = if n0 == drain && n1 == source {
+                    ((a0, p0), (a1, p1))
+                } else if n1 == drain && n0 == source {
+                    ((a1, p1), (a0, p0))
+                } else {
+                    continue;
+                };
+                total.drain_area += da;
+                total.drain_perimeter += dp;
+                total.source_area += sa;
+                total.source_perimeter += sp;
+                found += 1;
+            }
+            assert!(found > 0, "no drawn finger of {name}");
+            *diffusion = Some(total);
+        }
+    }
+}
+
+/// An area in nm2 as um2, to the 1e-6 um2 of a 1 nm grid.
+pub fn um2(v: i64) -> String {
+    let whole = v / 1_000_000;
+    let frac = (v % 1_000_000).abs();
+    if frac == 0 {
+        format!("{whole}")
+    } else {
+        let s = format!("{frac:06}");
+        format!("{whole}.{}", s.trim_end_matches('0'))
     }
 }
 
@@ -80,14 +135,27 @@ impl Subckt {
                     w_nm,
                     l_nm,
                     fingers,
+                    diffusion,
                 } => {
-                    writeln!(
+                    write!(
                         out,
                         "X{name} {drain} {gate} {source} {body} {model} W={} L={} nf={fingers}",
                         um(*w_nm),
                         um(*l_nm)
                     )
                     .unwrap();
+                    if let Some(d) = diffusion {
+                        write!(
+                            out,
+                            " ad={} as={} pd={} ps={}",
+                            um2(d.drain_area),
+                            um2(d.source_area),
+                            um(d.drain_perimeter),
+                            um(d.source_perimeter)
+                        )
+                        .unwrap();
+                    }
+                    out.push('\n');
                 }
                 Device::Mim {
                     name,

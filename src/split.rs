@@ -101,6 +101,7 @@ fn mos(name: &str, size: &MosSize, drain: &str, gate: &str, source: &str, body: 
         w_nm: size.width(),
         l_nm: size.l,
         fingers: size.fingers,
+        diffusion: None,
     }
 }
 
@@ -219,6 +220,9 @@ impl SplitStageSpec {
             devices.push(mos("sd1", s, "dnw", "vlb", "vla", "dnw"));
             devices.push(mos("sd2", s, "dnw", "vla", "vlb", "dnw"));
         }
+        let groups = self.arrays();
+        let arrays: Vec<&MosArray> = groups.iter().flat_map(|(_, parts)| parts.iter().map(|p| &p.array)).collect();
+        crate::netlist::attach_diffusion(&mut devices, &arrays);
         devices.extend(self.pump.netlist().devices);
         if let Some(split) = &self.split {
             for d in split.netlist().devices {

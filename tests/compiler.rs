@@ -599,9 +599,9 @@ fn aux_ladder_sizes_each_stage_from_its_own_table() {
         let end = start + spice[start..].find(".ends").unwrap();
         spice[start..end].to_string()
     };
-    assert!(mos_line(&block("ccdd_aux3_last"), "pa1").ends_with("W=15 L=1 nf=6"), "{spice}");
-    assert!(mos_line(&block("ccdd_aux3_upper"), "pa1").ends_with("W=10 L=1 nf=4"), "{spice}");
-    assert!(mos_line(&block("ccdd_aux3_first"), "pa1").ends_with("W=10 L=1 nf=4"), "{spice}");
+    assert!(mos_line(&block("ccdd_aux3_last"), "pa1").contains(" W=15 L=1 nf=6 "), "{spice}");
+    assert!(mos_line(&block("ccdd_aux3_upper"), "pa1").contains(" W=10 L=1 nf=4 "), "{spice}");
+    assert!(mos_line(&block("ccdd_aux3_first"), "pa1").contains(" W=10 L=1 nf=4 "), "{spice}");
 }
 
 fn mos_line<'a>(spice: &'a str, name: &str) -> &'a str {
@@ -619,9 +619,12 @@ fn split_sizes_come_from_the_description() {
     assert_ne!(changed, text);
     let d = design::parse(Path::new("sized.toml"), &changed).expect("a legal sizing");
     let spice = d.netlist().to_spice();
-    assert!(mos_line(&spice, "pa1").ends_with("W=15 L=1 nf=6"), "{spice}");
-    assert!(mos_line(&spice, "sa2").ends_with("W=5 L=1 nf=2"), "{spice}");
-    assert!(mos_line(&spice, "sd1").ends_with("W=2.5 L=0.5 nf=1"), "{spice}");
+    // a finger takes half of a 0.28 um inner column (0.35 um2, 2.78 um) or all of a 0.29 um end
+    // column (0.725 um2, 5.58 um); the selectors have no dummies, so sa1 holds both ends of its row
+    assert!(mos_line(&spice, "pa1").ends_with("W=15 L=1 nf=6 ad=2.1 as=2.1 pd=16.68 ps=16.68"), "{spice}");
+    assert!(mos_line(&spice, "sa1").ends_with("W=5 L=1 nf=2 ad=0.7 as=1.45 pd=5.56 ps=11.16"), "{spice}");
+    assert!(mos_line(&spice, "sa2").ends_with("W=5 L=1 nf=2 ad=0.7 as=0.7 pd=5.56 ps=5.56"), "{spice}");
+    assert!(mos_line(&spice, "sd1").contains(" W=2.5 L=0.5 nf=1 "), "{spice}");
     assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1a")).count(), 4);
     assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1b")).count(), 4);
     let cell = d.layout();

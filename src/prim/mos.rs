@@ -79,9 +79,45 @@ const RING_CLEAR: i64 = 270;
 const M1_COLUMN: i64 = 290;
 const GATE_PAD_W: i64 = 250;
 
+/// One drawn finger that is not a dummy: its gate's net, and the net, area (nm2) and perimeter
+/// (nm) of the diffusion on each side.
+pub struct FingerDiffusion {
+    pub gate: String,
+    pub sides: [(String, i64, i64); 2],
+}
+
 impl MosArray {
     pub fn pitch(&self) -> i64 {
         self.l + 2 * tech::LICON_TO_GATE + tech::LICON
+    }
+
+    fn net(&self, route: Route) -> &str {
+        match route {
+            Route::Top => &self.top_net,
+            Route::Bottom => &self.bottom_net,
+            Route::Rail => &self.rail_net,
+        }
+    }
+
+    /// The diffusion of every finger whose gate is not on the rail, split as Magic's extraction
+    /// splits it: a column between two gates gives each half its width and w plus that width of
+    /// perimeter, and an end column gives its one gate all of its area and its whole outline.
+    pub fn finger_diffusion(&self) -> Vec<FingerDiffusion> {
+        let n = self.gates.len();
+        let inner = self.pitch() - self.l;
+        let end = tech::LICON_TO_GATE + tech::LICON + tech::DIFF_ENCL_LICON_END + 5;
+        let side = |j: usize| {
+            let net = self.net(self.columns[j]).to_string();
+            if j == 0 || j == n {
+                (net, self.w * end, 2 * (end + self.w))
+            } else {
+                (net, self.w * inner / 2, inner + self.w)
+            }
+        };
+        (0..n)
+            .filter(|&i| self.gates[i] != Route::Rail)
+            .map(|i| FingerDiffusion { gate: self.net(self.gates[i]).to_string(), sides: [side(i), side(i + 1)] })
+            .collect()
     }
 
     fn gate_x0(&self, i: usize) -> i64 {

@@ -100,11 +100,14 @@ impl PairSpec {
             w_nm: self.finger_w * self.fingers as i64,
             l_nm: self.l,
             fingers: self.fingers,
+            diffusion: None,
         };
+        let mut devices = vec![device(1, "a", "b"), device(2, "b", "a")];
+        crate::netlist::attach_diffusion(&mut devices, &[&self.array()]);
         Subckt {
             name: self.cell.clone(),
             ports: self.ports(),
-            devices: vec![device(1, "a", "b"), device(2, "b", "a")],
+            devices,
         }
     }
 }
