@@ -26,6 +26,8 @@ test: all
 	$(PYTHON) -m unittest tests/test_topology_wells.py
 	$(PYTHON) -m unittest tests/test_topology_cells.py
 	$(PYTHON) -m unittest tests/test_decks.py
+	$(PYTHON) -m unittest tests/test_netlist_edit.py
+	$(PYTHON) -m unittest tests/test_drive_drop.py
 	sh benches/decks.sh build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 	$(PYTHON) benches/study/topology_cells.py | cmp - benches/study/topology_cells.spice
