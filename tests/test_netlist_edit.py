@@ -54,12 +54,12 @@ class NetlistEdit(unittest.TestCase):
 
     def test_resistor_without_two_nodes(self):
         path = os.path.join(CASES, "resistor_one_node.spice")
-        message = self.refused("not an R line with two nodes and a number", "--scale-r", "drive=0.5", netlist=path)
+        message = self.refused("R2 does not hold two nodes and a number", "--scale-r", "drive=0.5", netlist=path)
         self.assertIn("resistor_one_node.spice:9", message)
 
     def test_capacitor_without_number(self):
         path = os.path.join(CASES, "capacitor_no_number.spice")
-        message = self.refused("not an C line with two nodes and a number", "--no-diffusion", netlist=path)
+        message = self.refused("C4 does not hold two nodes and a number", "--no-diffusion", netlist=path)
         self.assertIn("capacitor_no_number.spice:24", message)
 
     def test_instance_without_model(self):

@@ -249,6 +249,7 @@ def main(argv):
         print("line stage device plates r_eff_ohm i_in_phase_ma own_mv hand_mv waveform_mv")
         hand = {stage: [] for stage in stages}
         waveform = {stage: [] for stage in stages}
+        halves = {stage: [] for stage in stages}
         for line in LINES:
             result = line_drop(netlist, waves, line, area_cap, delta, period, stages)
             for (stage, kind), row in result["stages"].items():
@@ -259,6 +260,8 @@ def main(argv):
                 if kind == "pump":
                     hand[stage].append(row["resistive"])
                     waveform[stage].append(row["lost_pp"])
+                else:
+                    halves[stage].append(row["resistive"])
             print(f"{line}: {result['resistors']} resistors, {result['loads']} capacitors, current rebuilt from "
                   f"the capacitors within {100 * result['reconstruction']:.1f} % rms of i(vm{line[2]})")
 
@@ -268,6 +271,11 @@ def main(argv):
             out_lost = sum(2 * np.mean(values) for values in lost.values())
             estimates[name] = out_lost / vdd
             print(f"{name}: output lost {out_lost * 1e3:.1f} mV, VCR {estimates[name]:.4f}")
+        # not judged: the split halves' plates counted as a second pump of their stage
+        out_lost = sum(2 * np.mean(hand[stage]) + (2 * np.mean(halves[stage]) if halves[stage] else 0)
+                       for stage in stages)
+        print(f"hand with the split halves' plates as well: output lost {out_lost * 1e3:.1f} mV, "
+              f"VCR {out_lost / vdd:.4f}")
         if args.short:
             base_vcr = log_figure(args.run, "vcr")
             short_vcr = log_figure(args.short, "vcr")

@@ -31,7 +31,7 @@ fi
 study=${1:-build/study/extraction_loss}
 jobs=${JOBS:-2}
 corners=${CORNERS:-tt ss_cold}
-pairs=${PAIRS:-5}
+pairs=${PAIRS:-10}
 sim=build/signoff/rectifier.sim.steady
 
 cd "$root"
@@ -61,26 +61,30 @@ for corner in $corners; do
   done
 done
 
-# the edits, the slow corner first
+# the edits; a run with resistors takes about twice as long as a C-only one, so those go first,
+# the slow corner first
 list=$study/runs.txt
-: > "$list"
-for corner in $(echo $corners | tr ' ' '\n' | sort); do
+ordered=$(echo $corners | tr ' ' '\n' | sort)
+for corner in $ordered; do
+  echo "$corner base sim_rc"
+  for group in drive pumped halves out gnd wells gates; do
+    echo "$corner short_$group sim_rc --scale-r $group=0"
+  done
+done > "$list"
+for corner in $ordered; do
   table=$study/$corner/capacitance.txt
   $editor "$study/$corner/sim_rc/cells.spice" --scale-r all=0 --capacitance > "$table"
-  {
-    echo "$corner schematic sim_schematic"
-    echo "$corner base sim_rc"
-    for group in drive pumped halves out gnd wells gates; do
-      echo "$corner short_$group sim_rc --scale-r $group=0"
-    done
-    echo "$corner c_only sim_rc --scale-r all=0"
-    echo "$corner c_only_no_diffusion sim_rc --scale-r all=0 --no-diffusion"
-    echo "$corner c_only_no_dummies sim_rc --scale-r all=0 --no-dummies"
-    sed -n "2,$((pairs + 1))p" "$table" | while read -r pair _; do
-      echo "$corner c_only_drop_$(echo "$pair" | tr ':' '_') sim_rc --scale-r all=0 --drop-c $pair"
-    done
-  } >> "$list"
-done
+  echo "$corner schematic sim_schematic"
+  echo "$corner c_only sim_rc --scale-r all=0"
+  echo "$corner c_only_no_diffusion sim_rc --scale-r all=0 --no-diffusion"
+  echo "$corner c_only_no_dummies sim_rc --scale-r all=0 --no-dummies"
+  echo "$corner c_only_no_diffusion_no_dummies sim_rc --scale-r all=0 --no-diffusion --no-dummies"
+  sed -n "2,$((pairs + 1))p" "$table" | while read -r pair _; do
+    echo "$corner c_only_drop_$(echo "$pair" | tr ':' '_') sim_rc --scale-r all=0 --drop-c $pair"
+  done
+  echo "$corner c_only_drop_all sim_rc --scale-r all=0 --drop-c all:all"
+  echo "$corner c_only_bare sim_rc --scale-r all=0 --drop-c all:all --no-diffusion --no-dummies"
+done >> "$list"
 # every run goes ahead; a failed one shows in the table
 xargs -P "$jobs" -L 1 sh "$here/extraction_loss.sh" --one "$study" < "$list" || true
 
@@ -113,13 +117,19 @@ row() {
   echo "$line" >> "$results"
 }
 
-while read -r corner edit _; do
-  status=missing wall=
-  if [ -f "$study/$corner/$edit/status" ]; then
-    read -r status wall < "$study/$corner/$edit/status"
-  fi
-  row "$edit" "$corner" "$status" "$wall" "$study/$corner/$edit/ngspice.log"
-done < "$list"
+# the rows by corner; the loop reads the list itself, so that a failure set in row is kept
+for want in $corners; do
+  while read -r corner edit _; do
+    if [ "$corner" != "$want" ]; then
+      continue
+    fi
+    status=missing wall=
+    if [ -f "$study/$corner/$edit/status" ]; then
+      read -r status wall < "$study/$corner/$edit/status"
+    fi
+    row "$edit" "$corner" "$status" "$wall" "$study/$corner/$edit/ngspice.log"
+  done < "$list"
+done
 
 # signoff's own runs of the two netlists, which base and schematic must repeat
 for corner in $corners; do
@@ -128,6 +138,15 @@ for corner in $corners; do
   done
 done
 cat "$results"
+
+# the drive drop at the pump plates against what the short of the drive group recovers
+for corner in $corners; do
+  report=$study/$corner/drive_drop.txt
+  if ! $python "$here/drive_drop.py" "$study/$corner/base" --short "$study/$corner/short_drive" > "$report" 2>&1; then
+    failed=1
+  fi
+  cat "$report"
+done
 
 if [ "$failed" -ne 0 ]; then
   echo "extraction_loss.sh: a run failed, see $results" >&2

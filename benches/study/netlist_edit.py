@@ -101,7 +101,7 @@ def parse_element(path, number, words, lines):
     if element.kind in "RC":
         value = spice_number(words[3]) if len(words) >= 4 else None
         if len(words) < 4 or value is None:
-            raise Refused(f"{where}: {element.name} is not an {element.kind} line with two nodes and a number")
+            raise Refused(f"{where}: {element.name} does not hold two nodes and a number")
         element.nodes = words[1:3]
         element.value = value
         element.rest = words[4:]
