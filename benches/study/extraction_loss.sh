@@ -28,15 +28,15 @@ if [ "${1:-}" = "--one" ]; then
   exit 0
 fi
 
-study=${1:-build/study/extraction_loss}
+study=${1:-$root/build/study/extraction_loss}
+mkdir -p "$study"
+study=$(cd "$study" && pwd)
 jobs=${JOBS:-2}
 corners=${CORNERS:-tt ss_cold}
 pairs=${PAIRS:-10}
 sim=build/signoff/rectifier.sim.steady
 
 cd "$root"
-mkdir -p "$study"
-study=$(cd "$study" && pwd)
 make
 
 # signoff sim empties its folder on every call, so each run is copied away before the next
