@@ -53,6 +53,9 @@ The GDS writer is the gds21 crate that the plan names. TOML is read with the tom
 | ccdd_conv2, ccdd_conv3, ccdd_conv4 | conventional ladders of 2, 3 and 4 stages with storage and output reservoir inside | inp, inn, out, gnd |
 | ccdd_aux2, ccdd_aux3, ccdd_aux4 | auxiliary-path ladders of 2, 3 and 4 split and plain stages with the output reservoir inside; ccdd_aux3 is the product | inp, inn, out, gnd |
 
+The pump and split arrays of the stages and ladders are drawn in rows, so that each row of plates is one met3
+sheet on its drive line, and the netlister writes ad, as, pd and ps of every transistor from its drawn fingers.
+
 The pairs, the pump pair and the stacked reservoir array are described in "Central cells of the stage"
 (`docs/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`), the
 stages of the auxiliary-path ladder in "Split stages" (`docs/split_stages.md`), and both tilers in "Ladders"
@@ -75,7 +78,12 @@ with the drive at zero and a larger step until two windows of 10 us agree. `make
 again from long runs of the extracted ladders at every corner (`benches/settle.sh`, outside CI).
 `benches/study/mismatch.py` gives the spread of the mismatch samples of a spec run and runs one of them again
 on its own, and `benches/study/second_method.py` reads a steady or start-up run's figures off its waveforms by a
-second route.
+second route. `benches/study/extraction_loss.sh` runs the steady deck at tt and ss_cold on copies of the extracted
+ccdd_aux3, each edited by `benches/study/netlist_edit.py` (one net group's resistors shorted, one group pair's
+parasitic capacitors dropped, the diffusion parameters or the end dummies removed), and
+`benches/study/drive_drop.py` estimates the drive amplitude that the extracted drive mesh loses at the pump
+plates. "Extraction loss" (`docs/studies/extraction_loss.md`) gives the figures and the layout changes that
+followed from them.
 `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage across any
 transistor and the worst forward bias of any well junction. The figures of the product are in "The product
 ladder" (`docs/product.md`), and those of ccdd_conv3 in "Baseline: the conventional three-stage ladder"

@@ -6,10 +6,11 @@ drawn ccdd_aux3, and against ccdd_conv3, the first ladder with its storage and r
 
 ## ccdd_aux3 against the plan
 
-The drawn ccdd_aux3 is 90,066 um2, 608.06 x 148.12 um, which meets the area row with 9,934 um2 (9.9 %) to spare.
-The total is signoff's `ccdd_aux3.area_um2` from `signoff run` of a scratch configuration with the three
-auxiliary-path ladders, `--only drc,lvs,pex`, on 2026-12-24. The areas of the items below are read from the drawn
-sizes of the stage cells, the reservoir and the tiler's gaps, and add up to that total.
+The drawn ccdd_aux3 is 91,449 um2, 617.40 x 148.12 um, which meets the area row with 8,551 um2 (8.6 %) to spare.
+The total is signoff's `ccdd_aux3.area_um2` from `signoff run signoff/rectifier.toml --only drc,lvs,pex` on
+2026-12-25, on the tree of commit 5530d78. The areas of the items below are read from the drawn sizes of the stage
+cells, the reservoir and the tiler's gaps, and add up to that total. Before the drive straps (commit 32ecd93) the
+ladder was 90,066 um2, 608.06 um wide.
 
 | item | plan | drawn in ccdd_aux3 | drawn area |
 |---|---|---|---|
@@ -20,13 +21,14 @@ sizes of the stage cells, the reservoir and the tiler's gaps, and add up to that
 | routing channel | inside the 10,000 um2 below | six tracks, 608.06 x 14 um | 8,513 um2 |
 | gap between the split stages | inside the 10,000 um2 below | 5 x 67.06 um, with the two jogs | 335 um2 |
 | verticals beside the stages | inside the 10,000 um2 below | 12 x 67.06 um left of the last stage, and the 34.94 x 67.06 um right of the stage row, which holds four verticals in its first 8 um | 3,148 um2 |
+| inn drive strap | not in the plan's table | 8 um of met3 and 1.34 um of clearance down the right edge | 1,383 um2 |
 | unused | | 1.12 um under the reservoir, which is lower than the last stage | 457 um2 |
-| margin | 24,400 um2 | against 100,000 um2 | 9,934 um2 |
-| total | 100,000 um2 | 608.06 x 148.12 um | 90,066 um2 |
+| margin | 24,400 um2 | against 100,000 um2 | 8,551 um2 |
+| total | 100,000 um2 | 617.40 x 148.12 um | 91,449 um2 |
 
 The split halves, which the plan's table does not hold, take 12,913 um2 of the plan's margin. The second row sets
 the width: the reservoir, the last stage and the verticals between them are 608.06 um, 34.94 um more than the row of
-split stages.
+split stages, and the inn strap beside the last stage adds 9.34 um.
 
 ## Placements of the split halves
 
@@ -36,7 +38,7 @@ arrays, channel and gaps, and were not drawn or run through signoff.
 
 | placement | rows | area |
 |---|---|---|
-| halves inside each split stage, the last stage beside the reservoir (drawn) | split stages; channel of 6 tracks; reservoir and last stage | 90,066 um2 |
+| halves inside each split stage, the last stage beside the reservoir (drawn) | split stages; channel of 6 tracks; reservoir and last stage | 90,066 um2 before the drive straps, 91,449 um2 with them |
 | halves inside each split stage, every stage in one row as in ccdd_conv3 | 765.90 um of stages; channel of 2 tracks, 6 um; reservoir | about 106,500 um2 |
 | halves in the second row beside the reservoir, stages of pump width | 573.34 um of stages; channel of 8 tracks, 18 um; reservoir, two split arrays and their verticals, about 616 um | about 93,700 um2 |
 
