@@ -90,14 +90,7 @@ pub fn attach_diffusion(devices: &mut [Device], arrays: &[&crate::prim::mos::Mos
 
 /// An area in nm2 as um2, to the 1e-6 um2 of a 1 nm grid.
 pub fn um2(v: i64) -> String {
-    let whole = v / 1_000_000;
-    let frac = (v % 1_000_000).abs();
-    if frac == 0 {
-        format!("{whole}")
-    } else {
-        let s = format!("{frac:06}");
-        format!("{whole}.{}", s.trim_end_matches('0'))
-    }
+    decimal(v, 6)
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -109,12 +102,17 @@ pub struct Subckt {
 
 /// Micrometres from nanometres, without trailing zeros.
 pub fn um(nm: i64) -> String {
-    let whole = nm / 1000;
-    let frac = (nm % 1000).abs();
+    decimal(nm, 3)
+}
+
+/// `v` over 10 to the `digits`, without trailing zeros.
+fn decimal(v: i64, digits: u32) -> String {
+    let unit = 10i64.pow(digits);
+    let (whole, frac) = (v / unit, (v % unit).abs());
     if frac == 0 {
         format!("{whole}")
     } else {
-        let s = format!("{frac:03}");
+        let s = format!("{frac:0width$}", width = digits as usize);
         format!("{whole}.{}", s.trim_end_matches('0'))
     }
 }

@@ -150,4 +150,92 @@ Only tt and ss_cold were run. The ff corners, ss_hot and the mismatch samples we
 
 ## Layout changes
 
-This section is filled by the layout work.
+The attribution put the loss in the drive mesh, so the drive was redrawn with every device size and capacitor unit
+count held (commit 5530d78).
+
+- The pump and split arrays of every stage and ladder are drawn in rows: the inp plates in the lower row and the
+  inn plates in the upper row. Neighbouring plates of a row are joined across their gap in met3, so each row is one
+  met3 sheet on its drive line ("Drive sheets" in "Central cells of the stage"). The checkerboard gave every row
+  both drive lines, and each plate reached the line only through a 0.6 um met2 bus in the channel.
+- The tilers join the sheets across the gap between the pump and the split array of a stage and across the gaps
+  between stages, so each drive line is one sheet along the stage row.
+- In ccdd_aux3 the drive enters on the right. An 8 um met3 strap runs under the stage row's inp sheet and drops
+  onto the last stage's inp sheet, and a second one takes inn round the right end of both rows ("Drive sheets and
+  straps" in "Ladders"). The ports stand on the two straps. The inn strap widens the cell by 9.34 um, to
+  91,449 um2.
+- In ccdd_conv3 the ports stand on the joins of the sheets nearest the middle of the stage row.
+
+signoff's drc (both decks), lvs and pex pass on every cell (`signoff run signoff/rectifier.toml --only
+drc,lvs,pex`, 2026-12-25, tree 5530d78), and the compiler test
+`drive_plates_of_a_ladder_share_one_met3_sheet_with_their_port` holds every plate of each drive line on one met3
+sheet with its port.
+
+The effective resistance from the port to the six plates of each pump, from `drive_drop.py` at ss_cold, fell as
+follows (before: the run above, tree e0900f9; after: the run below, tree 2251422).
+
+| stage | inp before (Ohm) | inp after (Ohm) | inn before (Ohm) | inn after (Ohm) |
+|---|---|---|---|---|
+| 1 | 2.29 | 0.85 | 5.19 | 1.25 |
+| 2 | 62.5 | 0.39 | 65.4 | 0.79 |
+| 3 | 159.1 | 0.04 | 164.2 | 0.44 |
+
+In ccdd_conv3 a single drive plate was up to 117 Ohm from the inp port before and is at most 0.6 Ohm from either
+port after, in the `signoff extract` netlists of commits 32ecd93 and 5530d78 reduced by a scratch script that was
+not committed.
+
+### Diffusion in the schematic
+
+The junction parameters cost 0.042 in VCR and 0.53 points of PCE at ss_cold, a sixth of the C-only loss, so the
+netlister now writes ad, as, pd and ps of every transistor from its drawn fingers (commit 8bc9759). A finger takes
+half of a 0.28 um column between two gates (0.35 um2 and 2.78 um for a 2.5 um finger) and the whole of a 0.29 um
+end column (0.725 um2 and 5.58 um), as Magic's extraction assigns them, and the fingers of a device are summed.
+Over the 212 fingers of ccdd_aux3 the schematic's ad plus as is 130.5 um2 and pd plus ps is 1034.4 um, equal to the
+sums over the non-dummy devices of the extracted netlist of 2026-12-25 (Magic names drain and source by its own
+rule, so the two sides are not compared apart). signoff's lvs passes, since the kit's netgen set-up drops these
+parameters. The schematic figures fall from 4.6310 and 47.44 % to 4.6172 and 47.30 % at tt, and from 3.6827 and
+34.65 % to 3.6449 and 34.16 % at ss_cold, so the schematic now predicts that part of the layout.
+
+### After the change
+
+The same command was run again on the tree of commit 2251422, which holds the drive sheets, the diffusion
+parameters and the table of settled values of the new layout, on 2026-12-25 (`JOBS=5 sh
+benches/study/extraction_loss.sh build/study/extraction_loss_after`, pinned to six cores beside a two-core CI
+run). All 50 runs settled. Selected edits:
+
+| edit | VCR tt | PCE tt | VCR ss_cold | PCE ss_cold |
+|---|---|---|---|---|
+| schematic, with diffusion | 4.6172 | 47.30 | 3.6449 | 34.16 |
+| base (R and C as extracted) | 4.5775 | 47.04 | 3.4397 | 31.67 |
+| short drive | 4.5791 | 47.07 | 3.4431 | 31.71 |
+| short pumped | 4.6022 | 47.54 | 3.4693 | 32.15 |
+| C only | 4.5990 | 47.48 | 3.4577 | 31.94 |
+| C only, no diffusion | 4.6116 | 47.55 | 3.4995 | 32.46 |
+| C only, no dummies | 4.6182 | 47.66 | 3.5194 | 32.77 |
+| C only, drop pumped:pumped | 4.6223 | 47.75 | 3.4953 | 32.45 |
+| C only, drop gnd:wells | 4.6140 | 47.66 | 3.5021 | 32.59 |
+| C only, drop every capacitor | 4.5952 | 47.05 | 3.5593 | 33.00 |
+| C only, no capacitor, diffusion or dummy | 4.6310 | 47.44 | 3.6691 | 34.46 |
+
+The base now stands above the targets of this unit, the C-only figures before the change (VCR 3.40 and PCE 31 %
+at ss_cold, 4.55 and 47 % at tt), and above the C-only figures of the run above (3.4234 and 31.58 %, 4.5848 and
+47.44 %). The drive short recovers 0.0016 in VCR at tt and 0.0033 at ss_cold, against 0.264 and 0.324 before.
+`drive_drop.py` gives 0.0023 and 0.0019 for the same (1.42 and 0.56 of the recovered figures), a drop of about
+1 mV at the plates. The R loss left (base against C only) is 0.021 and 0.018 in VCR, and the short of the pumped
+nets alone recovers 0.025 and 0.030.
+
+The C-only loss to the schematic with diffusion is 0.018 in VCR at tt and 0.187 at ss_cold, with 2.22 points of
+PCE. The ladder still misses the pce row at ss_cold (at least 35 %).
+
+### Next levers
+
+For the loss that remains at ss_cold, in order of what each edit recovers from C only:
+
+| lever | what the edit recovers at ss_cold | change in the layout |
+|---|---|---|
+| end dummies | 0.062 in VCR, 0.83 points | each array's dummies have gate, drain and source on its rail, which is a split half for 16 of the 32 (the main PMOS of the split stages and the NMOS above them) and a pumped node for 12 (the auxiliary PMOS); a dummy gate on the well, or no dummies on those arrays, takes that gate capacitance off the swinging nets, and a dummy whose gate is on another net is a device that the schematic must then carry |
+| wells to gnd | 0.044, 0.65 points | 213 fF from the selector-held n-wells and deep n-wells to the substrate, which the selectors must charge every period; smaller wells or stronger selectors |
+| between the pumped nodes of a stage | 0.038, 0.51 points | 139 fF between a and b of each stage, the straps of the cross-coupled pairs running side by side; more spacing between the a and b straps and risers |
+| resistance of the pumped nets | 0.030, 0.48 points (from the base) | wider straps and more vias from the switch rows to the top-plate buses |
+
+Together these stay well short of the 3.3 points of PCE that the pce row needs at ss_cold, so the sizing unit
+(first sizing unit, "Sizing of ccdd_aux3 for PCE and the hand model") starts from this layout.
