@@ -60,7 +60,9 @@ The pairs, the pump pair and the stacked reservoir array are described in "Centr
 (`docs/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`), the
 stages of the auxiliary-path ladder in "Split stages" (`docs/split_stages.md`), and both tilers in "Ladders"
 (`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn ccdd_aux3 and ccdd_conv3 against the plan's
-budget, and "CI budget" (`docs/budget.md`) the measured cost of CI.
+budget, and "CI budget" (`docs/budget.md`) the measured cost of CI. "Design review findings" (`doc/design_review.rst`) holds every
+finding of the plan's reviews in a short table with the test or run that covers it, and "Review findings"
+(`docs/review.md`) the long form of the first four reviews.
 
 `hue-ladder model RUN_FILE` evaluates the hand model (equations 7 and 12 of the reference) from the run file
 that a model bench writes. It reads V_DN and V_DP off the saved waveforms, each rail at the instant of its

@@ -2,9 +2,29 @@
 
 Since 2026-12-24 the steady figures of ccdd_conv3 come from the model_conv bench, into which conv_steady was
 folded, and its steady and idle runs start from `benches/settled.txt` and run in blocks like the benches of the
-product ("The product ladder"). The model_conv error is now read with V_DN and V_DP at each node's extreme:
-20.27, 19.56, 18.25, 22.77 and 25.03 % at tt, ss_cold, ss_hot, ff_cold and ff_hot (`signoff run
-signoff/rectifier.toml --only spec`, 2026-12-24). The figures below are those of 2026-12-23.
+product ("The product ladder"). The model_conv error is read with V_DN and V_DP at each node's extreme.
+
+Since 2026-12-25 the pump arrays are drawn in rows, so that each drive line is one met3 sheet along the stage
+row ("Extraction loss"). The table below is from the clean-clone `.ci/run` of commit 2251422 pinned to two
+cores, the run of "Figures" in "The product ladder", beside the worst corner of the two-core run of commit
+3e72cf7, before the sheets.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | before, worst |
+|---|---|---|---|---|---|---|
+| VCR | 3.902 | 3.543 | 3.854 | 3.937 | 3.765 | 3.364 at ss_cold |
+| PCE (%) | 72.49 | 65.76 | 70.65 | 75.00 | 66.97 | 62.08 at ss_cold |
+| ripple (mV) | 10.83 | 9.37 | 9.46 | 12.42 | 13.38 | 12.18 at ff_hot |
+| V_DN (mV) | 83.24 | 65.35 | 98.81 | 64.80 | 96.48 | |
+| V_DP (mV) | 160.68 | 255.79 | 167.89 | 154.35 | 144.27 | |
+| droop a stage (mV) | 143.09 | 115.79 | 125.97 | 163.23 | 156.10 | |
+| equation 7 (V) | 2.2682 | 2.0366 | 2.1999 | 2.3425 | 2.2778 | |
+| simulated V_DCN (V) | 1.9510 | 1.7715 | 1.9272 | 1.9684 | 1.8824 | |
+| model error (%) | 16.26 | 14.97 | 14.15 | 19.01 | 21.00 | 25.02 at ff_hot |
+| rise to 90 % (us) | 4.30 | 7.14 | 4.78 | 4.10 | 3.18 | 7.54 at ss_cold |
+| reverse leakage at 1.5 V (nA) | | | | | 68.76 | 68.51 |
+
+The sheets raise the output at every corner, and the model_conv row now misses at ff_hot alone. The sections
+below hold the figures of 2026-12-23.
 
 ccdd_conv3 is the baseline against which the product is judged. Its steady figures and its hand-model error
 are measured on the extracted netlist with R and C at every corner, at 0.5 V peak per side, 12.5 MHz and

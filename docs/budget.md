@@ -147,8 +147,14 @@ issues must therefore close this gap, and every bench must take these rules from
 4. The count of runs on the R and C netlist is measured against these figures before a bench joins CI. The 40
    mismatch samples are the largest item.
 
-If these do not bring the benches within 40 minutes, the plan's choice of R and C extraction for the benched
-ladders must be revisited with these figures, because nothing else in the budget can give the time back.
+Both benched ladders keep R and C extraction, since a lighter extraction would ease their rows (the plan's
+fifth review, F1, withdrew the fallback to C-only extraction of the baseline). No row, corner or sample count is
+dropped to save time. If a measured set does not fit, the plan's levers are taken in their order, each only
+where its comparison holds: a larger maximum step than T/200 where every figure that the run's rows read agrees
+with the T/200 run within 0.2 % at tt and ss_cold, then settled rows of its own in a spec fault's patch, then a
+mismatch sample stopped at 40 periods where it agrees with a 400-period run within 0.2 %. A unit lands with at
+least 5 minutes in hand on two cores, and what still does not fit goes to the next review. None of these levers
+is taken today.
 
 ## Measured again with the first benches
 
@@ -284,3 +290,31 @@ the same deck, which is the spread between runs. CI ends 12.8 minutes inside its
 faults pump_cap_tenth and nmos_width_cut, the five-stage ladders and the other cells of the plan are not built,
 and each must be measured against the 12.8 minutes when it joins.
 
+
+### Drive sheets
+
+The extraction-loss unit redrew the drive lines as met3 sheets, wrote the diffusion of every transistor into the
+schematic and settled the table of node voltages again. It added no bench. `.ci/run` on a clean clone of commit
+2251422 pinned to two cores (`taskset -c 0,1`), with ../shared copied beside it, an empty HOME,
+RUSTUP_HOME=/root/.rustup and CI=true, on 2026-12-25, took 2,723 s (45.4 minutes), of which signoff's spec check
+took 2,352 s and its faults check 94 s. Cores 2 to 7 ran the study of "Extraction loss" (five single-core ngspice
+runs at a time) during its first 19 minutes.
+
+| bench | runs | cost at 3e72cf7 | cost at 2251422 |
+|---|---|---|---|
+| steady, five corners | 5 | 641 s | 687 s |
+| steady, 40 mismatch samples at tt | 40 | 1,705 s | 1,490 s |
+| startup | 5 | 773 s | 776 s |
+| leakage | 1 | 39 s | 39 s |
+| model_aux | 5 | 196 s | 185 s |
+| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 351 s | 362 s |
+| idle | 5 | 191 s | 175 s |
+| model_conv | 5 | 302 s | 270 s |
+| conv_idle | 5 | 139 s | 140 s |
+| conv_startup | 5 | 457 s | 445 s |
+| conv_leakage | 1 | 26 s | 25 s |
+| all benches | 82 | 4,820 s (80.3 CPU-minutes) | 4,594 s (76.6 CPU-minutes) |
+
+The costs are taken from the run folders as in "On two cores". The steady corners ran 140 to 220 periods against
+140 to 280, and the bench set costs 226 s less. CI ends 14.6 minutes inside its 60 minutes on two cores. The
+faults pump_cap_tenth and nmos_width_cut and the five-stage ladders are still not built.

@@ -2,54 +2,60 @@
 
 ccdd_aux3 is the three-stage auxiliary-path ladder: a split first stage, a split upper stage and a plain last
 stage with six pump units and three split units of 30 x 30 um a half, and the stacked output reservoir inside
-(90,066 um2). Its benches run on the netlist that signoff extracts with R and C, at 0.5 V peak per side,
+(91,449 um2). Its benches run on the netlist that signoff extracts with R and C, at 0.5 V peak per side,
 12.5 MHz and every corner of the specification. The conventional ccdd_conv3 beside it is the baseline.
 
 ## Figures
 
-Every extracted figure below is from the clean-clone `.ci/run` of commit 3e72cf7 on 2026-12-24, pinned to two
-cores (`taskset -c 0,1`), whose spec check took 2,463 s; its run folders are
-`build/signoff/rectifier/spec/BENCH/CORNER` of that clone. The schematic column is the topology study's three
-reference stages at tt (`ref3`, "Topology study of the split-capacitor and auxiliary-path stages"), which has no
-reservoir extraction and no junction devices. Repeated extractions of the same layout settle up to 0.19 % apart
-in VCR (see "Runs in blocks" below), so a later run may differ from these figures in the third decimal.
+Every extracted figure below is from the clean-clone `.ci/run` of commit 2251422 on 2026-12-25, pinned to two
+cores (`taskset -c 0,1`), whose spec check took 2,352 s; its run folders are
+`build/signoff/rectifier/spec/BENCH/CORNER` of that clone. The ladder carries the drive sheets and straps of
+"Extraction loss" and the table of settled values written for them. The column before it gives the same figure
+from the two-core run of commit 3e72cf7, before the drive sheets. The schematic column is the topology study's
+three reference stages at tt (`ref3`, "Topology study of the split-capacitor and auxiliary-path stages"), which
+has no reservoir extraction and no junction devices. Repeated extractions of the same layout settle up to
+0.19 % apart in VCR (see "Runs in blocks" below), so a later run may differ from these figures in the third
+decimal.
 
-| figure | schematic, tt | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
-|---|---|---|---|---|---|---|---|
-| VCR | 4.631 | 4.309 | 3.090 | 4.331 | 4.227 | 4.008 | vcr (at least 3.0): met |
-| PCE (%) | 47.4 | 43.50 | 27.62 | 42.11 | 44.84 | 37.18 | pce (at least 35 %): missed at ss_cold |
-| ripple (mV) | 9.15 | 9.06 | 6.78 | 8.27 | 10.12 | 10.79 | ripple (at most 20 mV): met |
-| periods run by steady | | 200 | 280 | 200 | 200 | 140 | |
-| rise time (us) | | 7.18 | 9.62 | 7.74 | 7.10 | 4.18 | rise (at most 50 us): met |
-| periods run by startup | | 240 | 300 | 240 | 240 | 160 | |
-| reverse leakage (nA) | | | | | | 111.2 | leakage (at most 200 nA, ff_hot only): met |
-| ccdd_conv3 VCR | 3.946 | 3.797 | 3.364 | 3.747 | 3.834 | 3.682 | conv_vcr (stretch, at least 3.0): met |
-| ccdd_conv3 PCE (%) | 73.1 | 70.53 | 62.08 | 68.81 | 72.76 | 65.58 | conv_pce (stretch, at least 35 %): met |
-| ccdd_conv3 ripple (mV) | | 9.77 | 8.41 | 8.53 | 11.28 | 12.18 | conv_ripple (stretch, at most 20 mV): met |
-| ccdd_conv3 rise time (us) | | 4.62 | 7.54 | 5.10 | 4.34 | 3.34 | conv_rise (stretch, at most 50 us): met |
-| ccdd_conv3 reverse leakage (nA) | | | | | | 68.51 | conv_leakage (stretch, at most 200 nA): met |
-| V_DN (mV) | | 180.5 | 146.0 | 197.2 | 168.1 | 169.3 | |
-| V_DP (mV) | | 342.0 | 660.9 | 347.6 | 355.3 | 258.4 | |
-| equation 12 (V) | | 2.4327 | 1.5795 | 2.3658 | 2.4296 | 2.7167 | |
-| simulated V_DCN (V) | 2.315 | 2.1531 | 1.5433 | 2.1643 | 2.1119 | 2.0034 | |
-| model error (%) | | 12.99 | 2.35 | 9.31 | 15.04 | 35.61 | model_aux (at most 20 %): missed at ff_hot |
-| pump droop a stage (mV) | | 157.9 | 100.9 | 141.5 | 175.1 | 166.1 | |
-| split-half droop a split stage (mV) | | 631.6 | 403.5 | 565.8 | 700.5 | 664.5 | |
-| ccdd_conv3 model error (%) | | 20.25 | 19.52 | 18.24 | 22.75 | 25.02 | model_conv (at most 20 %): missed at tt, ff_cold and ff_hot |
-| VCR at 600 Ohm | | 0.0947 | 0.0771 | 0.0963 | 0.0899 | 0.1106 | |
-| ccdd_conv3 VCR at 600 Ohm | | 0.1051 | 0.0782 | 0.1062 | 0.0999 | 0.1195 | |
-| gain at 600 Ohm (%) | | -9.97 | -1.46 | -9.28 | -10.05 | -7.46 | vcr_gain_600 (stretch, at least 15 %): missed |
-| unloaded output (V) | | 2.896 | 3.269 | 2.897 | 2.909 | 2.840 | |
+| figure | schematic, tt | worst at 3e72cf7 | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
+|---|---|---|---|---|---|---|---|---|
+| VCR | 4.631 | 3.090 | 4.577 | 3.440 | 4.619 | 4.516 | 4.130 | vcr (at least 3.0): met |
+| PCE (%) | 47.4 | 27.62 | 47.04 | 31.67 | 45.03 | 49.61 | 40.03 | pce (at least 35 %): missed at ss_cold |
+| ripple (mV) | 9.15 | 10.79 | 10.30 | 7.77 | 9.51 | 11.42 | 12.97 | ripple (at most 20 mV): met |
+| periods run by steady | | | 140 | 220 | 160 | 140 | 140 | |
+| rise time (us) | | 9.62 | 6.42 | 9.58 | 6.86 | 6.54 | 3.82 | rise (at most 50 us): met |
+| periods run by startup | | | 200 | 300 | 220 | 200 | 140 | |
+| reverse leakage (nA) | | 111.2 | | | | | 112.9 | leakage (at most 200 nA, ff_hot only): met |
+| ccdd_conv3 VCR | 3.946 | 3.364 | 3.902 | 3.543 | 3.854 | 3.937 | 3.765 | conv_vcr (stretch, at least 3.0): met |
+| ccdd_conv3 PCE (%) | 73.1 | 62.08 | 72.49 | 65.76 | 70.65 | 75.00 | 66.97 | conv_pce (stretch, at least 35 %): met |
+| ccdd_conv3 ripple (mV) | | 12.18 | 10.83 | 9.37 | 9.46 | 12.42 | 13.38 | conv_ripple (stretch, at most 20 mV): met |
+| ccdd_conv3 rise time (us) | | 7.54 | 4.30 | 7.14 | 4.78 | 4.10 | 3.18 | conv_rise (stretch, at most 50 us): met |
+| ccdd_conv3 reverse leakage (nA) | | 68.51 | | | | | 68.76 | conv_leakage (stretch, at most 200 nA): met |
+| V_DN (mV) | | | 191.0 | 161.2 | 208.5 | 182.4 | 182.1 | |
+| V_DP (mV) | | | 335.3 | 638.2 | 342.7 | 340.9 | 269.2 | |
+| equation 12 (V) | | | 2.4213 | 1.6018 | 2.3466 | 2.4301 | 2.6463 | |
+| simulated V_DCN (V) | 2.315 | | 2.2884 | 1.7193 | 2.3090 | 2.2574 | 2.0644 | |
+| model error (%) | | 35.61 | 5.81 | 6.84 | 1.63 | 7.65 | 28.19 | model_aux (at most 20 %): missed at ff_hot |
+| pump droop a stage (mV) | | | 167.8 | 112.4 | 150.9 | 187.2 | 171.2 | |
+| split-half droop a split stage (mV) | | | 671.3 | 449.5 | 603.7 | 748.8 | 684.7 | |
+| ccdd_conv3 model error (%) | | 25.02 | 16.26 | 14.97 | 14.15 | 19.01 | 21.00 | model_conv (at most 20 %): missed at ff_hot |
+| VCR at 600 Ohm | | | 0.1097 | 0.0908 | 0.1134 | 0.1026 | 0.1265 | |
+| ccdd_conv3 VCR at 600 Ohm | | | 0.1146 | 0.0865 | 0.1166 | 0.1080 | 0.1286 | |
+| gain at 600 Ohm (%) | | -10.05 | -4.23 | 5.05 | -2.75 | -5.01 | -1.64 | vcr_gain_600 (stretch, at least 15 %): missed |
+| unloaded output (V) | | | 2.904 | 3.272 | 2.906 | 2.915 | 2.838 | |
 
 The model figures are those of model_aux, whose decks run 60 periods at the plan's settling test, so its V_DCN
-sits 0.4 to 1.9 mV under the steady bench's. The stretch rows vcr_stretch (3.5) and pce_stretch (50 %) miss at
-ss_cold and at every corner. The 40 mismatch samples of steady at tt gave VCR 4.299 to 4.312 and PCE 43.30 to
-43.50 %, so vcr_mismatch and pce_mismatch are met (see "Mismatch" below). At 600 Ohm both ladders collapse to a
-VCR near 0.1, and the product gives less than the baseline there.
+sits up to 0.6 mV under the steady bench's. The stretch row vcr_stretch (3.5) misses at ss_cold and pce_stretch
+(50 %) at every corner. The 40 mismatch samples of steady at tt gave VCR 4.571 to 4.580 and PCE 46.92 to
+47.07 %, so vcr_mismatch and pce_mismatch are met. At 600 Ohm both ladders collapse to a VCR near 0.1.
 
-PCE at ss_cold is the binding miss. It is the loss that the fourth review (finding E1) attributes to the drive
-buses, and the unit on the extraction loss takes it first. The model_aux error follows the split-half droop,
-which equation 12 leaves out. It is largest at ff_hot, where the unit capacitance is least.
+PCE at ss_cold is the binding miss. The drive sheets took it from 27.62 to 31.67 %, and VCR at ss_cold from
+3.090 to 3.440. "Extraction loss" gives what is left: the resistance of the pumped nets, the end dummies, the
+capacitance of the selector-held wells to the substrate and the coupling between the pumped nodes of a stage,
+worth about 2.5 points of PCE at ss_cold if their gains added, short of the 3.3 that the row needs. The model_aux
+error is within 8 % at every corner but ff_hot, where V_DP falls to 269 mV and equation 12 rises to 2.646 V while
+V_DCN falls to 2.064 V. The fifth review (F5) found that the split-half droop does not explain the ff_hot error,
+so the cause is left to the first sizing unit.
 
 ## Device stress and well bias
 
@@ -57,25 +63,25 @@ From the same run.
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| stress_v (V) | steady | 1.242 | 1.384 | 1.261 | 1.239 | 1.100 |
-| stress_v (V) | idle | 1.970 | 2.248 | 1.979 | 1.982 | 1.991 |
-| stress_v (V) | startup | 1.240 | 1.378 | 1.258 | 1.237 | 1.100 |
-| junction_mv (mV) | steady | 80.2 | 54.1 | 79.0 | 79.3 | 84.9 |
-| junction_mv (mV) | idle | 120.4 | 97.7 | 120.1 | 117.2 | 129.6 |
-| junction_mv (mV) | startup | 237.7 | 289.3 | 237.4 | 244.4 | 180.4 |
-| stress_mim_v (V) | idle | 2.917 | 3.276 | 2.913 | 2.926 | 2.907 |
+| stress_v (V) | steady | 1.313 | 1.427 | 1.332 | 1.307 | 1.202 |
+| stress_v (V) | idle | 1.931 | 2.220 | 1.942 | 1.927 | 1.969 |
+| stress_v (V) | startup | 1.313 | 1.426 | 1.332 | 1.307 | 1.178 |
+| junction_mv (mV) | steady | 94.0 | 75.4 | 93.4 | 94.0 | 97.9 |
+| junction_mv (mV) | idle | 155.4 | 123.5 | 157.2 | 151.6 | 157.8 |
+| junction_mv (mV) | startup | 227.5 | 275.1 | 227.2 | 233.4 | 173.3 |
+| stress_mim_v (V) | idle | 2.912 | 3.275 | 2.909 | 2.920 | 2.888 |
 
 stress_steady, stress_startup, junction_steady and junction_idle are met. stress_idle misses at every corner: the
-unloaded ladder puts 1.97 to 2.25 V from the gate of a stage-2 main PMOS to its n-well, the latch that the
-topology study found. The worst junction in steady state is a p-well of the last stage (vlb) over its deep
-n-well, 54 to 85 mV forward.
+unloaded ladder puts 1.93 to 2.22 V from the gate of a stage-2 main PMOS to its n-well, the latch that the
+topology study found. The worst junction in steady state is the last stage's p-well on h2a over its deep n-well,
+75 to 98 mV forward, against 54 to 85 mV before the drive sheets, because the output now stands higher.
 
-junction_startup misses at four corners. At every corner the worst junction is stage 2's p-well on h1b over
-stage 2's deep n-well, in the first period (6.8 to 10.4 ns after the start). The selector pair lifts that deep
-n-well to the higher of h1a and h1b only once the drive has opened it, so the well lags while the split half
-rises. The topology study saw the same at start-up (255 mV at ss_cold with the selector wells on the
-schematic), and the third review's probes (stacked storage, selectors at L = 0.35 um) are the starting points
-for the sizing unit.
+junction_startup misses at four corners and is met at ff_hot (173 mV). At every corner the worst junction is
+stage 2's p-well on h1b over stage 2's deep n-well, in the first period (6.4 to 10.0 ns after the start). The
+selector pair lifts that deep n-well to the higher of h1a and h1b only once the drive has opened it, so the well
+lags while the split half rises. The topology study saw the same at start-up (255 mV at ss_cold with the
+selector wells on the schematic), and the third review's probes (stacked storage, selectors at L = 0.35 um) are
+the starting points for the sizing unit.
 
 ## Start-up
 
@@ -95,10 +101,11 @@ print no figure, windows 2.197 and 2.248 mV apart (2.218 mV allowed) stop at 180
 whose out never reaches 90 % prints no figure, and so does the third review's ladder with a 25 us time constant,
 which crosses 90 % at 57.6 us and is still 0.85 % under the table at 120 us.
 
-In the run above, the startup runs stopped after 160 to 300 periods, with their tails 0.03 to 0.23 % off the
-table, and conv_startup after 140 to 260. The earlier deck of conv_startup ran 400 periods against its own
+In the run of "Figures", the startup runs stopped after 140 to 300 periods, with their tails 0.01 to 0.44 % off
+the table, and conv_startup after 140 to 240. In the two-core run of 3e72cf7 they stopped after 160 to 300
+periods, with their tails 0.03 to 0.23 % off the table, and conv_startup after 140 to 260. The earlier deck of conv_startup ran 400 periods against its own
 tail; it gave 4.62 and 7.58 us at tt and ss_cold, against 4.62 and 7.54 us here. The rise time was read again
-from each corner's `startup.raw` and `conv_startup.raw` of the run above by
+from each corner's `startup.raw` and `conv_startup.raw` of the run of 3e72cf7 by
 `benches/study/second_method.py --final`, which interpolates between the two samples of v(out) around 90 % of
 the final value. It agreed with the printed figure to 0.00001 us at all ten runs, and its mean of the last 20
 periods gave the printed distance from the table (0.197 % at tt).
@@ -116,7 +123,8 @@ window's end, so that a time point lies there, because ngspice's `meas avg` is o
 point lies at a window's end (the mean of a ramp over 4.5 us came out 11 % low in a scratch deck). The current
 drawn from the hold source is read once two windows agree within 1 %, up to 10 windows.
 
-In the run above the current settled after four windows at 111.2 nA (0.60 % between the last two), so the
+In the run of "Figures" the current settled after four windows at 112.9 nA (0.06 % between the last two), and in
+the run of 3e72cf7 after four windows at 111.2 nA (0.60 %), so the
 leakage row is met. conv_leakage read 68.51 nA after three windows, against 68.50 nA from the earlier deck,
 which ran one transient with a largest step of T/4 throughout.
 
@@ -135,8 +143,9 @@ The read window agrees within 0.33 %. The first window differs, because the seco
 operating point with the named nets held, in which the other pieces of each net take their DC values.
 
 Once the drive stops, vla equals vlb in each split stage, so both selector pairs of each deep n-well are off
-and the well floats. The deck prints its voltage at the end of the run: 0.576 V for stage 2 and 1.136 V for
-stage 3 in the run above (0.581 and 1.129 V in the single transient). The kit's extraction holds no well
+and the well floats. The deck prints its voltage at the end of the run: 0.553 V for stage 2 and 1.100 V for
+stage 3 in the run of "Figures", and 0.576 and 1.136 V in the run of 3e72cf7 (0.581 and 1.129 V in the single
+transient). The kit's extraction holds no well
 diodes. The extracted ccdd_aux3 has 58 nfet and 154 pfet fingers and 100 MIM units, and no junction between a
 deep n-well and its p-wells or the substrate, so the bench cannot show what a floating well draws. reverse_na
 holds the channel and diffusion currents of the MOS devices only.
@@ -147,15 +156,18 @@ The rows vcr_mismatch and pce_mismatch run 40 fixed-seed samples of steady at tt
 table, with the kit's `MC_MM_SWITCH` at 1 and signoff's seed equal to the sample's number. All 40 run on the
 same extracted netlist as the nominal run. `benches/study/mismatch.py` reads the spread from the run's
 `values.csv` and runs one sample again on its own, from a copy of its run folder with signoff's `.spiceinit`.
-On the run above, with sample 1:
+On the run of "Figures" (run again alone on 2026-12-25) and on the two-core run of 3e72cf7, before the drive
+sheets, with sample 1:
 
-| figure | nominal tt | samples: least | greatest | mean | sigma | sample 1 in the run | sample 1 alone |
-|---|---|---|---|---|---|---|---|
-| VCR | 4.3087 | 4.29932 | 4.3122 | 4.30582 | 0.00325 | 4.30591 | 4.30591 |
-| PCE (%) | 43.502 | 43.2984 | 43.4966 | 43.4147 | 0.0471 | 43.4171 | 43.4171 |
+| run | figure | nominal tt | samples: least | greatest | mean | sigma | sample 1 in the run | sample 1 alone |
+|---|---|---|---|---|---|---|---|---|
+| 2251422 | VCR | 4.57748 | 4.57101 | 4.58041 | 4.57631 | 0.00251 | 4.57622 | 4.57622 |
+| 2251422 | PCE (%) | 47.040 | 46.9168 | 47.0701 | 47.0025 | 0.0368 | 47.0021 | 47.0021 |
+| 3e72cf7 | VCR | 4.3087 | 4.29932 | 4.3122 | 4.30582 | 0.00325 | 4.30591 | 4.30591 |
+| 3e72cf7 | PCE (%) | 43.502 | 43.2984 | 43.4966 | 43.4147 | 0.0471 | 43.4171 | 43.4171 |
 
-The samples spread by 0.30 % in VCR on one netlist, so mismatch is applied, and the sample alone gives the same
-figures. Their mean sits 0.07 % under the nominal run because a sample stops at 60 periods on the plan's test,
+The samples spread by 0.21 % in VCR on one netlist (0.30 % before the drive sheets), so mismatch is applied, and
+the sample alone gives the same figures. Their mean sits 0.03 % under the nominal run (0.07 % before) because a sample stops at 60 periods on the plan's test,
 while the corner run waited for the ripple (see "Runs in blocks"). The copy needs signoff's `.spiceinit`
 (`ngbehavior=hsa` among its lines): without it, sample 7 of an earlier run gave VCR 4.30147 against 4.31053, while
 nominal runs moved by at most 0.01 % (below).
@@ -179,7 +191,8 @@ rows ripple and conv_ripple read, also wait until that drift is at most 0.2 % of
 up to 300 periods; from there the first test alone decides, so that a slow run, such as a planted fault, is
 never voided by the wait. The deck tells a corner run from a mismatch sample by the kit's `MC_MM_SWITCH`, and a
 sample keeps the first test, since no ripple row reads it. In the run of "Figures", the steady corners ran 140
-to 280 periods and model_conv 100 to 200, and every idle, model_aux and heavy run settled in its first block.
+to 220 periods and model_conv 100 to 160 (140 to 280 and 100 to 200 in the run of 3e72cf7), and every idle,
+model_aux and heavy run settled in its first block.
 
 The wait was added because a run from the table starts a few mV off its own settled state, for two reasons
 found in scratch runs through `signoff sim` and ngspice on 2026-12-24:

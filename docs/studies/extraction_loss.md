@@ -226,6 +226,12 @@ nets alone recovers 0.025 and 0.030.
 The C-only loss to the schematic with diffusion is 0.018 in VCR at tt and 0.187 at ss_cold, with 2.22 points of
 PCE. The ladder still misses the pce row at ss_cold (at least 35 %).
 
+At all five corners, the two-core `.ci/run` of commit 2251422 on 2026-12-25 gave VCR 3.440 to 4.619 and PCE
+31.67 to 49.61 % on ccdd_aux3, against 3.090 to 4.331 and 27.62 to 44.84 % in the two-core run of 3e72cf7, and
+VCR 3.543 to 3.937 and PCE 65.76 to 75.00 % on ccdd_conv3, against 3.364 to 3.834 and 62.08 to 72.76 % ("The
+product ladder", section "Figures"). The conventional ladders take the same rows placement and sheets, and only
+ccdd_conv3 is benched.
+
 ### Next levers
 
 For the loss that remains at ss_cold, in order of what each edit recovers from C only:
@@ -237,5 +243,5 @@ For the loss that remains at ss_cold, in order of what each edit recovers from C
 | between the pumped nodes of a stage | 0.038, 0.51 points | 139 fF between a and b of each stage, the straps of the cross-coupled pairs running side by side; more spacing between the a and b straps and risers |
 | resistance of the pumped nets | 0.030, 0.48 points (from the base) | wider straps and more vias from the switch rows to the top-plate buses |
 
-Together these stay well short of the 3.3 points of PCE that the pce row needs at ss_cold, so the sizing unit
+Their gains, 2.47 points if they added, stay short of the 3.33 points of PCE that the pce row needs at ss_cold, so the sizing unit
 (first sizing unit, "Sizing of ccdd_aux3 for PCE and the hand model") starts from this layout.
