@@ -513,6 +513,20 @@ fn parse_aux_ladder(r: &mut Reader, cell: String) -> Result<AuxLadderSpec, Desig
     let reservoir = parse_stack_units(&mut sub, format!("{cell}_reservoir"), "out".into())?;
     sub.finish()?;
     let spec = AuxLadderSpec { cell, stages, first, upper, last, reservoir };
+    // the drive runs on the met3 sheets of the capacitor rows, one half a row
+    for (place, stage) in [("first", Some(&spec.first)), ("upper", spec.upper.as_ref()), ("last", Some(&spec.last))] {
+        let Some(stage) = stage else { continue };
+        for (table, array) in [("pump", Some(&stage.pump)), ("split", stage.split.as_ref())] {
+            if let Some(array) = array {
+                if array.placement != mim::Placement::Rows {
+                    return Err(r.err(
+                        &format!("{place}.{table}.placement"),
+                        "not rows; the ladder's drive runs on a met3 sheet under each row of plates, so each half needs a row of its own",
+                    ));
+                }
+            }
+        }
+    }
     let key = if spec.upper.is_some() { "upper" } else { "reservoir" };
     spec.draw().map_err(|reason| r.err(key, reason))?;
     Ok(spec)

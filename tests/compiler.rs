@@ -191,6 +191,7 @@ fn bad_descriptions_stop_with_file_key_and_reason() {
         ("tests/cases/bad/ladder_eleven_stages.toml", "stages", "over the 10 stages"),
         ("tests/cases/bad/ladder_body_gnd.toml", "nmos.body", "'gnd' is not vl"),
         ("tests/cases/bad/ladder_no_reservoir.toml", "reservoir", "missing"),
+        ("tests/cases/bad/aux_split_common_centroid.toml", "upper.split.placement", "not rows"),
         ("tests/cases/bad/ladder_storage_net.toml", "storage.net", "unknown key"),
         ("tests/cases/bad/stack_large_unit.toml", "unit_l_um", "over the 30 um"),
         ("tests/cases/bad/stack_narrow_unit.toml", "unit_w_um", "port band"),
