@@ -162,9 +162,10 @@ on out is not judged by that check, and lvs holds it. ccdd_aux3 carries `parasit
 extraction has wire resistance for the benches. The compiler's tests hold
 the chaining of the halves, the reservoir and the capacitor and deep n-well counts of each ladder, a sizing of
 one stage kind that leaves the other two alone, and, in `drive_plates_of_a_ladder_share_one_met3_sheet_with_their_port`,
-that every plate of each drive net lies on one met3 sheet with that net's port and apart from the other net's. Six bad descriptions are refused with file, key and reason: a
+that every plate of each drive net lies on one met3 sheet with that net's port and apart from the other net's. Seven bad descriptions are refused with file, key and reason: a
 stage count of 1, a split stage kind in the last place, split halves of zero units in the first or an upper stage,
-an upper stage in a ladder of two, and a ladder of three without one. The fault stage_short_aux on ccdd_aux2, the same
+an upper stage in a ladder of two, a ladder of three without one, and a capacitor array that is not in rows
+(`aux_split_common_centroid`, refused at `upper.split.placement`), because the drive runs on the rows' sheets. The fault stage_short_aux on ccdd_aux2, the same
 KLayout script as stage_short on ccdd_conv2, bridges the out track to the track above it (h1b, the last stage's
 input) in the built GDS, and lvs refuses it.
 
