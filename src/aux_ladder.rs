@@ -17,6 +17,7 @@
 use crate::geom::{snap_up, Cell, Rect};
 use crate::ladder::{clear, Channel, Vertical, TRACK_SPACE, WIRE};
 use crate::netlist::{Device, Subckt};
+use crate::prim::mim::join_sheets;
 use crate::prim::stack::StackSpec;
 use crate::split::SplitStageSpec;
 use crate::stage::via_pair;
@@ -121,18 +122,16 @@ impl AuxLadderSpec {
         let n = self.stages;
         let top_n = n - 1;
         let (first, first_sheets) = self.first.drawn()?;
-        let upper_drawn = match &self.upper {
-            Some(u) => Some(u.drawn()?),
-            None => None,
-        };
-        let (upper, upper_sheets) = match upper_drawn {
-            Some((c, s)) => (Some(c), s),
+        let (upper, upper_sheets) = match &self.upper {
+            Some(u) => {
+                let (c, s) = u.drawn()?;
+                (Some(c), s)
+            }
             None => (None, Vec::new()),
         };
         let (last, last_sheets) = self.last.drawn()?;
         let last = last.mirrored_y();
-        let last_sheets: Vec<(String, Rect)> =
-            last_sheets.into_iter().map(|(n, r)| (n, Rect::new(r.x0, -r.y0, r.x1, -r.y1))).collect();
+        let last_sheets: Vec<(String, Rect)> = last_sheets.into_iter().map(|(n, r)| (n, r.mirrored_y())).collect();
         let split_cell = |k: u32| if k == 1 { &first } else { upper.as_ref().expect("upper stage") };
         let bus = |c: &Cell, net: &str| c.port(net).expect("drive bus").rect;
         if let Some(u) = &upper {
@@ -185,11 +184,7 @@ impl AuxLadderSpec {
                 cell.add(Layer::Met2, Rect::new(bbox(k).x1 - WIRE, b.y0, bbox(k + 1).x0 + WIRE, b.y1));
                 // the drive sheets of neighbouring stages joined across the gap
                 if let (Some(l), Some(r)) = (sheet(k, net, true), sheet(k + 1, net, false)) {
-                    let (y0, y1) = (l.y0.max(r.y0), l.y1.min(r.y1));
-                    if y1 - y0 < tech::M3_WIDTH {
-                        return Err(format!("the {net} sheets of stages {k} and {} do not face each other", k + 1));
-                    }
-                    cell.add(Layer::Met3, Rect::new(l.x1, y0, r.x0, y1));
+                    join_sheets(&mut cell, net, &l, &r).map_err(|e| format!("stages {k} and {}: {e}", k + 1))?;
                 }
             }
         }

@@ -46,6 +46,11 @@ impl Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
 
+    /// The rectangle mirrored about the x axis.
+    pub fn mirrored_y(&self) -> Rect {
+        Rect::new(self.x0, -self.y0, self.x1, -self.y1)
+    }
+
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(
             self.x0.min(other.x0),
@@ -116,14 +121,13 @@ impl Cell {
 
     /// The cell mirrored about the x axis, ports with it.
     pub fn mirrored_y(&self) -> Cell {
-        let flip = |r: &Rect| Rect::new(r.x0, -r.y0, r.x1, -r.y1);
         Cell {
             name: self.name.clone(),
-            shapes: self.shapes.iter().map(|s| Shape { layer: s.layer, rect: flip(&s.rect) }).collect(),
+            shapes: self.shapes.iter().map(|s| Shape { layer: s.layer, rect: s.rect.mirrored_y() }).collect(),
             ports: self
                 .ports
                 .iter()
-                .map(|p| Port { name: p.name.clone(), layer: p.layer, rect: flip(&p.rect) })
+                .map(|p| Port { name: p.name.clone(), layer: p.layer, rect: p.rect.mirrored_y() })
                 .collect(),
         }
     }

@@ -9,6 +9,7 @@
 
 use crate::geom::{Cell, Rect};
 use crate::netlist::{Device, Subckt};
+use crate::prim::mim::join_sheets;
 use crate::prim::stack::StackSpec;
 use crate::stage::{via_pair, ConvStageSpec};
 use crate::tech::{self, Layer};
@@ -148,9 +149,7 @@ impl LadderSpec {
                 cell.add(Layer::Met2, Rect::new(bbox(k).x1 - WIRE, bus.y0, bbox(k + 1).x0 + WIRE, bus.y1));
                 let find = |k: u32| sheets(k).into_iter().find(|(s, _)| s == net).map(|(_, r)| r);
                 if let (Some(l), Some(r)) = (find(k), find(k + 1)) {
-                    let join = Rect::new(l.x1, l.y0.max(r.y0), r.x0, l.y1.min(r.y1));
-                    cell.add(Layer::Met3, join);
-                    joins.push(join);
+                    joins.push(join_sheets(&mut cell, net, &l, &r)?);
                 }
             }
             match joins.get(joins.len() / 2) {

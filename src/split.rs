@@ -10,7 +10,7 @@
 use crate::geom::{Cell, Rect};
 use crate::netlist::{Device, Subckt};
 use crate::prim::device::{MosSize, Nets};
-use crate::prim::mim::MimSpec;
+use crate::prim::mim::{join_sheets, MimSpec};
 use crate::prim::mos::{MosArray, Route};
 use crate::prim::pair::PairSpec;
 use crate::stage::{guarded_deep_well, via_pair, HOLE_CLEAR, RISER_CLEAR, RISER_W};
@@ -495,11 +495,7 @@ impl SplitStageSpec {
             for (net, r) in spec.sheets() {
                 let r = r.shift(sx, sy);
                 if let Some((_, left)) = sheets.iter().find(|(n, _)| *n == net) {
-                    let (y0, y1) = (left.y0.max(r.y0), left.y1.min(r.y1));
-                    if y1 - y0 < tech::M3_WIDTH {
-                        return Err(format!("the {net} rows of the pump and the split array do not face each other"));
-                    }
-                    cell.add(Layer::Met3, Rect::new(left.x1, y0, r.x0, y1));
+                    join_sheets(&mut cell, &net, left, &r)?;
                 }
                 sheets.push((net, r));
             }

@@ -724,3 +724,19 @@ fn rows_placement_gives_each_half_a_sheet_and_common_centroid_none() {
         assert_eq!(plates, m.units as usize, "{net}: every plate of the half on one sheet");
     }
 }
+
+#[test]
+fn sheets_join_only_where_they_face_each_other() {
+    use hue_ladder::geom::{Cell, Rect};
+    use hue_ladder::prim::mim::join_sheets;
+    use hue_ladder::tech::M3_WIDTH;
+    let left = Rect::new(0, 0, 10_000, 30_000);
+    let mut cell = Cell::new("join");
+    // a shared height of one met3 width is joined, 5 nm less is refused and draws nothing
+    let face = Rect::new(12_000, 30_000 - M3_WIDTH, 20_000, 60_000);
+    assert_eq!(join_sheets(&mut cell, "inp", &left, &face).unwrap(), Rect::new(10_000, 30_000 - M3_WIDTH, 12_000, 30_000));
+    let short = Rect::new(12_000, 30_000 - M3_WIDTH + 5, 20_000, 60_000);
+    let mut other = Cell::new("join");
+    assert!(join_sheets(&mut other, "inp", &left, &short).unwrap_err().contains("inp"));
+    assert!(other.shapes.is_empty());
+}

@@ -68,29 +68,47 @@ impl MimSpec {
     /// The met3 sheet of each row whose plates all share one bottom-plate net, with that net,
     /// in the array's own coordinates.
     pub fn sheets(&self) -> Vec<(String, Rect)> {
-        let lead = if self.dummies { 1 } else { 0 };
-        let slots = self.columns + 2 * lead;
-        let width = slots as i64 * (self.unit_w + UNIT_SPACE) - UNIT_SPACE;
         let mut sheets = Vec::new();
         for row in 0..self.rows() {
-            let nets: Vec<&str> = (0..slots).map(|slot| self.bottom_of(row, slot)).collect();
+            let nets: Vec<&str> = (0..self.slots()).map(|slot| self.bottom_of(row, slot)).collect();
             if nets.iter().all(|n| *n == nets[0]) {
                 let y0 = self.row_y0(row);
-                let plate = Rect::new(0, y0, width, y0 + self.unit_l).grow(tech::M3_ENCL_CAPM);
+                let plate = Rect::new(0, y0, self.width(), y0 + self.unit_l).grow(tech::M3_ENCL_CAPM);
                 sheets.push((nets[0].to_string(), plate));
             }
         }
         sheets
     }
 
+    /// Dummy slots at each end of a row.
+    fn lead(&self) -> u32 {
+        if self.dummies {
+            1
+        } else {
+            0
+        }
+    }
+
+    /// Slots of a row, dummies included.
+    fn slots(&self) -> u32 {
+        self.columns + 2 * self.lead()
+    }
+
+    /// From the first capm to the last of a row.
+    fn width(&self) -> i64 {
+        self.slots() as i64 * (self.unit_w + UNIT_SPACE) - UNIT_SPACE
+    }
+
+    fn is_dummy(&self, slot: u32) -> bool {
+        self.dummies && (slot == 0 || slot == self.slots() - 1)
+    }
+
     /// The bottom-plate net of a slot, dummies included.
     fn bottom_of(&self, row: u32, slot: u32) -> &str {
-        let lead = if self.dummies { 1 } else { 0 };
-        let slots = self.columns + 2 * lead;
-        if self.dummies && (slot == 0 || slot == slots - 1) {
+        if self.is_dummy(slot) {
             &self.bottom[0]
         } else {
-            &self.bottom[self.half_of(row, slot - lead)]
+            &self.bottom[self.half_of(row, slot - self.lead())]
         }
     }
 
@@ -140,8 +158,6 @@ impl MimSpec {
         let mut cell = Cell::new(&self.cell);
         let pitch_x = self.unit_w + UNIT_SPACE;
         let plate = tech::M3_ENCL_CAPM;
-        let lead = if self.dummies { 1 } else { 0 };
-        let slots = self.columns + 2 * lead;
 
         // channel between the rows: bottom net, two top nets, bottom net
         let channel_y0 = self.unit_l + plate;
@@ -155,7 +171,7 @@ impl MimSpec {
         ];
         let bus_of = |net: &str| bus_nets.iter().position(|n| *n == net).expect("bus") as i64;
 
-        let width = slots as i64 * pitch_x - UNIT_SPACE;
+        let width = self.width();
         for (k, net) in bus_nets.iter().enumerate() {
             let y = bus_y(k as i64);
             let r = Rect::new(-plate, y, width + plate, y + BUS);
@@ -165,16 +181,12 @@ impl MimSpec {
 
         for row in 0..self.rows() {
             let (y0, upper) = (self.row_y0(row), row == 1);
-            for slot in 0..slots {
+            for slot in 0..self.slots() {
                 let x0 = slot as i64 * pitch_x;
                 let capm = Rect::new(x0, y0, x0 + self.unit_w, y0 + self.unit_l);
-                let dummy = self.dummies && (slot == 0 || slot == slots - 1);
-                let (bottom_net, top_net) = if dummy {
-                    (self.bottom[0].as_str(), self.bottom[0].as_str())
-                } else {
-                    let half = self.half_of(row, slot - lead);
-                    (self.bottom[half].as_str(), self.top[half].as_str())
-                };
+                // a dummy's top plate is tied to its bottom plate
+                let bottom_net = self.bottom_of(row, slot);
+                let top_net = if self.is_dummy(slot) { bottom_net } else { self.top[self.half_of(row, slot - self.lead())].as_str() };
                 self.unit(&mut cell, capm, upper, row, bus_y(bus_of(bottom_net)), bus_y(bus_of(top_net)));
 
                 // join the plate to its left neighbour where both are on one net
@@ -265,4 +277,16 @@ impl MimSpec {
             cell.add(Layer::Via2, Rect::new(vx, y, vx + v, y + v));
         }
     }
+}
+
+/// Join two drive sheets of one net across the gap between them in met3, over the height that
+/// they share, and give the join.
+pub fn join_sheets(cell: &mut Cell, net: &str, left: &Rect, right: &Rect) -> Result<Rect, String> {
+    let (y0, y1) = (left.y0.max(right.y0), left.y1.min(right.y1));
+    if y1 - y0 < tech::M3_WIDTH {
+        return Err(format!("two {net} sheets do not face each other across their gap"));
+    }
+    let join = Rect::new(left.x1, y0, right.x0, y1);
+    cell.add(Layer::Met3, join);
+    Ok(join)
 }

@@ -78,6 +78,8 @@ const TAP_GAP: i64 = 500;
 const RING_CLEAR: i64 = 270;
 const M1_COLUMN: i64 = 290;
 const GATE_PAD_W: i64 = 250;
+// from the centre of an end column to the edge of the diffusion
+const END_EDGE: i64 = tech::LICON / 2 + tech::DIFF_ENCL_LICON_END + 5;
 
 /// One drawn finger that is not a dummy: its gate's net, and the net, area (nm2) and perimeter
 /// (nm) of the diffusion on each side.
@@ -100,12 +102,13 @@ impl MosArray {
     }
 
     /// The diffusion of every finger whose gate is not on the rail, split as Magic's extraction
-    /// splits it: a column between two gates gives each half its width and w plus that width of
-    /// perimeter, and an end column gives its one gate all of its area and its whole outline.
+    /// splits it: a column between two gates gives each of them half its area and w plus its
+    /// width of perimeter, and an end column gives its one gate all of its area and its whole
+    /// outline.
     pub fn finger_diffusion(&self) -> Vec<FingerDiffusion> {
         let n = self.gates.len();
         let inner = self.pitch() - self.l;
-        let end = tech::LICON_TO_GATE + tech::LICON + tech::DIFF_ENCL_LICON_END + 5;
+        let end = tech::LICON_TO_GATE + tech::LICON / 2 + END_EDGE;
         let side = |j: usize| {
             let net = self.net(self.columns[j]).to_string();
             if j == 0 || j == n {
@@ -212,7 +215,7 @@ impl MosArray {
         let half_licon = tech::LICON / 2;
 
         // diffusion, from the outer columns' contacts
-        let edge = half_licon + tech::DIFF_ENCL_LICON_END + 5;
+        let edge = END_EDGE;
         let diff = Rect::new(-edge, 0, self.column_x(n) + edge, w);
         cell.add(Layer::Diff, diff);
 
