@@ -57,12 +57,12 @@ The pump and split arrays of the stages and ladders are drawn in rows, so that e
 sheet on its drive line, and the netlister writes ad, as, pd and ps of every transistor from its drawn fingers.
 
 The pairs, the pump pair and the stacked reservoir array are described in "Central cells of the stage"
-(`docs/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`docs/stages.md`), the
-stages of the auxiliary-path ladder in "Split stages" (`docs/split_stages.md`), and both tilers in "Ladders"
-(`docs/ladders.md`). "Area budget" (`docs/area.md`) holds the drawn ccdd_aux3 and ccdd_conv3 against the plan's
-budget, and "CI budget" (`docs/budget.md`) the measured cost of CI. "Design review findings" (`doc/design_review.rst`) holds every
+(`doc/cells.md`), the stages, their rings and the guard-ring check in "Conventional stages" (`doc/stages.md`), the
+stages of the auxiliary-path ladder in "Split stages" (`doc/split_stages.md`), and both tilers in "Ladders"
+(`doc/ladders.md`). "Area budget" (`doc/area.md`) holds the drawn ccdd_aux3 and ccdd_conv3 against the plan's
+budget, and "CI budget" (`doc/budget.md`) the measured cost of CI. "Design review findings" (`doc/design_review.rst`) holds every
 finding of the plan's reviews in a short table with the test or run that covers it, and "Review findings"
-(`docs/review.md`) the long form of the first four reviews.
+(`doc/review.md`) the long form of the first four reviews.
 
 `hue-ladder model RUN_FILE` evaluates the hand model (equations 7 and 12 of the reference) from the run file
 that a model bench writes. It reads V_DN and V_DP off the saved waveforms, each rail at the instant of its
@@ -84,19 +84,19 @@ second route. `benches/study/extraction_loss.sh` runs the steady deck at tt and 
 ccdd_aux3, each edited by `benches/study/netlist_edit.py` (one net group's resistors shorted, one group pair's
 parasitic capacitors dropped, the diffusion parameters or the end dummies removed), and
 `benches/study/drive_drop.py` estimates the drive amplitude that the extracted drive mesh loses at the pump
-plates. "Extraction loss" (`docs/studies/extraction_loss.md`) gives the figures and the layout changes that
+plates. "Extraction loss" (`doc/studies/extraction_loss.md`) gives the figures and the layout changes that
 followed from them.
 `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage across any
 transistor and the worst forward bias of any well junction. The figures of the product are in "The product
-ladder" (`docs/product.md`), and those of ccdd_conv3 in "Baseline: the conventional three-stage ladder"
-(`docs/baseline.md`).
+ladder" (`doc/product.md`), and those of ccdd_conv3 in "Baseline: the conventional three-stage ladder"
+(`doc/baseline.md`).
 
 `make guard-rings` runs the project's guard-ring check on every built GDS, and `make reference` compares the
 committed stage netlists with `reference/conv_stage.spice` and `reference/split_stage.spice` through netgen. It also runs three stages
 of `reference/split_stage.spice`, the split and plain stages of the auxiliary-path ladder, in ngspice at tt, and
-fails unless that run settles. Both are part of `make check`. "Circuit of the stages" (`docs/circuit.md`)
+fails unless that run settles. Both are part of `make check`. "Circuit of the stages" (`doc/circuit.md`)
 explains the stages as the project reads them from the paper, and "Topology study of the split-capacitor and
-auxiliary-path stages" (`docs/studies/topology.md`) gives the schematic study that chose the wiring and the
+auxiliary-path stages" (`doc/studies/topology.md`) gives the schematic study that chose the wiring and the
 well ties (`make study-topology`, outside CI).
 
 `make netlists` copies the netlists that `make` writes into `netlists/`, where signoff's `[[rebuilt]]` keeps
