@@ -26,6 +26,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_topology_wells.py
 	$(PYTHON) -m unittest tests/test_topology_cells.py
 	$(PYTHON) -m unittest tests/test_decks.py
+	$(PYTHON) -m unittest tests/test_settle_table.py
 	$(PYTHON) -m unittest tests/test_netlist_edit.py
 	$(PYTHON) -m unittest tests/test_drive_drop.py
 	sh benches/decks.sh build/decks

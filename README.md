@@ -77,7 +77,9 @@ runs of steady and model_conv also wait until the drift is under 0.2 % of the ri
 uncharged and run until out has crossed 90 % of the table's out for the corner and the tail has settled within
 0.5 % of it, up to 1500 periods (120 us). The leakage decks drive 50 periods and then run a second transient
 with the drive at zero and a larger step until two windows of 10 us agree. `make settle` writes the table
-again from long runs of the extracted ladders at every corner (`benches/settle.sh`, outside CI).
+again from long runs of the extracted ladders at every corner (`benches/settle.sh`, outside CI);
+`sh benches/settle.sh settle_aux3` runs only the settle benches that it names and replaces only their rows,
+keeping the other rows and, in the table's header, the date and commit of the run that they come from.
 `benches/study/mismatch.py` gives the spread of the mismatch samples of a spec run and runs one of them again
 on its own, and `benches/study/second_method.py` reads a steady or start-up run's figures off its waveforms by a
 second route. `benches/study/extraction_loss.sh` runs the steady deck at tt and ss_cold on copies of the extracted
