@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Schematic sweep of the sizing levers of the three-stage ladders, outside CI.
+
+Each point is the product or baseline description with a few keys changed. The point's netlist
+is built by the compiler into its own folder, and the project's benches run on it through
+signoff sim with a copy of the configuration whose schematic path names that folder.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, os.pardir, os.pardir))
+CONFIG = "signoff/rectifier.toml"
+BIN = "target/release/hue-ladder"
+
+AUX = "designs/ccdd_aux3.toml"
+CONV = "designs/ccdd_conv3.toml"
+AUX_STAGES = ("first", "upper", "last")
+AUX_SPLIT = ("first", "upper")
+
+
+class Refused(Exception):
+    pass
+
+
+def each(sections, key, value):
+    return {f"{section}.{key}": value for section in sections}
+
+
+def split_units(units, columns=None):
+    edits = each(AUX_SPLIT, "split.units", units)
+    edits.update(each(AUX_SPLIT, "split.columns", columns or units))
+    return edits
+
+
+def pump_units(units, stages=AUX_STAGES):
+    edits = each(stages, "pump.units", units)
+    edits.update(each(stages, "pump.columns", units))
+    return edits
+
+
+def stack_pumps(text):
+    """Each pump unit of cap_mim_m3_1 gains a cap_mim_m3_2 of the same size in parallel."""
+    out = []
+    count = 0
+    for line in text.splitlines():
+        out.append(line)
+        match = re.match(r"(X(?:ca|cb)\d+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", line)
+        if match:
+            name, top, bottom, sizes = match.groups()
+            out.append(f"{name}s {top} {bottom} sky130_fd_pr__cap_mim_m3_2 {sizes}")
+            count += 1
+    if count == 0:
+        raise Refused("no pump unit of cap_mim_m3_1 to stack")
+    return "\n".join(out) + "\n"
+
+
+def cross_sources(text, cells=("ccdd_aux3_upper",)):
+    """The NMOS of the named stages take their source and p-well from the other half below."""
+    out = []
+    inside = None
+    count = 0
+    for line in text.splitlines():
+        header = re.match(r"\.subckt\s+(\S+)", line)
+        if header:
+            inside = header.group(1)
+        elif line.startswith(".ends"):
+            inside = None
+        if inside in cells:
+            match = re.match(r"(Xmn[12])\s+(\S+)\s+(\S+)\s+(vla|vlb)\s+(vla|vlb)\s+(.*)$", line)
+            if match:
+                name, drain, gate, source, body, rest = match.groups()
+                other = "vlb" if source == "vla" else "vla"
+                line = f"{name} {drain} {gate} {other} {other} {rest}"
+                count += 1
+        out.append(line)
+    if count != 2 * len(cells):
+        raise Refused(f"cross_sources: {count} NMOS found in {', '.join(cells)}, {2 * len(cells)} expected")
+    return "\n".join(out) + "\n"
+
+
+def sink(ohms):
+    """A resistor from out to gnd inside the ladder, the study's stand-in for a small load."""
+    def edit(text):
+        marker = "\n.ends ccdd_aux3\n"
+        if marker not in text:
+            raise Refused("sink: no .ends of ccdd_aux3")
+        return text.replace(marker, f"\nRsink out gnd {ohms}{marker}", 1)
+    return edit
+
+
+# one design change a point, against the product as drawn, with the netlist edits of the point
+POINTS = {
+    "base": (AUX, {}, ()),
+    "aux_x2": (AUX, each(AUX_STAGES, "aux.fingers", 8), ()),
+    "aux_x3": (AUX, each(AUX_STAGES, "aux.fingers", 12), ()),
+    "split_1": (AUX, split_units(1), ()),
+    "split_2": (AUX, split_units(2), ()),
+    "split_4": (AUX, split_units(4), ()),
+    "split_x10": (AUX, split_units(30), ()),
+    "pmos_x1_5": (AUX, each(AUX_STAGES, "pmos.fingers", 24), ()),
+    "pmos_upper_x1_5": (AUX, each(("upper", "last"), "pmos.fingers", 24), ()),
+    "pmos_l0_7": (AUX, each(AUX_STAGES, "pmos.l_um", 0.7), ()),
+    "pmos_upper_l0_7": (AUX, each(("upper", "last"), "pmos.l_um", 0.7), ()),
+    "aux_l0_7": (AUX, each(AUX_STAGES, "aux.l_um", 0.7), ()),
+    "nmos_x2": (AUX, each(AUX_STAGES, "nmos.fingers", 16), ()),
+    "pumps_8": (AUX, pump_units(8), ()),
+    "pumps_9": (AUX, pump_units(9), ()),
+    "pumps_stacked": (AUX, {}, (stack_pumps,)),
+    "nmos_4": (AUX, each(AUX_STAGES, "nmos.fingers", 4), ()),
+    "pumps_5": (AUX, pump_units(5), ()),
+    "cross2": (AUX, {}, (cross_sources,)),
+    "sink_1u": (AUX, {}, (sink("2.3meg"),)),
+    "sink_2u": (AUX, {}, (sink("1.15meg"),)),
+    "sink_3u": (AUX, {}, (sink("770k"),)),
+    "conv_base": (CONV, {}, ()),
+    "conv_pumps_8": (CONV, {"pump.units": 8, "pump.columns": 8}, ()),
+    "conv_pumps_9": (CONV, {"pump.units": 9, "pump.columns": 9}, ()),
+    "conv_pumps_stacked": (CONV, {}, (stack_pumps,)),
+}
+
+
+# the grid of split units, auxiliary fingers and main PMOS fingers, every stage alike
+for split in (3, 4, 5):
+    for aux in (4, 8, 12):
+        for pmos in (16, 20, 24):
+            edits = split_units(split)
+            edits.update(each(AUX_STAGES, "aux.fingers", aux))
+            edits.update(each(AUX_STAGES, "pmos.fingers", pmos))
+            POINTS[f"grid_s{split}_a{aux}_p{pmos}"] = (AUX, edits, ())
+
+# the NMOS cut to four fingers, alone and with the other levers
+def nmos(fingers, width=2.5):
+    edits = each(AUX_STAGES, "nmos.fingers", fingers)
+    edits.update(each(AUX_STAGES, "nmos.finger_w_um", width))
+    return edits
+
+
+for width in (2.5, 1.5, 1.0):
+    POINTS[f"n4_w{width}"] = (AUX, nmos(4, width), ())
+for name, extra in (("s4", split_units(4)), ("a8", each(AUX_STAGES, "aux.fingers", 8)),
+                    ("s4_a8", {**split_units(4), **each(AUX_STAGES, "aux.fingers", 8)}),
+                    ("s4_p20", {**split_units(4), **each(AUX_STAGES, "pmos.fingers", 20)}),
+                    ("s4_a8_p20", {**split_units(4), **each(AUX_STAGES, "aux.fingers", 8),
+                                   **each(AUX_STAGES, "pmos.fingers", 20)})):
+    POINTS[f"n4_{name}"] = (AUX, {**nmos(4), **extra}, ())
+POINTS["n4_cross2"] = (AUX, nmos(4), (cross_sources,))
+
+# levers on the sized ladder, four NMOS fingers a device
+POINTS["sized_a8"] = (AUX, each(AUX_STAGES, "aux.fingers", 8), ())
+POINTS["sized_p20_upper"] = (AUX, each(("upper", "last"), "pmos.fingers", 20), ())
+POINTS["sized_p20"] = (AUX, each(AUX_STAGES, "pmos.fingers", 20), ())
+POINTS["sized_a12"] = (AUX, each(AUX_STAGES, "aux.fingers", 12), ())
+POINTS["sized_a8_s4"] = (AUX, {**each(AUX_STAGES, "aux.fingers", 8), **split_units(4)}, ())
+
+# cuts of the NMOS of the sized ladder for the nmos_width_cut fault, every finger of legal width;
+# under four fingers the first stage's pair is interleaved, as common centroid needs four, and
+# two fingers a device are the least that the pair takes
+for width in (2.5, 2.0, 1.5, 1.0):
+    POINTS[f"cut_f2_w{width}"] = (AUX, {**each(AUX_STAGES, "nmos.fingers", 2),
+                                       **each(AUX_STAGES, "nmos.finger_w_um", width),
+                                       "first.nmos.placement": "interleaved"}, ())
+    if width < 2.5:
+        POINTS[f"cut_f4_w{width}"] = (AUX, each(AUX_STAGES, "nmos.finger_w_um", width), ())
+
+
+def edit_toml(text, path, edits):
+    """The description with each dotted key set, keeping every other line as it is."""
+    lines = text.splitlines()
+    for dotted, value in edits.items():
+        section, _, key = dotted.rpartition(".")
+        header = f"[{section}]" if section else None
+        inside = header is None
+        done = False
+        for number, line in enumerate(lines):
+            stripped = line.strip()
+            if stripped.startswith("["):
+                inside = stripped == header
+                continue
+            if inside and re.match(rf"{re.escape(key)}\s*=", stripped):
+                lines[number] = f"{key} = {value!r}" if not isinstance(value, str) else f'{key} = "{value}"'
+                done = True
+                break
+        if not done:
+            raise Refused(f"{path}: key {dotted}: not found")
+    return "\n".join(lines) + "\n"
+
+
+def figures(text):
+    """The key = value lines of a run log, as floats."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^([a-z_][a-z0-9_]*) = (\S+)$", line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise Refused(f"{match.group(1)}: not a number: {match.group(2)}")
+    return values
+
+
+def prepare(study, name):
+    design, edits, netlist_edits = POINTS[name]
+    folder = os.path.join(study, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(ROOT, design)) as handle:
+        text = edit_toml(handle.read(), design, edits)
+    described = os.path.join(folder, os.path.basename(design))
+    with open(described, "w") as handle:
+        handle.write(text)
+    built = os.path.join(folder, "build")
+    subprocess.run([os.path.join(ROOT, BIN), "build", described, "--out", built],
+                   check=True, stdout=subprocess.DEVNULL)
+    netlist = os.path.join(built, "netlists", os.path.basename(design).replace(".toml", ".spice"))
+    for edit in netlist_edits:
+        with open(netlist) as handle:
+            text = edit(handle.read())
+        with open(netlist, "w") as handle:
+            handle.write(text)
+    with open(os.path.join(ROOT, CONFIG)) as handle:
+        config = handle.read()
+    config, count = re.subn(r'^schematic = .*$', f'schematic = "{built}/netlists/{{cell}}.spice"',
+                            config, flags=re.M)
+    if count != 1:
+        raise Refused(f"{CONFIG}: key library.schematic: found {count} times, one expected")
+    config, count = re.subn(r'^layout = .*$', f'layout = "{built}/gds/{{cell}}.gds"', config, flags=re.M)
+    if count != 1:
+        raise Refused(f"{CONFIG}: key library.layout: found {count} times, one expected")
+    with open(os.path.join(folder, "rectifier.toml"), "w") as handle:
+        handle.write(config)
+    return folder
+
+
+def run(folder, bench, corner, extracted=False):
+    out = os.path.join(folder, f"{bench}_{corner}" + ("_rc" if extracted else ""))
+    log = out + ".txt"
+    netlist = [] if extracted else ["--schematic"]
+    with open(log, "w") as handle:
+        subprocess.run(["signoff", "sim", os.path.join(folder, "rectifier.toml"), bench,
+                        "--corner", corner, "--samples", "0", "-j", "1", "--out", out] + netlist,
+                       cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    values = {}
+    for part in ("run.log", "post.log"):
+        path = os.path.join(out, "spec", bench, corner, part)
+        if os.path.exists(path):
+            with open(path) as handle:
+                values.update(figures(handle.read()))
+    return values
+
+
+COLUMNS = ("periods", "vcr", "pce_pct", "ripple_mv", "error_pct", "vdn_mv", "vdp_mv", "droop_mv",
+           "split_droop_mv", "stress_v", "junction_mv", "rise_us")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--points", default=",".join(POINTS))
+    parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    parser.add_argument("--benches", default="steady,model_aux")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--extracted", action="store_true",
+                        help="run on the R and C extraction of the point's layout")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "study", "sizing"))
+    args = parser.parse_args()
+
+    study = os.path.abspath(args.out)
+    names = args.points.split(",")
+    for name in names:
+        if name not in POINTS:
+            sys.exit(f"sizing.py: point {name}: not in the table of points")
+    folders = {}
+    for name in names:
+        try:
+            folders[name] = prepare(study, name)
+        except (Refused, subprocess.CalledProcessError) as error:
+            print(f"{name} refused: {error}", file=sys.stderr)
+    names = [name for name in names if name in folders]
+
+    tasks = []
+    for name in names:
+        conv = POINTS[name][0] == CONV
+        for bench in args.benches.split(","):
+            if conv != bench.startswith(("model_conv", "conv_")):
+                continue
+            for corner in args.corners.split(","):
+                tasks.append((name, bench, corner))
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda task: run(folders[task[0]], task[1], task[2], args.extracted),
+                                tasks))
+
+    table = os.path.join(study, "results.txt")
+    tree = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+    with open(table, "a") as handle:
+        handle.write(f"# tree {tree}, sizing.py --points {args.points} --corners {args.corners}"
+                     f" --benches {args.benches}{' --extracted' if args.extracted else ''}\n")
+        handle.write("point bench corner " + " ".join(COLUMNS) + "\n")
+        for (name, bench, corner), values in zip(tasks, results):
+            row = [name, bench, corner] + [f"{values[key]:.4g}" if key in values else "-" for key in COLUMNS]
+            handle.write(" ".join(row) + "\n")
+            print(" ".join(row))
+
+
+if __name__ == "__main__":
+    main()
