@@ -592,7 +592,7 @@ fn aux_ladder_joins_each_stage_to_the_halves_below() {
 fn aux_ladder_sizes_each_stage_from_its_own_table() {
     let text = fs::read_to_string(root().join("designs/ccdd_aux3.toml")).unwrap();
     let at = text.find("[last.aux]").unwrap();
-    let changed = format!("{}{}", &text[..at], text[at..].replacen("fingers = 4", "fingers = 6", 1));
+    let changed = format!("{}{}", &text[..at], text[at..].replacen("fingers = 8", "fingers = 6", 1));
     let d = design::parse(Path::new("sized.toml"), &changed).expect("a legal sizing");
     let spice = hue_ladder::netlist::file_text("sized.toml", &d.subckts());
     let block = |name: &str| {
@@ -601,8 +601,8 @@ fn aux_ladder_sizes_each_stage_from_its_own_table() {
         spice[start..end].to_string()
     };
     assert!(mos_line(&block("ccdd_aux3_last"), "pa1").contains(" W=15 L=1 nf=6 "), "{spice}");
-    assert!(mos_line(&block("ccdd_aux3_upper"), "pa1").contains(" W=10 L=1 nf=4 "), "{spice}");
-    assert!(mos_line(&block("ccdd_aux3_first"), "pa1").contains(" W=10 L=1 nf=4 "), "{spice}");
+    assert!(mos_line(&block("ccdd_aux3_upper"), "pa1").contains(" W=20 L=1 nf=8 "), "{spice}");
+    assert!(mos_line(&block("ccdd_aux3_first"), "pa1").contains(" W=20 L=1 nf=8 "), "{spice}");
 }
 
 fn mos_line<'a>(spice: &'a str, name: &str) -> &'a str {
@@ -613,7 +613,7 @@ fn mos_line<'a>(spice: &'a str, name: &str) -> &'a str {
 fn split_sizes_come_from_the_description() {
     let text = fs::read_to_string(root().join("designs/split_stage_upper.toml")).unwrap();
     let changed = text
-        .replace("fingers = 4\ndummies = 1\nbody = \"nwa\"", "fingers = 6\ndummies = 1\nbody = \"nwa\"")
+        .replace("fingers = 8\ndummies = 1\nbody = \"nwa\"", "fingers = 6\ndummies = 1\nbody = \"nwa\"")
         .replace("fingers = 1\nwell = \"nwa\"", "fingers = 2\nwell = \"nwa\"")
         .replace("units = 3\ncolumns = 3", "units = 4\ncolumns = 4")
         .replace("sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 1.0", "sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 0.5");
