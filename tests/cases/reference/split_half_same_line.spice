@@ -4,16 +4,16 @@
 .subckt split_stage_first inp inn vha vhb gnd
 
 * cross-coupled nmos
-Xmn1 a b gnd gnd sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=8
-Xmn2 b a gnd gnd sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=8
+Xmn1 a b gnd gnd sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=4
+Xmn2 b a gnd gnd sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=4
 
 * cross-coupled pmos
 Xmp1 a b vha nwa sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=16
 Xmp2 b a vhb nwb sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=16
 
 * auxiliary pmos, diode-connected from the pumped node to the output half (reading B)
-Xpa1 vha vha a nwa sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=4
-Xpa2 vhb vhb b nwb sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=4
+Xpa1 vha vha a nwa sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
+Xpa2 vhb vhb b nwb sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
 
 * n-well selectors: nwa follows the higher of a and vha, nwb of b and vhb
 Xsa1 nwa vha a nwa sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1
@@ -51,16 +51,16 @@ Xs1a3 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .subckt split_stage_upper inp inn vla vlb vha vhb gnd
 
 * cross-coupled nmos
-Xmn1 a b vla vla sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=8
-Xmn2 b a vlb vlb sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=8
+Xmn1 a b vla vla sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=4
+Xmn2 b a vlb vlb sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=4
 
 * cross-coupled pmos
 Xmp1 a b vha nwa sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=16
 Xmp2 b a vhb nwb sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=16
 
 * auxiliary pmos, diode-connected from the pumped node to the output half (reading B)
-Xpa1 vha vha a nwa sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=4
-Xpa2 vhb vhb b nwb sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=4
+Xpa1 vha vha a nwa sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
+Xpa2 vhb vhb b nwb sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
 
 * n-well selectors: nwa follows the higher of a and vha, nwb of b and vhb
 Xsa1 nwa vha a nwa sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1
@@ -101,16 +101,16 @@ Xs1a3 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .subckt plain_stage_last inp inn vla vlb out gnd
 
 * cross-coupled nmos
-Xmn1 a b vla vla sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=8
-Xmn2 b a vlb vlb sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=8
+Xmn1 a b vla vla sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=4
+Xmn2 b a vlb vlb sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=4
 
 * cross-coupled pmos
 Xmp1 a b out out sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=16
 Xmp2 b a out out sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=16
 
 * auxiliary pmos, diode-connected from the pumped node to the output half (reading B)
-Xpa1 out out a out sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=4
-Xpa2 out out b out sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=4
+Xpa1 out out a out sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
+Xpa2 out out b out sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
 
 * deep n-well selector: dnw follows the higher of vla and vlb
 Xsd1 dnw vlb vla dnw sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1
