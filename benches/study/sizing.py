@@ -44,20 +44,25 @@ def pump_units(units, stages=AUX_STAGES):
     return edits
 
 
-def stack_pumps(text):
+def stack_pumps(text, prefixes=("ca", "cb")):
     """Each pump unit of cap_mim_m3_1 gains a cap_mim_m3_2 of the same size in parallel."""
     out = []
     count = 0
+    names = "|".join(prefixes)
     for line in text.splitlines():
         out.append(line)
-        match = re.match(r"(X(?:ca|cb)\d+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", line)
+        match = re.match(rf"(X(?:{names})\d+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", line)
         if match:
             name, top, bottom, sizes = match.groups()
             out.append(f"{name}s {top} {bottom} sky130_fd_pr__cap_mim_m3_2 {sizes}")
             count += 1
     if count == 0:
-        raise Refused("no pump unit of cap_mim_m3_1 to stack")
+        raise Refused(f"no unit of cap_mim_m3_1 named {names} to stack")
     return "\n".join(out) + "\n"
+
+
+def stack_pumps_and_halves(text):
+    return stack_pumps(text, ("ca", "cb", "s1a", "s1b"))
 
 
 def cross_sources(text, cells=("ccdd_aux3_upper",)):
@@ -155,6 +160,11 @@ POINTS["n4_cross2"] = (AUX, nmos(4), (cross_sources,))
 POINTS["sized_a8"] = (AUX, each(AUX_STAGES, "aux.fingers", 8), ())
 POINTS["sized_p20_upper"] = (AUX, each(("upper", "last"), "pmos.fingers", 20), ())
 POINTS["sized_p20"] = (AUX, each(AUX_STAGES, "pmos.fingers", 20), ())
+for current, ohms in (("0u5", "4.6meg"), ("1u", "2.3meg"), ("2u", "1.15meg"), ("3u", "770k")):
+    POINTS[f"sized_sink_{current}"] = (AUX, {}, (sink(ohms),))
+POINTS["sized_pumps_8"] = (AUX, pump_units(8), ())
+POINTS["sized_pumps_stacked"] = (AUX, {}, (stack_pumps,))
+POINTS["sized_all_stacked"] = (AUX, {}, (stack_pumps_and_halves,))
 POINTS["sized_a12"] = (AUX, each(AUX_STAGES, "aux.fingers", 12), ())
 POINTS["sized_a8_s4"] = (AUX, {**each(AUX_STAGES, "aux.fingers", 8), **split_units(4)}, ())
 
@@ -254,7 +264,7 @@ def run(folder, bench, corner, extracted=False):
 
 
 COLUMNS = ("periods", "vcr", "pce_pct", "ripple_mv", "error_pct", "vdn_mv", "vdp_mv", "droop_mv",
-           "split_droop_mv", "stress_v", "junction_mv", "rise_us")
+           "split_droop_mv", "stress_v", "junction_mv", "rise_us", "ic_out", "ic_x2_a", "ic_x2_b")
 
 
 def main():
