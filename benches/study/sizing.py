@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Schematic sweep of the sizing levers of the three-stage ladders, outside CI.
-
-Each point is the product or baseline description with a few keys changed. The point's netlist
-is built by the compiler into its own folder, and the project's benches run on it through
-signoff sim with a copy of the configuration whose schematic path names that folder.
-"""
+"""Sweep of the sizing levers of the three-stage ladders through signoff sim, outside CI."""
 import argparse
 import os
 import re

@@ -87,7 +87,11 @@ ccdd_aux3, each edited by `benches/study/netlist_edit.py` (one net group's resis
 parasitic capacitors dropped, the diffusion parameters or the end dummies removed), and
 `benches/study/drive_drop.py` estimates the drive amplitude that the extracted drive mesh loses at the pump
 plates. "Extraction loss" (`doc/studies/extraction_loss.md`) gives the figures and the layout changes that
-followed from them.
+followed from them. `benches/study/sizing.py` builds variants of the three-stage descriptions from its table of
+points and runs the project's benches on each through `signoff sim`, on the schematic or on the point's own
+extraction. "Sizing of the product ladder" (`doc/studies/sizing.md`) gives the sweeps, the attempts and the
+sizes chosen from them. The spec faults pump_cap_tenth and nmos_width_cut carry rows of the table for their own
+faulted ladder, so any change that settles the table again must write their patches again (see that study).
 `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage across any
 transistor and the worst forward bias of any well junction. The figures of the product are in "The product
 ladder" (`doc/product.md`), and those of ccdd_conv3 in "Baseline: the conventional three-stage ladder"
