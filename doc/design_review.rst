@@ -111,8 +111,11 @@ Design review of the plan
      - not graded
      - The cut removes fingers at a legal width, is chosen from a recorded sweep of the sized ladder, and stays a
        listed miss if no legal cut fails PCE.
-     - none yet (the ladder is not sized and nmos_width_cut is not planted)
-     - open
+     - nmos_width_cut cuts each NMOS of the sized ccdd_aux3 from four fingers of 2.5 um to two, the least cut in
+       finger count of the sweep in "Sizing of the product ladder" that fails PCE (30.48 % at ff_hot on the
+       schematic). The extracted fault run gave 30.54 % at ff_hot (``signoff run --only faults``, tree 54f8236),
+       and the fault runs in every ``.ci/run``.
+     - covered
 
 Second review
 -------------
@@ -166,10 +169,10 @@ Third review
      - high
      - Steady, idle and model decks run on in blocks up to 600 periods before they void, and the fault runs
        have a line in the CI budget.
-     - The block logic of the typed decks, held by ``tests/test_decks.py``. A scratch copy with pumps at 0.100
-       of the area settled after 380 periods (``signoff sim`` steady at tt, 2026-12-24). The faults are not
-       planted and have no budget line.
-     - in part
+     - The block logic of the typed decks, held by ``tests/test_decks.py``. pump_cap_tenth and nmos_width_cut
+       carry settled rows of their own faulted ladder and settled in 120 to 240 periods at every corner, and
+       "CI budget", section "Sizing and the spec faults", gives their cost on two cores.
+     - covered
    * - T2
      - Read at the node's extreme, V_DN and V_DP gave an equation 12 error of 4.8 %, and read at the rail's mean
        69 %.
@@ -255,44 +258,54 @@ Fifth review
      - high
      - The fault runs are measured before they join. If they do not fit, rules 6 and 7 apply, and the fallback
        to C-only extraction of the baseline is withdrawn.
-     - none yet ("CI budget" leaves 12.8 minutes for the two faults, which are not planted)
-     - open
+     - "CI budget", section "Sizing and the spec faults": the fault runs measured on two cores in the
+       clean-clone run of the sizing unit, with the second lever of rule 6 taken.
+     - covered
    * - F2
      - Cutting the mismatch samples to 40 periods saves at most 4.7 minutes, less than two runs of one set
        differ by, and puts PCE near 0.28 % off.
      - high
      - Rule 6 admits a larger step, a fault patch with settled rows of its own, and the 40-period sample, in that
        order and each only within 0.2 %. Rule 7 asks for 5 minutes in hand on two cores.
-     - none yet ("CI budget" holds rules 1 to 4 only)
-     - open
+     - "CI budget", section "Sizing and the spec faults": the first lever is not admitted for the steady deck,
+       whose rows read the ripple, the second is taken for both spec faults, and the third is not needed.
+     - covered
    * - F3
      - Every idle row of the settled table is already in the stage-2 latch, so a load that only stops the latch
        forming still reads about 2 V.
      - high
      - Unit 10b shows that the latched state is not stable. The idle rows are settled again only from the
        present latched rows, and one unloaded run from each corner's 50 kOhm row is recorded outside CI.
-     - none yet (the sizing units are not started, and stress_idle is pending at 2.248 V)
-     - open
+     - in part: the idle rows were settled again from the latched rows on the sized ladder (commit 54f8236),
+       and they stay latched (x2.a 0.695 V and x2.b 2.223 V at tt). stress_idle is pending at 2.180 V, for the
+       second sizing unit.
+     - in part
    * - F4
      - model_conv at ff_hot needs pumps of about 12 pF, and larger pumps in the baseline alone would turn the
        600 Ohm comparison against the product.
      - high
      - Pump size and construction are chosen once in unit 10a for both ladders, and unit 10c changes the
        baseline's pumps only together with the product's.
-     - none yet (model_conv is pending with the pumps at the plan's 10 pF)
-     - open
+     - "Sizing of the product ladder", section "Pump size and construction": six units of cap_mim_m3_1 a pump
+       stay in both ladders, because eight or stacked units take the product's ff_hot PCE and model error the
+       wrong way. The baseline is unchanged and model_conv stays pending at ff_hot.
+     - covered
    * - F5
      - The model_aux error at ff_hot, 35.96 % in the CI run of 32ecd93, is far above the 14 % that the split-half
        droop predicts.
      - medium
      - Unit 10a separates the ff_hot error on the schematic before it chooses a lever, and the droop is named
        as its cause only if those runs show it.
-     - none yet (the pending row and "The product ladder", section "Figures", still name the droop)
-     - open
+     - "Sizing of the product ladder", section "The ff_hot model error and the split halves": halves ten times
+       larger take ff_hot from 29.12 to 7.96 % on the schematic, more steeply than their droop. The lever taken
+       is the NMOS width, and the extracted error at ff_hot is 17.56 % (tree 54f8236).
+     - covered
    * - F6
      - A sink that stops the latch draws whenever the drive runs and takes PCE at ss_cold under the 35 % row.
      - medium
      - Unit 10a chooses the idle fix on the schematic before its layout and meets its targets with that fix's
        cost included.
-     - none yet (the sizing units are not started)
-     - open
+     - "Sizing of the product ladder", section "Direction of the idle fix": crossed stage-2 sources raise the
+       idle stress, and a sink of up to 3 uA cycles between latch and release at tt, so the direction is a
+       stage-2 wiring change and the sizes carry no sink. PCE at ss_cold (39.80 %) leaves room for about 2 uA.
+     - covered

@@ -9,7 +9,8 @@ import unittest
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 BENCHES = os.path.join(ROOT, "benches")
 HELPER = os.path.join(BENCHES, "settle_table.sh")
-SETTLED = os.path.join(BENCHES, "settled.txt")
+# a table written by a run of every settle bench, as settle.sh wrote it at commit 433a3f0
+SETTLED = os.path.join(ROOT, "tests", "cases", "settle_table", "settled.txt")
 LIMITS = os.path.join(ROOT, "signoff", "rectifier.limits.toml")
 
 RUNS = ("settle_aux3:ccdd_aux3:50k settle_aux3_idle:ccdd_aux3:none settle_aux3_heavy:ccdd_aux3:600 "
@@ -49,7 +50,7 @@ def committed_stamp():
 
 
 def rows_of(cell, load, out, lines=None):
-    """The committed rows of CELL at LOAD with out set to OUT, as a run of its bench would give them."""
+    """The rows of the fixture table of CELL at LOAD with out set to OUT, as a run of its bench would give them."""
     found = [re.sub(r" out=\S+", f" out={out}", line) for line in data(lines or read_lines(SETTLED))
              if line.startswith(f"{cell} {load} ")]
     if not found:
@@ -58,7 +59,7 @@ def rows_of(cell, load, out, lines=None):
 
 
 class Merge(unittest.TestCase):
-    """The table step of benches/settle.sh, run on copies of the committed table."""
+    """The table step of benches/settle.sh, run on copies of the fixture table."""
 
     def setUp(self):
         self.scratch = tempfile.TemporaryDirectory()
@@ -219,7 +220,7 @@ esac
 
 class Script(unittest.TestCase):
     """benches/settle.sh in a copy of the tree, with signoff and git stand-ins on the path, whose
-    signoff sim prints the rows of the committed table with out changed."""
+    signoff sim prints the rows of the fixture table with out changed."""
 
     def setUp(self):
         self.scratch = tempfile.TemporaryDirectory()
@@ -229,6 +230,11 @@ class Script(unittest.TestCase):
         shutil.copytree(BENCHES, os.path.join(self.tree, "benches"),
                         ignore=lambda folder, names: [name for name in names if name == "study"])
         self.table = os.path.join(self.tree, "benches", "settled.txt")
+        shutil.copyfile(SETTLED, self.table)
+        subprocess.run(["sh", os.path.join(self.tree, "benches", "decks.sh")], check=True,
+                       stdout=subprocess.DEVNULL)
+        self.typed_before = os.path.join(self.scratch.name, "typed")
+        shutil.copytree(os.path.join(self.tree, "benches"), self.typed_before)
         tools = os.path.join(self.scratch.name, "tools")
         os.makedirs(tools)
         for name, text in (("signoff", FAKE_SIGNOFF), ("git", FAKE_GIT)):
@@ -291,7 +297,7 @@ class Script(unittest.TestCase):
                 self.assertUntouched(before)
 
     def test_no_argument(self):
-        # runs that give the committed values again write the committed table but for its stamp
+        # runs that give the fixture values again write the fixture table but for its stamp
         for run in RUNS.split():
             bench, cell, load = run.split(":")
             self.log(bench, [row for row in data(read_lines(SETTLED)) if row.startswith(f"{cell} {load} ")])
@@ -320,13 +326,13 @@ class Script(unittest.TestCase):
         fresh = iter(rows)
         self.assertEqual(data(lines), [next(fresh) if row.startswith("ccdd_conv3 none ") else row
                                        for row in data(read_lines(SETTLED))])
-        # the decks of ccdd_conv3 without load start from the new rows, and the others are as committed
+        # the decks of ccdd_conv3 without load start from the new rows, and the others are as typed before
         typed = os.path.join(self.tree, "benches")
         for name in before:
             if not name.endswith(".sp"):
                 continue
             with self.subTest(deck=name):
-                changed = read_bytes(os.path.join(typed, name)) != read_bytes(os.path.join(BENCHES, name))
+                changed = read_bytes(os.path.join(typed, name)) != read_bytes(os.path.join(self.typed_before, name))
                 self.assertEqual(changed, name in ("conv_idle.sp", "settle_conv3_idle.sp"))
         self.assertIn("  alterparam ic_out = 2.5", read_lines(os.path.join(typed, "conv_idle.sp")))
 

@@ -2,7 +2,7 @@
 
 The auxiliary-path ladder changes the conventional CCDD ladder in two ways, following "A Design of Rectifier with High-Voltage Conversion Gain in 65 nm CMOS Technology for Indoor Light and RF Energy Harvesting", sections 2.4 and 2.5. The storage capacitor between stages is split into two halves that ride on opposite drive lines, and each stage gains a pair of diode-connected auxiliary PMOS. The text copy of that paper has no figures, so Figures 4 to 6 are known only from the text and equations 8 to 22. This page gives the stages as the project reads them. Where the text allows more than one reading, the choice comes from the topology study ("Topology study of the split-capacitor and auxiliary-path stages"), which ran every reading at schematic level.
 
-The netlists are `reference/conv_stage.spice` for the conventional stages and `reference/split_stage.spice` for the split and plain stages. Both were written apart from the compiler, and the sizes are those of the drawn pairs: each NMOS W = 20 um (8 fingers), each PMOS W = 40 um (16 fingers), L = 1 um, and a pump pair of 2 x 6 units of 30 x 30 um cap_mim_m3_1.
+The netlists are `reference/conv_stage.spice` for the conventional stages and `reference/split_stage.spice` for the split and plain stages. Both were written apart from the compiler, and the sizes are those of the drawn stages: each PMOS W = 40 um (16 fingers), L = 1 um, and a pump pair of 2 x 6 units of 30 x 30 um cap_mim_m3_1. Each NMOS is W = 20 um (8 fingers) in the conventional stages and W = 10 um (4 fingers) in the split and plain stages, whose auxiliary PMOS are W = 20 um (8 fingers), the sizes chosen in "Sizing of the product ladder".
 
 ## Conventional stage
 

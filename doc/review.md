@@ -16,7 +16,7 @@ These tables track each finding of "Design review of the plan" and of its second
 | R8 | Sweep points void at low drive | The sweep sets its period count from `{vdd}` and settles to 0.2 % or 1 mV, whichever is larger | none yet (sweep not built) | open |
 | R9 | Guard ring on the wrong net passes | The guard-ring check traces the ring's net without labels, its tests tie rings to gnd, vl and the next vh, and the ring_on_gnd fault is planted | `checks/guard_ring.py`, run on every built GDS by `make guard-rings`, with its tests in `tests/test_guard_ring.py` (rings tied to gnd, to the stage's vl, to a drain and to the next stage's vh, a floating ring and a floating ring with a vh label, each of which fails), and the faults dnwell_no_ring and ring_on_gnd in `signoff/rectifier.toml`, both caught by `signoff run signoff/rectifier.toml --only faults` on 2026-12-23. With ring_on_gnd applied, drc and lvs both passed in a scratch run, as the finding says. For the selector-held wells of the split stages the check resolves each ring and split n-well from the extracted devices ("Split stages"), and its tests tie a selector-held ring to one p-well net, to gnd, to out, to a pumped node and to the next stage's half, leave it floating, give a selector pair one source on the wrong net, and put a split n-well on its output half alone, each of which fails. The fault ring_on_vla ties the ring of split_stage_upper to vla and is held by the guard-ring check in `signoff run signoff/rectifier.toml`; signoff's lvs also failed it in a scratch run on 2026-12-24 | covered for the conventional stages, ccdd_conv2 to ccdd_conv4, split_stage_first, split_stage_upper and plain_stage_last |
 | R10 | A met row can be listed again | An own CI step fails when `signoff/pending` holds a row that an earlier commit removed. Past commits are read for their keys only (a line's first whitespace-separated token), so a row garbled once and mended later never blocks the check; the current file is held in full | `checks/pending_history.py` with its tests `tests/test_pending_history.py` (among them a mended garbled row that passes, a removed garbled row listed again that fails, and a garbled current file that fails), run by `make check` | covered |
-| R11 | nmos_width_cut misses or crashes | The cut removes fingers at a legal width, is chosen from a recorded sweep, and stays a listed miss if no legal cut fails PCE | none yet (ladder not sized, fault not planted) | open |
+| R11 | nmos_width_cut misses or crashes | The cut removes fingers at a legal width, is chosen from a recorded sweep, and stays a listed miss if no legal cut fails PCE | nmos_width_cut cuts each NMOS of the sized ccdd_aux3 from four fingers of 2.5 um to two, the least cut in finger count that fails PCE in the sweep of "Sizing of the product ladder"; its extracted run gave 30.54 % at ff_hot (`signoff run --only faults`, tree 54f8236) | covered |
 
 ## Second review of the plan
 
@@ -29,7 +29,7 @@ These tables track each finding of "Design review of the plan" and of its second
 
 | id | finding | rule | covered by | status |
 |---|---|---|---|---|
-| T1 | Spec faults end as void runs: with the pump capacitors cut to one tenth, the steady run from the tt state settles only after about 360 periods | A steady, idle or model deck whose settling test fails runs on in blocks up to a cap of 600 periods before it voids, and the fault runs have a line in the CI budget | in part: the steady, idle, model and heavy decks run 60 periods and then blocks of 20 up to a cap of 600 before they void, and start from the corner's row of `benches/settled.txt` (`benches/settle.sh`). The block logic is held by `tests/test_decks.py` (a stand-in that settles at 180 periods, one at 240, one that voids at the cap, the 1 mV and 0.2 % limits on both sides, and the steady deck's wait for a drift under 0.2 % of the ripple at a corner, 3 % either side of it). A scratch copy of ccdd_aux3 with its pump units cut to 9.5 x 9.5 um (0.100 of the area), started from the tt row, settled after 380 periods at tt, out falling from 2.148 V to 0.661 V (`signoff sim` steady at tt, 2026-12-24, recorded in "The product ladder", section "Runs in blocks"); the planted faults pump_cap_tenth and nmos_width_cut are not built, so the fault runs have no line in the CI budget yet | open |
+| T1 | Spec faults end as void runs: with the pump capacitors cut to one tenth, the steady run from the tt state settles only after about 360 periods | A steady, idle or model deck whose settling test fails runs on in blocks up to a cap of 600 periods before it voids, and the fault runs have a line in the CI budget | in part: the steady, idle, model and heavy decks run 60 periods and then blocks of 20 up to a cap of 600 before they void, and start from the corner's row of `benches/settled.txt` (`benches/settle.sh`). The block logic is held by `tests/test_decks.py` (a stand-in that settles at 180 periods, one at 240, one that voids at the cap, the 1 mV and 0.2 % limits on both sides, and the steady deck's wait for a drift under 0.2 % of the ripple at a corner, 3 % either side of it). A scratch copy of ccdd_aux3 with its pump units cut to 9.5 x 9.5 um (0.100 of the area), started from the tt row, settled after 380 periods at tt, out falling from 2.148 V to 0.661 V (`signoff sim` steady at tt, 2026-12-24, recorded in "The product ladder", section "Runs in blocks"); pump_cap_tenth and nmos_width_cut carry settled rows of their own faulted ladder and settle in 120 to 240 periods at every corner; "CI budget", section "Sizing and the spec faults", gives their cost on two cores | covered |
 | T2 | The model_aux verdict depends on the reading of V_DN and V_DP on swinging rails (4.8 % against 69 %) | Each drop is read with both nodes at the instant of the pumped node's extreme, fixed before any auxiliary-path result, with a hand case of swinging rails among the model's tests | `hue-ladder model` reads each rail at the instant of its pumped node's least and greatest value off the waveforms that model_aux and model_conv write, with the swinging-rail hand case, the least and greatest in both orders and equation 12 term by term in `tests/model.rs`. `signoff run signoff/rectifier.toml --only spec`, 2026-12-24: model_aux 2.63 to 35.98 % over the corners ("The product ladder") | reading fixed, row open |
 | T3 | The startup bench cannot fail the rise row, because the rise is taken against the final mean of the same run | The final value is the corner's settled value from the committed table, the tail must agree within 0.5 %, and a run that never reaches 90 % prints no figure | `benches/startup.sp.in`, typed into startup and conv_startup by `benches/decks.sh`: the final value is out in the corner's 50 kOhm row of `benches/settled.txt`, the run stops once out has crossed 90 % of it and the mean of the last 20 periods has settled within 0.5 % of it, and a run that has not crossed or whose tail is off the table at the cap of 120 us prints no figure. The tests in `tests/test_decks.py` (class `Startup`) run the typed decks on stand-in ladders, among them the review's case of a 25 us time constant, which crosses 90 % at 57.6 us and prints no figure. The clean-clone `.ci/run` of commit 3e72cf7 on two cores (2026-12-24) gave rise times of 4.18 to 9.62 us for ccdd_aux3 and 3.34 to 7.54 us for ccdd_conv3, read again off the waveforms by `benches/study/second_method.py --final` ("The product ladder", section "Start-up") | rule in place, tested, rise row met |
 | T4 | The CI budget does not close on two cores with ccdd_aux3's bench set | The cost of each bench on the extracted ccdd_aux3 is measured as soon as the ladder exists, runs stop once settled, the leakage deck lifts the step limit after the drive stops, and no row, corner or sample is dropped; the fallback to C-only extraction of the baseline was withdrawn at the fifth review (F1) | in part: "CI budget" (`doc/budget.md`, section "ccdd_aux3 beside ccdd_conv3") holds one steady run of the extracted ccdd_aux3 at tt, run by `sh benches/study/cost_steady.sh` on 2026-12-24 (200 periods, KLU, T/200, one thread): 128 s, 8.0 s per us, 1.37 times the same run of ccdd_conv3, with 312 devices and 5,619 resistors against 248 and 4,398. At that rate the plan's 60 runs of ccdd_aux3 need 64 minutes on two cores, so the bench issues must first bring the set within the budget by the plan's rules. The steady, idle, model_aux and heavy benches of ccdd_aux3 now stop once settled, from the table of settled values: `.ci/run` on a clean clone pinned to two cores took 2,607 s (43.5 minutes) at commit 3445204, with each bench's two-core cost in "CI budget", section "On two cores". With the startup and leakage benches of ccdd_aux3 added, the startup runs stopping once settled and the leakage decks lifting the step after the drive stops by a second transient, `.ci/run` on a clean clone of commit 3e72cf7 pinned to two cores took 2,831 s (47.2 minutes) on 2026-12-24, with all 82 bench runs, five corners and 40 samples, and both ladders on R and C extraction ("CI budget", section "Start-up, leakage and the whole set"). Both ladders keep R and C extraction. The faults pump_cap_tenth and nmos_width_cut and the five-stage cells are not built, so their cost is not measured | met for the cells and benches built so far |
