@@ -2,60 +2,73 @@
 
 ccdd_aux3 is the three-stage auxiliary-path ladder: a split first stage, a split upper stage and a plain last
 stage with six pump units and three split units of 30 x 30 um a half, and the stacked output reservoir inside
-(91,449 um2). Its benches run on the netlist that signoff extracts with R and C, at 0.5 V peak per side,
-12.5 MHz and every corner of the specification. The conventional ccdd_conv3 beside it is the baseline.
+(91,449 um2). Each NMOS is four fingers of 2.5 um (W = 10 um), each main PMOS sixteen and each auxiliary PMOS
+eight, all at L = 1 um, the sizes chosen in "Sizing of the product ladder". Its benches run on the netlist that
+signoff extracts with R and C, at 0.5 V peak per side, 12.5 MHz and every corner of the specification. The
+conventional ccdd_conv3 beside it is the baseline.
 
 ## Figures
 
-Every extracted figure below is from the clean-clone `.ci/run` of commit 2251422 on 2026-12-25, pinned to two
-cores (`taskset -c 0,1`), whose spec check took 2,352 s; its run folders are
-`build/signoff/rectifier/spec/BENCH/CORNER` of that clone. The ladder carries the drive sheets and straps of
-"Extraction loss" and the table of settled values written for them. The column before it gives the same figure
-from the two-core run of commit 3e72cf7, before the drive sheets. The schematic column is the topology study's
-three reference stages at tt (`ref3`, "Topology study of the split-capacitor and auxiliary-path stages"), which
-has no reservoir extraction and no junction devices. Repeated extractions of the same layout settle up to
-0.19 % apart in VCR (see "Runs in blocks" below), so a later run may differ from these figures in the third
-decimal.
+Every extracted figure below is from the clean-clone `.ci/run` of commit 87945f2 on 2026-12-25, pinned to six
+cores (`taskset -c 2-7`), whose spec check took 834 s; its run folders are
+`build/signoff/rectifier/spec/BENCH/CORNER` of that clone. The column "worst before" gives the worst figure of
+the two-core run of commit 2251422, the drawn ladder before the sizing (NMOS of eight fingers, auxiliary PMOS of
+four). Repeated extractions of the same layout settle up to 0.19 % apart in VCR (see "Runs in blocks" below), so
+a later run may differ from these figures in the third decimal.
 
-| figure | schematic, tt | worst at 3e72cf7 | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
-|---|---|---|---|---|---|---|---|---|
-| VCR | 4.631 | 3.090 | 4.577 | 3.440 | 4.619 | 4.516 | 4.130 | vcr (at least 3.0): met |
-| PCE (%) | 47.4 | 27.62 | 47.04 | 31.67 | 45.03 | 49.61 | 40.03 | pce (at least 35 %): missed at ss_cold |
-| ripple (mV) | 9.15 | 10.79 | 10.30 | 7.77 | 9.51 | 11.42 | 12.97 | ripple (at most 20 mV): met |
-| periods run by steady | | | 140 | 220 | 160 | 140 | 140 | |
-| rise time (us) | | 9.62 | 6.42 | 9.58 | 6.86 | 6.54 | 3.82 | rise (at most 50 us): met |
-| periods run by startup | | | 200 | 300 | 220 | 200 | 140 | |
-| reverse leakage (nA) | | 111.2 | | | | | 112.9 | leakage (at most 200 nA, ff_hot only): met |
-| ccdd_conv3 VCR | 3.946 | 3.364 | 3.902 | 3.543 | 3.854 | 3.937 | 3.765 | conv_vcr (stretch, at least 3.0): met |
-| ccdd_conv3 PCE (%) | 73.1 | 62.08 | 72.49 | 65.76 | 70.65 | 75.00 | 66.97 | conv_pce (stretch, at least 35 %): met |
-| ccdd_conv3 ripple (mV) | | 12.18 | 10.83 | 9.37 | 9.46 | 12.42 | 13.38 | conv_ripple (stretch, at most 20 mV): met |
-| ccdd_conv3 rise time (us) | | 7.54 | 4.30 | 7.14 | 4.78 | 4.10 | 3.18 | conv_rise (stretch, at most 50 us): met |
-| ccdd_conv3 reverse leakage (nA) | | 68.51 | | | | | 68.76 | conv_leakage (stretch, at most 200 nA): met |
-| V_DN (mV) | | | 191.0 | 161.2 | 208.5 | 182.4 | 182.1 | |
-| V_DP (mV) | | | 335.3 | 638.2 | 342.7 | 340.9 | 269.2 | |
-| equation 12 (V) | | | 2.4213 | 1.6018 | 2.3466 | 2.4301 | 2.6463 | |
-| simulated V_DCN (V) | 2.315 | | 2.2884 | 1.7193 | 2.3090 | 2.2574 | 2.0644 | |
-| model error (%) | | 35.61 | 5.81 | 6.84 | 1.63 | 7.65 | 28.19 | model_aux (at most 20 %): missed at ff_hot |
-| pump droop a stage (mV) | | | 167.8 | 112.4 | 150.9 | 187.2 | 171.2 | |
-| split-half droop a split stage (mV) | | | 671.3 | 449.5 | 603.7 | 748.8 | 684.7 | |
-| ccdd_conv3 model error (%) | | 25.02 | 16.26 | 14.97 | 14.15 | 19.01 | 21.00 | model_conv (at most 20 %): missed at ff_hot |
-| VCR at 600 Ohm | | | 0.1097 | 0.0908 | 0.1134 | 0.1026 | 0.1265 | |
-| ccdd_conv3 VCR at 600 Ohm | | | 0.1146 | 0.0865 | 0.1166 | 0.1080 | 0.1286 | |
-| gain at 600 Ohm (%) | | -10.05 | -4.23 | 5.05 | -2.75 | -5.01 | -1.64 | vcr_gain_600 (stretch, at least 15 %): missed |
-| unloaded output (V) | | | 2.904 | 3.272 | 2.906 | 2.915 | 2.838 | |
+| figure | worst before | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
+|---|---|---|---|---|---|---|---|
+| VCR | 3.440 | 4.687 | 3.907 | 4.665 | 4.707 | 4.083 | vcr (at least 3.0): met |
+| PCE (%) | 31.67 | 49.07 | 39.80 | 47.13 | 52.13 | 38.35 | pce (at least 35 %): met |
+| ripple (mV) | 12.97 | 11.56 | 9.48 | 10.74 | 12.55 | 14.32 | ripple (at most 20 mV): met |
+| periods run by steady | | 140 | 220 | 160 | 140 | 120 | |
+| rise time (us) | 9.58 | 6.46 | 9.58 | 7.18 | 6.22 | 5.06 | rise (at most 50 us): met |
+| periods run by startup | | 200 | 300 | 220 | 200 | 180 | |
+| reverse leakage (nA) | 112.9 | | | | | 149.1 | leakage (at most 200 nA, ff_hot only): met |
+| ccdd_conv3 VCR | 3.543 | 3.902 | 3.543 | 3.854 | 3.937 | 3.765 | conv_vcr (stretch, at least 3.0): met |
+| ccdd_conv3 PCE (%) | 65.76 | 72.49 | 65.76 | 70.65 | 75.00 | 66.97 | conv_pce (stretch, at least 35 %): met |
+| ccdd_conv3 ripple (mV) | 13.38 | 10.83 | 9.37 | 9.46 | 12.42 | 13.38 | conv_ripple (stretch, at most 20 mV): met |
+| ccdd_conv3 rise time (us) | 7.14 | 4.30 | 7.14 | 4.78 | 4.10 | 3.18 | conv_rise (stretch, at most 50 us): met |
+| ccdd_conv3 reverse leakage (nA) | 68.76 | | | | | 68.75 | conv_leakage (stretch, at most 200 nA): met |
+| V_DN (mV) | | 256.1 | 208.1 | 288.0 | 226.5 | 261.9 | |
+| V_DP (mV) | | 317.6 | 571.0 | 328.2 | 315.6 | 271.3 | |
+| equation 12 (V) | | 2.2790 | 1.6627 | 2.1514 | 2.3737 | 2.4003 | |
+| simulated V_DCN (V) | | 2.3433 | 1.9531 | 2.3319 | 2.3532 | 2.0412 | |
+| model error (%) | 28.19 | 2.75 | 14.87 | 7.74 | 0.87 | 17.59 | model_aux (at most 20 %): met |
+| pump droop a stage (mV) | | 171.9 | 127.7 | 152.4 | 195.1 | 169.3 | |
+| split-half droop a split stage (mV) | | 687.4 | 510.6 | 609.7 | 780.5 | 677.0 | |
+| ccdd_conv3 model error (%) | 21.00 | 16.30 | 15.00 | 14.19 | 19.05 | 21.06 | model_conv (at most 20 %): missed at ff_hot |
+| VCR at 600 Ohm | | 0.1023 | 0.0859 | 0.1046 | 0.0969 | 0.1128 | |
+| ccdd_conv3 VCR at 600 Ohm | | 0.1146 | 0.0865 | 0.1166 | 0.1080 | 0.1286 | |
+| gain at 600 Ohm (%) | -10.05 | -10.75 | -0.67 | -10.26 | -10.26 | -12.29 | vcr_gain_600 (stretch, at least 15 %): missed |
+| unloaded output (V) | | 2.913 | 3.277 | 2.915 | 2.923 | 2.831 | |
 
 The model figures are those of model_aux, whose decks run 60 periods at the plan's settling test, so its V_DCN
-sits up to 0.6 mV under the steady bench's. The stretch row vcr_stretch (3.5) misses at ss_cold and pce_stretch
-(50 %) at every corner. The 40 mismatch samples of steady at tt gave VCR 4.571 to 4.580 and PCE 46.92 to
-47.07 %, so vcr_mismatch and pce_mismatch are met. At 600 Ohm both ladders collapse to a VCR near 0.1.
+sits up to 0.6 mV under the steady bench's. The stretch row vcr_stretch (3.5) is met at every corner now, and
+pce_stretch (50 %) is met at ff_cold only. The 40 mismatch samples of steady at tt gave VCR 4.681 to 4.690 and
+PCE 48.95 to 49.13 %, so vcr_mismatch and pce_mismatch are met. At 600 Ohm both ladders collapse to a VCR near 0.1,
+and the product is behind the baseline at every corner.
 
-PCE at ss_cold is the binding miss. The drive sheets took it from 27.62 to 31.67 %, and VCR at ss_cold from
-3.090 to 3.440. "Extraction loss" gives what is left: the resistance of the pumped nets, the end dummies, the
-capacitance of the selector-held wells to the substrate and the coupling between the pumped nodes of a stage,
-worth about 2.5 points of PCE at ss_cold if their gains added, short of the 3.3 that the row needs. The model_aux
-error is within 8 % at every corner but ff_hot, where V_DP falls to 269 mV and equation 12 rises to 2.646 V while
-V_DCN falls to 2.064 V. The fifth review (F5) found that the split-half droop does not explain the ff_hot error,
-so the cause is left to the first sizing unit.
+The sizing took the figures at every corner as follows. The "before" figures are from the two-core run of
+2251422, the "after" figures from the run of this section.
+
+| figure | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| VCR | before | 4.577 | 3.440 | 4.619 | 4.516 | 4.130 |
+| | after | 4.687 | 3.907 | 4.665 | 4.707 | 4.083 |
+| PCE (%) | before | 47.04 | 31.67 | 45.03 | 49.61 | 40.03 |
+| | after | 49.07 | 39.80 | 47.13 | 52.13 | 38.35 |
+| ripple (mV) | before | 10.30 | 7.77 | 9.51 | 11.42 | 12.97 |
+| | after | 11.56 | 9.48 | 10.74 | 12.55 | 14.32 |
+| model_aux error (%) | before | 5.81 | 6.84 | 1.63 | 7.65 | 28.19 |
+| | after | 2.75 | 14.87 | 7.74 | 0.87 | 17.59 |
+
+Halving the NMOS raised PCE at ss_cold by 6.5 points and the auxiliary PMOS added 1.7 more, while ff_hot lost
+1.7 points of PCE. The model_aux error at ff_hot fell because the narrower NMOS shows a larger forward drop,
+which equation 12 carries, while the output at ff_hot stayed near 2.04 V. The larger halves of the study's runs
+lower that error too, more steeply than their droop I_L T / Cs would, so the droop alone does not explain it
+("Sizing of the product ladder"). The targets of the sizing unit (PCE at least 37 %, VCR at least 3.3 and
+model_aux at most 18 % at every corner) are met, with model_aux 0.41 points inside its target at ff_hot.
 
 ## Device stress and well bias
 
@@ -63,25 +76,26 @@ From the same run.
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| stress_v (V) | steady | 1.313 | 1.427 | 1.332 | 1.307 | 1.202 |
-| stress_v (V) | idle | 1.931 | 2.220 | 1.942 | 1.927 | 1.969 |
-| stress_v (V) | startup | 1.313 | 1.426 | 1.332 | 1.307 | 1.178 |
-| junction_mv (mV) | steady | 94.0 | 75.4 | 93.4 | 94.0 | 97.9 |
-| junction_mv (mV) | idle | 155.4 | 123.5 | 157.2 | 151.6 | 157.8 |
-| junction_mv (mV) | startup | 227.5 | 275.1 | 227.2 | 233.4 | 173.3 |
-| stress_mim_v (V) | idle | 2.912 | 3.275 | 2.909 | 2.920 | 2.888 |
+| stress_v (V) | steady | 1.341 | 1.465 | 1.356 | 1.336 | 1.193 |
+| stress_v (V) | idle | 1.931 | 2.180 | 1.945 | 1.956 | 1.939 |
+| stress_v (V) | startup | 1.341 | 1.464 | 1.355 | 1.336 | 1.191 |
+| junction_mv (mV) | steady | 77.6 | 67.5 | 77.9 | 77.2 | 79.7 |
+| junction_mv (mV) | idle | 154.2 | 111.1 | 157.8 | 149.8 | 150.6 |
+| junction_mv (mV) | startup | 224.9 | 283.8 | 223.9 | 232.5 | 168.4 |
+| stress_mim_v (V) | idle | 2.917 | 3.279 | 2.919 | 2.928 | 2.861 |
 
 stress_steady, stress_startup, junction_steady and junction_idle are met. stress_idle misses at every corner: the
-unloaded ladder puts 1.93 to 2.22 V from the gate of a stage-2 main PMOS to its n-well, the latch that the
-topology study found. The worst junction in steady state is the last stage's p-well on h2a over its deep n-well,
-75 to 98 mV forward, against 54 to 85 mV before the drive sheets, because the output now stands higher.
+unloaded ladder puts 1.93 to 2.18 V from the gate of a stage-2 main PMOS to its n-well, the latch that the
+topology study found (2.22 V at ss_cold before the sizing). The idle rows of the table were settled again from
+the latched rows and stay latched. "Sizing of the product ladder" found that neither crossing the stage-2 NMOS
+sources nor a sink of up to 3 uA makes the latched state unstable at tt, and the second sizing unit takes it on.
 
-junction_startup misses at four corners and is met at ff_hot (173 mV). At every corner the worst junction is
-stage 2's p-well on h1b over stage 2's deep n-well, in the first period (6.4 to 10.0 ns after the start). The
-selector pair lifts that deep n-well to the higher of h1a and h1b only once the drive has opened it, so the well
-lags while the split half rises. The topology study saw the same at start-up (255 mV at ss_cold with the
-selector wells on the schematic), and the third review's probes (stacked storage, selectors at L = 0.35 um) are
-the starting points for the sizing unit.
+junction_startup misses at four corners and is met at ff_hot (168 mV). At every corner the worst junction is
+stage 2's p-well on h1b over stage 2's deep n-well, in the first period. The selector pair lifts that deep n-well
+to the higher of h1a and h1b only once the drive has opened it, so the well lags while the split half rises. The
+sizing moved the worst figure from 275 to 284 mV at ss_cold. The topology study saw the same at start-up (255 mV at
+ss_cold with the selector wells on the schematic), and the third review's probes (stacked storage, selectors at
+L = 0.35 um) are the starting points for the second sizing unit.
 
 ## Start-up
 
@@ -101,8 +115,9 @@ print no figure, windows 2.197 and 2.248 mV apart (2.218 mV allowed) stop at 180
 whose out never reaches 90 % prints no figure, and so does the third review's ladder with a 25 us time constant,
 which crosses 90 % at 57.6 us and is still 0.85 % under the table at 120 us.
 
-In the run of "Figures", the startup runs stopped after 140 to 300 periods, with their tails 0.01 to 0.44 % off
-the table, and conv_startup after 140 to 240. In the two-core run of 3e72cf7 they stopped after 160 to 300
+In the run of "Figures", the startup runs stopped after 180 to 300 periods, with their tails 0.03 to 0.28 % off
+the table, and conv_startup after 140 to 240. In the two-core run of 2251422, before the sizing, they stopped
+after 140 to 300 periods, with their tails 0.01 to 0.44 % off the table. In the two-core run of 3e72cf7 they stopped after 160 to 300
 periods, with their tails 0.03 to 0.23 % off the table, and conv_startup after 140 to 260. The earlier deck of conv_startup ran 400 periods against its own
 tail; it gave 4.62 and 7.58 us at tt and ss_cold, against 4.62 and 7.54 us here. The rise time was read again
 from each corner's `startup.raw` and `conv_startup.raw` of the run of 3e72cf7 by
@@ -123,9 +138,11 @@ window's end, so that a time point lies there, because ngspice's `meas avg` is o
 point lies at a window's end (the mean of a ramp over 4.5 us came out 11 % low in a scratch deck). The current
 drawn from the hold source is read once two windows agree within 1 %, up to 10 windows.
 
-In the run of "Figures" the current settled after four windows at 112.9 nA (0.06 % between the last two), and in
-the run of 3e72cf7 after four windows at 111.2 nA (0.60 %), so the
-leakage row is met. conv_leakage read 68.51 nA after three windows, against 68.50 nA from the earlier deck,
+In the run of "Figures" the current settled after four windows at 149.1 nA (0.89 % between the last two), against
+112.9 nA in the two-core run of 2251422 before the sizing and 111.2 nA in the run of 3e72cf7, so the leakage row
+is met. The rise came with the sizing. The doubled auxiliary PMOS, diode-connected, stand at zero gate drive across
+the reverse voltage once the drive has stopped, so they are the likely source, but the current of each device
+was not measured. conv_leakage read 68.51 nA after three windows, against 68.50 nA from the earlier deck,
 which ran one transient with a largest step of T/4 throughout.
 
 The restart was compared with one transient at a largest step of T/200 throughout, its drive gated off after
@@ -143,10 +160,10 @@ The read window agrees within 0.33 %. The first window differs, because the seco
 operating point with the named nets held, in which the other pieces of each net take their DC values.
 
 Once the drive stops, vla equals vlb in each split stage, so both selector pairs of each deep n-well are off
-and the well floats. The deck prints its voltage at the end of the run: 0.553 V for stage 2 and 1.100 V for
-stage 3 in the run of "Figures", and 0.576 and 1.136 V in the run of 3e72cf7 (0.581 and 1.129 V in the single
+and the well floats. The deck prints its voltage at the end of the run: 0.427 V for stage 2 and 1.023 V for
+stage 3 in the run of "Figures", 0.553 and 1.100 V in the run of 2251422, and 0.576 and 1.136 V in the run of 3e72cf7 (0.581 and 1.129 V in the single
 transient). The kit's extraction holds no well
-diodes. The extracted ccdd_aux3 has 58 nfet and 154 pfet fingers and 100 MIM units, and no junction between a
+diodes. The extracted ccdd_aux3 of 2251422 had 58 nfet and 154 pfet fingers and 100 MIM units, and no junction between a
 deep n-well and its p-wells or the substrate, so the bench cannot show what a floating well draws. reverse_na
 holds the channel and diffusion currents of the MOS devices only.
 
@@ -156,18 +173,21 @@ The rows vcr_mismatch and pce_mismatch run 40 fixed-seed samples of steady at tt
 table, with the kit's `MC_MM_SWITCH` at 1 and signoff's seed equal to the sample's number. All 40 run on the
 same extracted netlist as the nominal run. `benches/study/mismatch.py` reads the spread from the run's
 `values.csv` and runs one sample again on its own, from a copy of its run folder with signoff's `.spiceinit`.
-On the run of "Figures" (run again alone on 2026-12-25) and on the two-core run of 3e72cf7, before the drive
-sheets, with sample 1:
+On the run of "Figures" (sample 1 run again alone on 2026-12-25), on the two-core run of 2251422, before the
+sizing, and on the two-core run of 3e72cf7, before the drive sheets, with sample 1:
 
 | run | figure | nominal tt | samples: least | greatest | mean | sigma | sample 1 in the run | sample 1 alone |
 |---|---|---|---|---|---|---|---|---|
+| 87945f2 | VCR | 4.68728 | 4.68088 | 4.69012 | 4.68604 | 0.00198 | 4.68737 | 4.68737 |
+| 87945f2 | PCE (%) | 49.0746 | 48.9549 | 49.1321 | 49.0379 | 0.0459 | 49.0866 | 49.0866 |
 | 2251422 | VCR | 4.57748 | 4.57101 | 4.58041 | 4.57631 | 0.00251 | 4.57622 | 4.57622 |
 | 2251422 | PCE (%) | 47.040 | 46.9168 | 47.0701 | 47.0025 | 0.0368 | 47.0021 | 47.0021 |
 | 3e72cf7 | VCR | 4.3087 | 4.29932 | 4.3122 | 4.30582 | 0.00325 | 4.30591 | 4.30591 |
 | 3e72cf7 | PCE (%) | 43.502 | 43.2984 | 43.4966 | 43.4147 | 0.0471 | 43.4171 | 43.4171 |
 
-The samples spread by 0.21 % in VCR on one netlist (0.30 % before the drive sheets), so mismatch is applied, and
-the sample alone gives the same figures. Their mean sits 0.03 % under the nominal run (0.07 % before) because a sample stops at 60 periods on the plan's test,
+The samples spread by 0.20 % in VCR on one netlist (0.21 % before the sizing and 0.30 % before the drive sheets),
+so mismatch is applied, and the sample alone gives the same figures. Their mean sits 0.03 % under the nominal run
+(0.03 % before the sizing and 0.07 % before the drive sheets) because a sample stops at 60 periods on the plan's test,
 while the corner run waited for the ripple (see "Runs in blocks"). The copy needs signoff's `.spiceinit`
 (`ngbehavior=hsa` among its lines): without it, sample 7 of an earlier run gave VCR 4.30147 against 4.31053, while
 nominal runs moved by at most 0.01 % (below).

@@ -113,11 +113,13 @@ A sink of up to 3 uA therefore does not make the latched state unstable at tt, a
 
 Each attempt is one design change, run through `signoff sim` on its own R and C extraction.
 
-| attempt | change | PCE ss_cold | PCE ff_hot | VCR ss_cold | model_aux ss_cold | model_aux ff_hot | ripple ff_hot (mV) |
-|---|---|---|---|---|---|---|---|
-| before | as drawn (two-core CI run of 2251422) | 31.67 | 40.03 | 3.440 | 6.84 | 28.19 | 13.0 |
-| 1 | NMOS 8 to 4 fingers | 38.13 | 38.32 | 3.788 | 15.65 | 16.88 | 14.3 |
-| 2 | and auxiliary PMOS 4 to 8 fingers | 39.43 | 38.44 | 3.892 | 15.13 | 17.54 | 15.7 |
+| attempt | change | PCE ss_cold | PCE ff_hot | VCR ss_cold | model_aux ss_cold | model_aux ff_hot | ripple ff_hot (mV) | split droop ss_cold / ff_hot (mV) | idle stress ss_cold (V) | start-up bias ss_cold (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before | as drawn (two-core CI run of 2251422) | 31.67 | 40.03 | 3.440 | 6.84 | 28.19 | 12.97 | 449.5 / 684.7 | 2.220 | 275 |
+| 1 | NMOS 8 to 4 fingers | 38.13 | 38.32 | 3.788 | 15.65 | 16.88 | 14.33 | 493.2 / 678.3 | 2.215 | not run |
+| 2 | and auxiliary PMOS 4 to 8 fingers | 39.43 | 38.44 | 3.892 | 15.13 | 17.54 | 15.70 | 508.8 / 677.7 | not run | not run |
+
+The pump droop a stage moved with the output only (123.3 and 169.6 mV at ss_cold and ff_hot in attempt 1, 127.2 and 169.4 mV in attempt 2), because the pumps did not change.
 
 Attempt 1 ran every bench of the product but start-up and leakage at all five corners (`signoff sim signoff/rectifier.toml steady model_aux idle --samples 0 -j 8`). Its worst figures were VCR 3.788 and PCE 38.13 % at ss_cold, ripple 14.3 mV and model_aux 16.88 % at ff_hot, and idle stress 2.215 V at ss_cold. Attempt 2 ran model_aux at ss_cold and ff_hot only, before its layout joined the table of settled values. The probes not taken, on the extraction of attempt 1:
 
@@ -142,7 +144,7 @@ With both changes drawn and the table of settled values written again (`sh bench
 | idle stress (V) | 1.930 | 2.180 | 1.945 | 1.956 | 1.939 | |
 | start-up bias (mV) | 224.9 | 283.8 | 223.9 | 232.5 | 168.4 | |
 
-Reverse leakage at ff_hot rose from 112.9 to 149.1 nA, under the 200 nA row, because the doubled auxiliary PMOS leak at zero gate drive when their pumped node is under their half. The idle stress fell by 40 mV at ss_cold and the start-up bias rose by 9 mV there. Both stay pending for the second sizing unit.
+Reverse leakage at ff_hot rose from 112.9 to 149.1 nA, under the 200 nA row. The doubled auxiliary PMOS, which stand at zero gate drive across the reverse voltage, are the likely source; the current of each device was not measured. The idle stress fell by 40 mV at ss_cold and the start-up bias rose by 9 mV there. Both stay pending for the second sizing unit.
 
 ## The NMOS cut of nmos_width_cut
 
