@@ -258,8 +258,8 @@ Fifth review
      - high
      - The fault runs are measured before they join. If they do not fit, rules 6 and 7 apply, and the fallback
        to C-only extraction of the baseline is withdrawn.
-     - "CI budget", section "Sizing and the spec faults": the fault runs measured on two cores in the
-       clean-clone run of the sizing unit, with the second lever of rule 6 taken.
+     - "CI budget", section "Sizing and the spec faults": the fault runs measured in the two-core run of
+       87945f2 (faults check 573 s, CI 50.7 minutes), with the second lever of rule 6 taken.
      - covered
    * - F2
      - Cutting the mismatch samples to 40 periods saves at most 4.7 minutes, less than two runs of one set
@@ -267,8 +267,9 @@ Fifth review
      - high
      - Rule 6 admits a larger step, a fault patch with settled rows of its own, and the 40-period sample, in that
        order and each only within 0.2 %. Rule 7 asks for 5 minutes in hand on two cores.
-     - "CI budget", section "Sizing and the spec faults": the first lever is not admitted for the steady deck,
-       whose rows read the ripple, the second is taken for both spec faults, and the third is not needed.
+     - "CI budget", section "Sizing and the spec faults": the first lever is not admitted for the spec faults,
+       whose steady deck gives the ripple row, so the second is taken for them. The two-core run of 87945f2 took
+       50.7 minutes, and the first lever, measured for the mismatch samples (T/50 within 0.07 %), is not taken.
      - covered
    * - F3
      - Every idle row of the settled table is already in the stage-2 latch, so a load that only stops the latch

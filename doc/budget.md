@@ -153,8 +153,9 @@ dropped to save time. If a measured set does not fit, the plan's levers are take
 where its comparison holds: a larger maximum step than T/200 where every figure that the run's rows read agrees
 with the T/200 run within 0.2 % at tt and ss_cold, then settled rows of its own in a spec fault's patch, then a
 mismatch sample stopped at 40 periods where it agrees with a 400-period run within 0.2 %. A unit lands with at
-least 5 minutes in hand on two cores, and what still does not fit goes to the next review. None of these levers
-is taken today.
+least 5 minutes in hand on two cores, and what still does not fit goes to the next review. The first sizing
+unit took the second lever for the two spec faults, for which the first is not admitted, and no other (section
+"Sizing and the spec faults" below).
 
 ## Measured again with the first benches
 
@@ -318,3 +319,74 @@ runs at a time) during its first 19 minutes.
 The costs are taken from the run folders as in "On two cores". The steady corners ran 140 to 220 periods against
 140 to 280, and the bench set costs 226 s less. CI ends 14.6 minutes inside its 60 minutes on two cores. The
 faults pump_cap_tenth and nmos_width_cut and the five-stage ladders are still not built.
+
+## Sizing and the spec faults
+
+The first sizing unit planted pump_cap_tenth and nmos_width_cut. Each fault's run is steady at five corners on
+its own patched, extracted ladder, one core a fault. The cost of each bench and fault was read as in "On two
+cores", a fault's from its `patch.log.cmd` to the last file written in its folder.
+
+Without rows of their own, the fault runs would start from the table's rows of the sized ladder. pump_cap_tenth
+needed about 380 periods from the tt row (finding T1), which is about 1,400 s of one core at five corners at the
+0.74 s a period of the sized ladder's steady tt run, and the fifth review put the whole addition at about 15
+minutes on two cores. The first lever of rule 6 is not admitted for these runs: their deck is the steady deck,
+whose corner runs the ripple row reads, and the ripple moved by 1.1 % at T/50 (below). The second lever is
+therefore taken. Each fault's patch carries the rows of the table of settled values for its own faulted ladder at
+50 kOhm, written by `sh benches/settle.sh settle_aux3` on a patched copy outside CI, and the decks typed out from
+them. Its corner runs then stopped after 120 to 240 periods.
+
+`.ci/run` on a clean clone of commit 87945f2 pinned to two cores (`taskset -c 0,1`), with ../shared copied beside
+it, an empty HOME, RUSTUP_HOME=/root/.rustup and CI=true, on 2026-12-25, took 3,042 s (50.7 minutes), of which
+signoff's spec check took 2,220 s and its faults check 573 s. Another two-core CI run used cores 2 and 3 for its
+last 28 minutes. CI therefore ends 9.3 minutes inside its 60 minutes on two cores, more than the 5 that rule 7
+asks, and the third lever is not needed. The steady tt run cost 103 s for 140 periods, 0.74 s a period, against
+the 0.63 s a period of ccdd_aux3 over the benches of 3e72cf7, so this host is not the faster one and the run is
+not scaled.
+
+| item | runs | cost at 2251422 | cost at 87945f2 |
+|---|---|---|---|
+| steady, five corners | 5 | 687 s | 527 s |
+| steady, 40 mismatch samples at tt | 40 | 1,490 s | 1,537 s |
+| startup | 5 | 776 s | 811 s |
+| leakage | 1 | 39 s | 37 s |
+| model_aux | 5 | 185 s | 179 s |
+| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 362 s | 329 s |
+| idle | 5 | 175 s | 169 s |
+| model_conv | 5 | 270 s | 230 s |
+| conv_idle | 5 | 140 s | 117 s |
+| conv_startup | 5 | 445 s | 377 s |
+| conv_leakage | 1 | 25 s | 21 s |
+| all benches | 82 | 4,594 s | 4,335 s |
+| pump_cap_tenth: patch, build, extraction and steady at five corners | | | 500 s |
+| nmos_width_cut: the same | | | 493 s |
+| the other six faults | | | 94 s |
+
+A fault's corner runs go two at a time, so its wall is about half of the 981 s and 984 s that the corner runs of
+the two spec faults cost in the six-core run of the same commit.
+
+The first lever was measured again for the mismatch samples, which no ripple row reads, on the extracted
+netlists of the six-core run of 87945f2 (copies of its run folders with signoff's `.spiceinit`, the deck's
+largest step changed, one ngspice thread a run, cores 2 to 7, 2026-12-25):
+
+| run | step | periods | VCR | PCE (%) | ripple (mV) | wall |
+|---|---|---|---|---|---|---|
+| tt | T/200 | 140 | 4.68728 | 49.0746 | 11.558 | 102 s in the CI run |
+| tt | T/100 | 140 | 4.68790 | 49.0792 | 11.561 | 44.8 s |
+| tt | T/50 | 140 | 4.68985 | 49.0814 | 11.538 | 23.5 s |
+| ss_cold | T/200 | 220 | 3.90739 | 39.8031 | 9.475 | 158 s in the CI run |
+| ss_cold | T/100 | 220 | 3.90792 | 39.8021 | 9.464 | 75.1 s |
+| ss_cold | T/50 | 240 | 3.91002 | 39.8022 | 9.369 | 41.6 s |
+| sample 1 at tt | T/200 | 60 | 4.68737 | 49.0866 | 11.826 | 38 s in the CI run |
+| sample 1 at tt | T/100 | 60 | 4.68787 | 49.0833 | 11.833 | 21.2 s |
+| sample 1 at tt | T/50 | 60 | 4.68956 | 49.0727 | 11.917 | 11.9 s |
+
+At T/50, VCR moved by at most 0.067 % (ss_cold) and PCE by at most 0.028 % (sample 1), inside the 0.2 % that the
+lever admits, while the ripple moved by 1.1 % at ss_cold. The CI walls of T/200 ran beside other runs and are
+not comparable with the walls of the scratch runs. A sample at T/50 would cost about a third of one at T/200,
+about 8 minutes less on two cores. The lever is not taken while the set fits. Commit ac3a961 took it for a
+measurement, and 74006d8 undid it.
+
+`.ci/run` on a clean clone of ac3a961, with the lever, pinned to cores 2 and 3 in the same way (its first 21
+minutes beside the run of 87945f2), took 39.0 minutes, `make check` 2,338 s. Its 40 samples cost 415 s against
+1,537 s and gave VCR 4.683 to 4.692 and PCE 48.94 to 49.13 %, against 4.681 to 4.690 and 48.95 to 49.13 % at
+T/200 in the six-core run. The lever stands ready for a later unit whose set does not fit.

@@ -13,7 +13,7 @@ The chosen sizes are four NMOS fingers of 2.5 um a device (W = 10 um, from 20 um
 
 The model_aux bench gives VCR, PCE and ripple as steady does, and equation 12 with V_DN, V_DP and the droops. The printed droops take the unit counts of the deck (six pump and three split units), so they are wrong for points that change a count, and the text below uses the equation's error only.
 
-The schematic sweeps ran on the description of ab9063e (sweep 1) and 3752999 (sweeps 2 and 3, the same description), on 2026-12-25. The extracted probes ran on the description of 9c3fdf0 with the NMOS cut to four fingers, which is b5fd5b2 without its auxiliary change.
+The schematic sweeps ran on the description of ab9063e (sweep 1) and 3752999 (sweeps 2 and 3, the same description), on 2026-12-25. A point changes the description of the tree that the script runs in, so on a later tree the same point changes the sized ladder instead. The extracted probes ran on the description of 9c3fdf0 with the NMOS cut to four fingers, which is b5fd5b2 without its auxiliary change.
 
 ## The levers on the schematic
 
@@ -105,7 +105,7 @@ Two directions were tried on the schematic of the drawn ladder.
 
 Crossing the stage-2 sources gives the NMOS the drive swing, but the latch stays and the idle stress rises to 2.433 V at ss_cold, so that rewiring is not the fix. A resistive stand-in for the sink costs PCE as I_L / (I_L + I_sink) predicts (0.975, 0.949 and 0.927 of the ss_cold figure for 1, 2 and 3 uA). The idle bench cannot show whether the sink releases the latch, because with a sink the unloaded output decays over hundreds of periods and the settling test voids the run. The long settle deck on the sized ladder answers it below.
 
-The settle deck of the idle rows (`settle_aux3_idle`, up to 1,500 periods, started from the latched idle rows) was run on the schematic of the sized ladder with the resistor in place, at tt, ss_cold and ff_hot (`sizing.py --benches settle_aux3_idle --out build/study/sizing_idle`, tree 04041fa). Without a sink the latch holds at every corner (x2.a 0.696 V and x2.b 2.213 V at tt). With 0.5, 1 and 2 uA at tt and ff_hot the output falls at about the rate that the sink sets, so the latched ladder delivers almost nothing, and the run ends unsettled. With 3 uA the ss_cold run releases and settles (x2.a 1.789 V and x2.b 1.695 V after 600 periods), but at tt and ff_hot the output cycles: it falls to about 2.4 V, the pair releases, the ladder pumps the output back to about 2.8 V within 20 periods, and the pair latches again, about every 300 periods (2.741, 2.543, 2.430, then 2.758 V in successive windows of 100 periods at tt). The same cycling was seen with the output clamp of the plan's probe.
+The settle deck of the idle rows (`settle_aux3_idle`, up to 1,500 periods, started from the latched idle rows) was run on the schematic of the sized ladder with the resistor in place, at tt, ss_cold and ff_hot (`sizing.py --benches settle_aux3_idle --out build/study/sizing_idle`, tree 04041fa). Without a sink the latch holds at every corner (x2.a 0.696 V and x2.b 2.213 V at tt). With 0.5 uA the output falls steadily through the whole run at all three corners (2.771 to 2.419 V at tt, in windows 100 periods apart), so the latched ladder delivers almost nothing. With 1, 2 and 3 uA the output cycles at tt and ff_hot, and with 1 and 2 uA at ss_cold too: it falls at about the rate that the sink sets, the pair releases, the ladder pumps the output back up within one block of 100 periods, and the pair latches again (2.398, 2.842, 2.703, 2.571, 2.447 and 2.874 V in successive windows at tt with 2 uA). None of these runs settled within its 1,500 periods. Only 3 uA at ss_cold released and settled (x2.a 1.789 V and x2.b 1.695 V after 600 periods). The same cycling was seen with the output clamp of the plan's probe.
 
 A sink of up to 3 uA therefore does not make the latched state unstable at tt, and it already costs 7 % of PCE at ss_cold. The direction chosen for the next unit is a change of the stage-2 wiring other than the crossed sources tried here, which draws nothing in the 50 kOhm runs. The sizes carry no sink. If the next unit has to fall back on a sink, the PCE of 39.4 % at ss_cold (attempt 2 below) leaves room for about 2 uA (0.949 of it, 37.4 %) and not for 3 uA.
 
@@ -146,6 +146,10 @@ With both changes drawn and the table of settled values written again (`sh bench
 
 Reverse leakage at ff_hot rose from 112.9 to 149.1 nA, under the 200 nA row. The doubled auxiliary PMOS, which stand at zero gate drive across the reverse voltage, are the likely source; the current of each device was not measured. The idle stress fell by 40 mV at ss_cold and the start-up bias rose by 9 mV there. Both stay pending for the second sizing unit.
 
+## Layout
+
+The sizes are drawn by the generator in ccdd_aux2, ccdd_aux3 and ccdd_aux4 and in the three stage cells, and `reference/split_stage.spice` and the bad references of `tests/cases/reference/` carry them, so the netgen comparison still holds. The NMOS and auxiliary PMOS sit under the capacitor arrays as before, and no cell changed its outline. In the clean-clone run of 87945f2 signoff's drc, lvs and pex passed on all 21 cells, ccdd_aux3 is 91,449 um2 against the 100,000 um2 of the area row, and the 40 mismatch samples at tt gave VCR 4.681 to 4.690 and PCE 48.95 to 49.13 %.
+
 ## The NMOS cut of nmos_width_cut
 
 The fault cuts the cross-coupled NMOS of ccdd_aux3 to fewer fingers, each of legal width, and must fail the pce row. Common centroid needs four fingers a device, so under four the first stage's pair is interleaved, and the pair takes two fingers a device at least. The compiler refuses a finger under 1.0 um, where the contacts no longer fit.
@@ -165,11 +169,11 @@ The sweep ran on the schematic of the sized ladder at all five corners (`sizing.
 
 PCE at ss_cold rises as the NMOS narrows, down to 3 um, for the reason given under "The NMOS". At the other corners, and most at ff_hot, the narrower NMOS cannot return the pumped node to its lower half within the half period, and PCE falls. The fault takes the least cut in finger count, two fingers of 2.5 um a device (W = 5 um, half the sized width), which gives 30.48 % at ff_hot on the schematic, 4.5 points under the row. The same sweep on the ladder before the auxiliary change gave 30.60 % for that cut (tree 9c3fdf0, `build/study/sizing_cut`).
 
-Both spec faults carry rows of the table for their own faulted ladder at 50 kOhm, written by `sh benches/settle.sh settle_aux3` on a patched copy (8.7 and 7.7 minutes on eight cores). In `signoff run signoff/rectifier.toml --only faults` of tree 54f8236 the faulted ladders, extracted, gave:
+Both spec faults carry rows of the table for their own faulted ladder at 50 kOhm, written by `sh benches/settle.sh settle_aux3` on a patched copy (8.7 and 7.7 minutes on eight cores). In the faults check of the clean-clone run of 87945f2 (six cores) both were caught, and the faulted ladders, extracted, gave:
 
 | fault | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|---|
 | pump_cap_tenth, VCR | 1.366 | 1.194 | 1.524 | 1.173 | 1.139 | vcr fails at every corner |
-| nmos_width_cut, PCE (%) | 44.12 | 44.44 | 40.60 | 49.37 | 30.54 | pce fails at ff_hot |
+| nmos_width_cut, PCE (%) | 44.11 | 44.44 | 40.60 | 49.37 | 30.54 | pce fails at ff_hot |
 
 The steady runs of the faults took 120 to 240 periods from their own rows. Without those rows pump_cap_tenth took about 380 periods from the tt row (finding T1).
