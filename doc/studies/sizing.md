@@ -117,11 +117,11 @@ Each attempt is one design change, run through `signoff sim` on its own R and C 
 |---|---|---|---|---|---|---|---|---|---|---|
 | before | as drawn (two-core CI run of 2251422) | 31.67 | 40.03 | 3.440 | 6.84 | 28.19 | 12.97 | 449.5 / 684.7 | 2.220 | 275 |
 | 1 | NMOS 8 to 4 fingers | 38.13 | 38.32 | 3.788 | 15.65 | 16.88 | 14.33 | 493.2 / 678.3 | 2.215 | not run |
-| 2 | and auxiliary PMOS 4 to 8 fingers | 39.43 | 38.44 | 3.892 | 15.13 | 17.54 | 15.70 | 508.8 / 677.7 | not run | not run |
+| 2 | and auxiliary PMOS 4 to 8 fingers | 39.43 | 38.44 | 3.892 | 15.13 | 17.54 | 15.70 | 508.8 / 677.7 | 2.180 | 283.8 |
 
 The pump droop a stage moved with the output only (123.3 and 169.6 mV at ss_cold and ff_hot in attempt 1, 127.2 and 169.4 mV in attempt 2), because the pumps did not change.
 
-Attempt 1 ran every bench of the product but start-up and leakage at all five corners (`signoff sim signoff/rectifier.toml steady model_aux idle --samples 0 -j 8`). Its worst figures were VCR 3.788 and PCE 38.13 % at ss_cold, ripple 14.3 mV and model_aux 16.88 % at ff_hot, and idle stress 2.215 V at ss_cold. Attempt 2 ran model_aux at ss_cold and ff_hot only, before its layout joined the table of settled values. The probes not taken, on the extraction of attempt 1:
+Attempt 1 ran every bench of the product but start-up and leakage at all five corners (`signoff sim signoff/rectifier.toml steady model_aux idle --samples 0 -j 8`). Its worst figures were VCR 3.788 and PCE 38.13 % at ss_cold, ripple 14.3 mV and model_aux 16.88 % at ff_hot, and idle stress 2.215 V at ss_cold. Attempt 2 ran model_aux at ss_cold and ff_hot first, before its layout joined the table of settled values, and its idle stress and start-up bias in the table are from the run of every bench below. The probes not taken, on the extraction of attempt 1:
 
 | probe | change | PCE ss_cold | PCE ff_hot | model_aux ss_cold | model_aux ff_hot |
 |---|---|---|---|---|---|
