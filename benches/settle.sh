@@ -18,6 +18,9 @@ table=benches/settled.txt
 runs="settle_aux3:ccdd_aux3:50k settle_aux3_idle:ccdd_aux3:none settle_aux3_heavy:ccdd_aux3:600
 settle_conv3:ccdd_conv3:50k settle_conv3_idle:ccdd_conv3:none settle_conv3_heavy:ccdd_conv3:600"
 
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
 # the benches named, each a settle bench named once, before anything runs
 every=$(echo $runs)
 benches=""
@@ -47,6 +50,8 @@ if [ -n "$again" ]; then
     esac
   done
   sh benches/settle_table.sh check "$table" "$every" "$again"
+  # the rows kept must type, before any run
+  sh benches/decks.sh "$scratch/kept" "$table"
   runs=${chosen# }
 fi
 
@@ -79,9 +84,8 @@ if [ -n "$failed" ]; then
 fi
 
 stamp="$(date -u +%Y-%m-%d) at commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- benches src designs || echo ' with changes')"
-rows=$(mktemp)
-scratch=$(mktemp -d)
-trap 'rm -rf "$rows" "$scratch" "$table.tmp"' EXIT
+rows=$scratch/rows.txt
+trap 'rm -rf "$scratch" "$table.tmp"' EXIT
 for run in $runs; do
   bench=${run%%:*}
   rest=${run#*:}

@@ -8,7 +8,8 @@
 # the rows of a cell and load that TABLE does not hold yet appended in the order of BENCHES, and a
 # header that dates the rows of each bench by the run they come from. STAMP is the date and commit
 # of the run. check reads TABLE as write would with AGAIN, before any run. Nothing is printed
-# unless every line reads.
+# unless every line reads. The volts of a row are read by benches/decks.sh, which settle.sh runs on
+# both the old table and the new one.
 set -eu
 
 fail() {
@@ -40,22 +41,11 @@ awk -v mode="$mode" -v table="$table" -v rows="$rows" -v stamp="$stamp" -v bench
     printf "settle_table.sh: %s: %s%s\n", file, (line ? "line " line ": " : ""), reason > "/dev/stderr"
     exit 1
   }
-  function number(text) {
-    return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
-  }
-  # a row of CELL LOAD PROCESS TEMP NET=VOLTS ...; sets group, corner and where
-  function read_row(file, line, text,   field, count, f, at, net) {
+  # the cell, load and corner of a row; benches/decks.sh reads the rest of it
+  function read_row(file, line, text,   field, count) {
     count = split(text, field, " ")
     if (count < 5)
       refuse(file, line, "expected CELL LOAD PROCESS TEMP NET=VOLTS ..., got \"" text "\"")
-    if (!number(field[4]))
-      refuse(file, line, "temperature \"" field[4] "\" is not a number")
-    for (f = 5; f <= count; f++) {
-      at = index(field[f], "=")
-      net = substr(field[f], 1, at - 1)
-      if (at < 2 || !number(substr(field[f], at + 1)))
-        refuse(file, line, "net \"" net "\": \"" field[f] "\" is not NET=VOLTS")
-    }
     group = field[1] " " field[2]
     corner = field[3] " " (field[4] + 0)
     where = field[1] " at " field[2] ", " field[3] " and " field[4] " C"

@@ -167,14 +167,26 @@ class Merge(unittest.TestCase):
                      runs=runs)
 
     def test_garbled_row(self):
+        self.refused(rows_of("ccdd_aux3", "none", "3.0")[:2] + ["ccdd_aux3 none ss 85"], "settle_aux3_idle",
+                     f'{self.rows}: line 3: expected CELL LOAD PROCESS TEMP NET=VOLTS ..., got "ccdd_aux3 none ss 85"')
+
+    def test_garbled_volts_refused_by_the_deck_typer(self):
+        # the merge keeps the row as it came, and benches/decks.sh, which settle.sh runs on the new
+        # table before it replaces the old one, refuses it
         rows = rows_of("ccdd_aux3", "none", "3.0")
-        cases = [("ccdd_aux3 none ss 85", 'line 3: expected CELL LOAD PROCESS TEMP NET=VOLTS ..., got "ccdd_aux3 none ss 85"'),
-                 ("ccdd_aux3 none ss 85 out:3.0", 'line 3: net "": "out:3.0" is not NET=VOLTS'),
-                 ("ccdd_aux3 none ss 85 out=3.0 n1=nan", 'line 3: net "n1": "n1=nan" is not NET=VOLTS'),
-                 ("ccdd_aux3 none ss hot out=3.0", 'line 3: temperature "hot" is not a number')]
+        at = next(k for k, row in enumerate(rows) if row.startswith("ccdd_aux3 none ss 85 "))
+        cases = [(rows[at].replace(" out=3.0", " out:3.0"), 'net "": "out:3.0" is not NET=VOLTS'),
+                 (rows[at].replace(" out=3.0", " out=3.0x"), 'net "out": "out=3.0x" is not NET=VOLTS')]
         for garbled, reason in cases:
             with self.subTest(row=garbled):
-                self.refused(rows[:2] + [garbled] + rows[3:], "settle_aux3_idle", f"{self.rows}: {reason}")
+                merged = self.merged(rows[:at] + [garbled] + rows[at + 1:], "settle_aux3_idle")
+                table = os.path.join(self.scratch.name, "merged.txt")
+                write_lines(table, merged)
+                out = subprocess.run(["sh", os.path.join(BENCHES, "decks.sh"), os.path.join(self.scratch.name, "decks"),
+                                      table], capture_output=True, text=True)
+                self.assertNotEqual(out.returncode, 0)
+                self.assertIn(reason, out.stderr)
+                self.assertFalse(os.path.exists(os.path.join(self.scratch.name, "decks")))
 
     def test_row_of_a_bench_not_run(self):
         self.refused(rows_of("ccdd_aux3", "none", "3.0") + rows_of("ccdd_conv3", "none", "2.4"), "settle_aux3_idle",
@@ -295,6 +307,18 @@ class Script(unittest.TestCase):
                 self.assertEqual(self.calls_made(), [])
                 self.assertFalse(os.path.exists(os.path.join(self.tree, "build")))
                 self.assertUntouched(before)
+
+    def test_kept_row_garbled(self):
+        # a row that the run would keep must type before anything runs
+        lines = read_lines(self.table)
+        at = next(k for k, line in enumerate(lines) if line.startswith("ccdd_conv3 50k tt 27 "))
+        lines[at] = lines[at].replace(" out=", " out:", 1)
+        write_lines(self.table, lines)
+        out, before = self.settle("settle_aux3")
+        self.assertNotEqual(out.returncode, 0)
+        self.assertIn(f'line {at + 1}: net "": "out:', out.stderr)
+        self.assertEqual(self.calls_made(), [])
+        self.assertUntouched(before)
 
     def test_no_argument(self):
         # runs that give the fixture values again write the fixture table but for its stamp
