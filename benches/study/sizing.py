@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -227,17 +226,6 @@ def prepare(study, name):
             text = edit(handle.read())
         with open(netlist, "w") as handle:
             handle.write(text)
-    with open(os.path.join(ROOT, CONFIG)) as handle:
-        config = handle.read()
-    config, count = re.subn(r'^schematic = .*$', f'schematic = "{built}/netlists/{{cell}}.spice"',
-                            config, flags=re.M)
-    if count != 1:
-        raise Refused(f"{CONFIG}: key library.schematic: found {count} times, one expected")
-    config, count = re.subn(r'^layout = .*$', f'layout = "{built}/gds/{{cell}}.gds"', config, flags=re.M)
-    if count != 1:
-        raise Refused(f"{CONFIG}: key library.layout: found {count} times, one expected")
-    with open(os.path.join(folder, "rectifier.toml"), "w") as handle:
-        handle.write(config)
     return folder
 
 
@@ -246,7 +234,7 @@ def run(folder, bench, corner, extracted=False):
     log = out + ".txt"
     netlist = [] if extracted else ["--schematic"]
     with open(log, "w") as handle:
-        subprocess.run(["signoff", "sim", os.path.join(folder, "rectifier.toml"), bench,
+        subprocess.run(["signoff", "sim", CONFIG, bench, "-D", f"built={os.path.join(folder, 'build')}",
                         "--corner", corner, "--samples", "0", "-j", "1", "--out", out] + netlist,
                        cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     values = {}

@@ -6,7 +6,7 @@ The chosen sizes are four NMOS fingers of 2.5 um a device (W = 10 um, from 20 um
 
 ## Method
 
-`benches/study/sizing.py` holds a table of points. Each point is a description of the project with a few keys changed (`designs/ccdd_aux3.toml` or `designs/ccdd_conv3.toml`), and optionally a netlist edit that the compiler cannot draw (cap_mim_m3_2 stacked over each pump or split unit, the stage-2 NMOS sources crossed, a resistor from out to gnd). The script builds the point with `hue-ladder build` into its own folder, writes a copy of `signoff/rectifier.toml` whose layout and schematic paths name that folder, and runs the project's benches through `signoff sim` at the asked corners, one thread a run, on the schematic or (`--extracted`) on the R and C extraction of the point's layout. Every run starts from the committed table of settled values and runs in blocks until it has settled, up to 600 periods. The figures are read from the run's log and post script and written to `results.txt` in the study folder, with the tree and the command. A run that voids gives no figure.
+`benches/study/sizing.py` holds a table of points. Each point is a description of the project with a few keys changed (`designs/ccdd_aux3.toml` or `designs/ccdd_conv3.toml`), and optionally a netlist edit that the compiler cannot draw (cap_mim_m3_2 stacked over each pump or split unit, the stage-2 NMOS sources crossed, a resistor from out to gnd). The script builds the point with `hue-ladder build` into its own folder, and runs the project's benches through `signoff sim signoff/rectifier.toml -D built=FOLDER`, the entry of `[vars]` that the configuration's layout and schematic paths take, at the asked corners, one thread a run, on the schematic or (`--extracted`) on the R and C extraction of the point's layout. Every run starts from the committed table of settled values and runs in blocks until it has settled, up to 600 periods. The figures are read from the run's log and post script and written to `results.txt` in the study folder, with the tree and the command. A run that voids gives no figure.
 
     python3 benches/study/sizing.py --points base,nmos_4 --benches model_aux --corners tt,ss_cold,ff_hot --jobs 8
     python3 benches/study/sizing.py --points sized_a8 --benches model_aux --corners ss_cold,ff_hot --extracted --jobs 6 --out build/study/sizing_rc
