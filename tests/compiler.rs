@@ -616,7 +616,7 @@ fn split_sizes_come_from_the_description() {
         .replace("fingers = 8\ndummies = 1\nbody = \"nwa\"", "fingers = 6\ndummies = 1\nbody = \"nwa\"")
         .replace("fingers = 1\nwell = \"nwa\"", "fingers = 2\nwell = \"nwa\"")
         .replace("units = 3\ncolumns = 3", "units = 4\ncolumns = 4")
-        .replace("sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 1.0", "sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 0.5");
+        .replace("sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 0.35", "sources = [\"vla\", \"vlb\"]\ndevice = \"sky130_fd_pr__pfet_01v8_lvt\"\nl_um = 0.5");
     assert_ne!(changed, text);
     let d = design::parse(Path::new("sized.toml"), &changed).expect("a legal sizing");
     let spice = d.netlist().to_spice();
@@ -625,7 +625,7 @@ fn split_sizes_come_from_the_description() {
     assert!(mos_line(&spice, "pa1").ends_with("W=15 L=1 nf=6 ad=2.1 as=2.1 pd=16.68 ps=16.68"), "{spice}");
     assert!(mos_line(&spice, "sa1").ends_with("W=5 L=1 nf=2 ad=0.7 as=1.45 pd=5.56 ps=11.16"), "{spice}");
     assert!(mos_line(&spice, "sa2").ends_with("W=5 L=1 nf=2 ad=0.7 as=0.7 pd=5.56 ps=5.56"), "{spice}");
-    assert!(mos_line(&spice, "sd1").contains(" W=2.5 L=0.5 nf=1 "), "{spice}");
+    assert!(mos_line(&spice, "sd1").contains(" W=20 L=0.5 nf=8 "), "{spice}");
     assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1a")).count(), 4);
     assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1b")).count(), 4);
     let cell = d.layout();

@@ -93,6 +93,60 @@ def sink(ohms):
     return edit
 
 
+def half_caps(halves, units):
+    """Units of cap_mim_m3_1 (30 x 30 um) from each named split half to gnd, in the ladder's top."""
+    def edit(text):
+        marker = "\n.ends ccdd_aux3\n"
+        if marker not in text:
+            raise Refused("half_caps: no .ends of ccdd_aux3")
+        lines = [f"Xg_{half}_{unit} {half} gnd sky130_fd_pr__cap_mim_m3_1 W=30 L=30"
+                 for half in halves for unit in range(1, units + 1)]
+        return text.replace(marker, "\n" + "\n".join(lines) + marker, 1)
+    return edit
+
+def equalizer(pairs, ohms, cell="ccdd_aux3"):
+    """A resistor across each named pair of nets of a cell, the study's stand-in for a DC path
+    between two nets that swing in antiphase."""
+    def edit(text):
+        marker = f"\n.ends {cell}\n"
+        if marker not in text:
+            raise Refused(f"equalizer: no .ends of {cell}")
+        lines = [f"Req_{one}_{other} {one} {other} {ohms}" for one, other in pairs]
+        return text.replace(marker, "\n" + "\n".join(lines) + marker, 1)
+    return edit
+
+def pmos_equalizer(gate, w, l, fingers=1):
+    """A long PMOS from a to b of stage 2, gate on the named net, in an n-well of its own that a
+    selector pair holds at the higher of a and b: a path between the pumped nodes that conducts
+    when their means part, as in the latch."""
+    def edit(text):
+        marker = "\n.ends ccdd_aux3_upper\n"
+        if marker not in text:
+            raise Refused("pmos_equalizer: no .ends of ccdd_aux3_upper")
+        model = "sky130_fd_pr__pfet_01v8_lvt"
+        lines = [f"Xme b {gate} a nwe {model} W={w} L={l} nf={fingers}",
+                 f"Xse1 nwe b a nwe {model} W=2.5 L=1 nf=1",
+                 f"Xse2 nwe a b nwe {model} W=2.5 L=1 nf=1"]
+        return text.replace(marker, "\n" + "\n".join(lines) + marker, 1)
+    return edit
+
+def stage_clamp(w, l, stack=2):
+    """A stack of diode-connected PMOS from each upper half of stage 2 down to the lower half on
+    the same drive line (vha to vla, vhb to vlb), in the half's own n-well: a clamp whose knee
+    of a few thresholds follows the corner as the stage's latch does."""
+    def edit(text):
+        marker = "\n.ends ccdd_aux3_upper\n"
+        if marker not in text:
+            raise Refused("stage_clamp: no .ends of ccdd_aux3_upper")
+        model = "sky130_fd_pr__pfet_01v8_lvt"
+        lines = []
+        for half in ("a", "b"):
+            nodes = [f"vh{half}"] + [f"k{half}{k}" for k in range(1, stack)] + [f"vl{half}"]
+            for k in range(stack):
+                lines.append(f"Xk{half}{k + 1} {nodes[k + 1]} {nodes[k + 1]} {nodes[k]} nw{half} {model} W={w} L={l} nf=1")
+        return text.replace(marker, "\n" + "\n".join(lines) + marker, 1)
+    return edit
+
 # one design change a point, against the product as drawn, with the netlist edits of the point
 POINTS = {
     "base": (AUX, {}, ()),
@@ -194,6 +248,87 @@ def edit_toml(text, path, edits):
             raise Refused(f"{path}: key {dotted}: not found")
     return "\n".join(lines) + "\n"
 
+
+# second sizing unit, start-up bias: the selector pairs of the deep n-wells (stages 2 and 3) and of
+# the split halves' n-wells (stages 1 and 2), one change a point
+DNW_STAGES = ("upper", "last")
+POINTS["dnw_l0_35"] = (AUX, each(DNW_STAGES, "dnwell.l_um", 0.35), ())
+POINTS["dnw_l0_5"] = (AUX, each(DNW_STAGES, "dnwell.l_um", 0.5), ())
+POINTS["dnw_f2"] = (AUX, each(DNW_STAGES, "dnwell.fingers", 2), ())
+POINTS["dnw_f4"] = (AUX, each(DNW_STAGES, "dnwell.fingers", 4), ())
+POINTS["dnw_l0_35_f2"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35), **each(DNW_STAGES, "dnwell.fingers", 2)}, ())
+POINTS["dnw_l0_35_f4"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35), **each(DNW_STAGES, "dnwell.fingers", 4)}, ())
+for fingers in (8, 16, 24):
+    POINTS[f"dnw_l0_35_f{fingers}"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35),
+                                             **each(DNW_STAGES, "dnwell.fingers", fingers)}, ())
+for fingers in (16, 24):
+    POINTS[f"dnw_l0_5_f{fingers}"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.5),
+                                            **each(DNW_STAGES, "dnwell.fingers", fingers)}, ())
+# the two deep n-wells apart: stage 2's on the first stage's halves, stage 3's on stage 2's
+POINTS["dnw_upper16_last4"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35), "upper.dnwell.fingers": 16,
+                                     "last.dnwell.fingers": 4}, ())
+POINTS["dnw_upper4_last16"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35), "upper.dnwell.fingers": 4,
+                                     "last.dnwell.fingers": 16}, ())
+POINTS["sel_l0_35"] = (AUX, each(AUX_SPLIT, "selector.l_um", 0.35), ())
+POINTS["all_sel_l0_35"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35), **each(AUX_SPLIT, "selector.l_um", 0.35)}, ())
+# second sizing unit, idle latch: capacitance from split halves to gnd, which cuts the swing of a
+# half against its pumped node and so gives the stage-2 devices back part of the drive swing
+for units in (1, 3, 6):
+    POINTS[f"hcap1_u{units}"] = (AUX, {}, (half_caps(("h1a", "h1b"), units),))
+    POINTS[f"hcap2_u{units}"] = (AUX, {}, (half_caps(("h2a", "h2b"), units),))
+    POINTS[f"hcap12_u{units}"] = (AUX, {}, (half_caps(("h1a", "h1b", "h2a", "h2b"), units),))
+for ohms in ("1meg", "10meg"):
+    POINTS[f"eq_h1_{ohms}"] = (AUX, {}, (equalizer((("h1a", "h1b"),), ohms),))
+    POINTS[f"eq_h12_{ohms}"] = (AUX, {}, (equalizer((("h1a", "h1b"), ("h2a", "h2b")), ohms),))
+    POINTS[f"eq_ab_{ohms}"] = (AUX, {}, (equalizer((("a", "b"),), ohms, "ccdd_aux3_upper"),))
+# ground capacitance on the halves with a release path across the stage-2 pumped nodes
+for units in (3, 6):
+    for ohms in ("1meg", "3meg"):
+        POINTS[f"hcap12_u{units}_eq_ab_{ohms}"] = (AUX, {}, (
+            half_caps(("h1a", "h1b", "h2a", "h2b"), units),
+            equalizer((("a", "b"),), ohms, "ccdd_aux3_upper")))
+for gate in ("dnw", "vla"):
+    for l in (5, 20):
+        POINTS[f"hcap12_u3_pe_{gate}_l{l}"] = (AUX, {}, (
+            half_caps(("h1a", "h1b", "h2a", "h2b"), 3), pmos_equalizer(gate, 0.42, l)))
+for ohms in ("100k", "300k"):
+    POINTS[f"eq_ab_{ohms}"] = (AUX, {}, (equalizer((("a", "b"),), ohms, "ccdd_aux3_upper"),))
+for l in (2, 5):
+    POINTS[f"pe_dnw_l{l}"] = (AUX, {}, (pmos_equalizer("dnw", 0.42, l),))
+for w, l in ((1, 1), (0.42, 4)):
+    tag = f"w{w}_l{l}".replace(".", "_")
+    POINTS[f"clamp_{tag}"] = (AUX, {}, (stage_clamp(w, l),))
+    POINTS[f"clamp_{tag}_eq_ab_1meg"] = (AUX, {}, (stage_clamp(w, l),
+                                                   equalizer((("a", "b"),), "1meg", "ccdd_aux3_upper")))
+POINTS["hcap2_u3_eq_ab_1meg"] = (AUX, {}, (half_caps(("h2a", "h2b"), 3),
+                                           equalizer((("a", "b"),), "1meg", "ccdd_aux3_upper")))
+# split units of one stage only, which the compiler refuses to draw (the split stages of a ladder
+# share their width), so the units past the kept ones are taken out of the netlist: a half that
+# swings less gives the stage-2 switches more drive
+def keep_split_units(stage, keep):
+    def edit(text):
+        cell = f"ccdd_aux3_{stage}"
+        out, inside, dropped = [], None, 0
+        for line in text.splitlines():
+            header = re.match(r"\.subckt\s+(\S+)", line)
+            if header:
+                inside = header.group(1)
+            elif line.startswith(".ends"):
+                inside = None
+            match = re.match(r"Xs1[ab](\d+)\s", line)
+            if inside == cell and match and int(match.group(1)) > keep:
+                dropped += 1
+                continue
+            out.append(line)
+        if dropped == 0:
+            raise Refused(f"keep_split_units: no split unit past {keep} in {cell}")
+        return "\n".join(out) + "\n"
+    return edit
+
+
+for stage in ("first", "upper"):
+    for units in (1, 2):
+        POINTS[f"split_{stage}{units}"] = (AUX, {}, (keep_split_units(stage, units),))
 
 def figures(text):
     """The key = value lines of a run log, as floats."""
