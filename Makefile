@@ -30,6 +30,7 @@ test: all
 	$(PYTHON) -m unittest tests/test_netlist_edit.py
 	$(PYTHON) -m unittest tests/test_drive_drop.py
 	$(PYTHON) -m unittest tests/test_sizing_study.py
+	$(PYTHON) -m unittest tests/test_latch_study.py
 	sh benches/decks.sh build/decks
 	for deck in build/decks/*.sp; do cmp $$deck benches/$$(basename $$deck) || exit 1; done
 	$(PYTHON) benches/study/topology_cells.py | cmp - benches/study/topology_cells.spice

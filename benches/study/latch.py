@@ -38,7 +38,12 @@ INST = "xdut"
 class Trace:
     def __init__(self, path):
         self.path = path
-        self.data = {name.lower(): values for name, values in read_raw(path).items()}
+        try:
+            vectors = read_raw(path)
+        except ValueError as error:
+            # read_raw lets a count or a value that does not parse through as a ValueError
+            raise Refused(f"{path}: garbled: {error}")
+        self.data = {name.lower(): values for name, values in vectors.items()}
         if "time" not in self.data:
             raise Refused(f"{path}: no time vector")
         self.time = self.data["time"]
@@ -57,7 +62,14 @@ class Trace:
         raise Refused(f"{self.path}: no vector {names[0]}")
 
     def periods(self):
-        return int(round(self.time[-1] / PERIOD))
+        total = int(round(self.time[-1] / PERIOD))
+        if total < 1:
+            raise Refused(f"{self.path}: shorter than one period")
+        return total
+
+    def ends_before(self, ns):
+        # a run stopped at the asked time can end a rounding error short of it
+        return ns > 1e9 * self.time[-1] + 1e-6
 
     def window(self, first, last):
         mask = (self.time >= first * PERIOD) & (self.time <= last * PERIOD)
@@ -124,6 +136,8 @@ def wells(trace, until_ns):
     mask = trace.time <= until_ns * 1e-9
     if mask.sum() < 2:
         raise Refused(f"{trace.path}: no points in the first {until_ns} ns")
+    if trace.ends_before(until_ns):
+        raise Refused(f"{trace.path}: the run ends before {until_ns} ns")
     time = trace.time[mask]
     rows = [["junction", "worst forward bias (mV)", "at (ns)"]]
     for label, anode, cathode in pairs:
@@ -134,14 +148,8 @@ def wells(trace, until_ns):
     return rows
 
 
-def rerun(folder, periods, unload):
-    """A copy of the run's deck whose control block keeps the row choice and runs a fixed length."""
-    deck = os.path.join(folder, "run.sp")
-    try:
-        with open(deck) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise Refused(f"{deck}: cannot read: {error.strerror}")
+def study_deck(lines, deck, periods, unload):
+    """The run's deck with a control block that keeps the row choice and runs a fixed length."""
     out = []
     inside = False
     cut = False
@@ -166,15 +174,31 @@ def rerun(folder, periods, unload):
         raise Refused(f"{deck}: no line 'let tper' in its control block")
     if unload and loads != 1:
         raise Refused(f"{deck}: {loads} load lines 'rl out 0', one expected")
+    return "\n".join(out) + "\n"
+
+
+def rerun(folder, periods, unload):
+    deck = os.path.join(folder, "run.sp")
+    try:
+        with open(deck) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise Refused(f"{deck}: cannot read: {error.strerror}")
+    text = study_deck(lines, deck, periods, unload)
     study = os.path.join(folder, "study.sp")
     with open(study, "w") as handle:
-        handle.write("\n".join(out) + "\n")
+        handle.write(text)
+
+    # ngspice can exit 0 without writing the raw file, so that of an earlier rerun goes first
+    raw = os.path.join(folder, "study.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
     with open(os.path.join(folder, "study.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
-    if status != 0 or not os.path.exists(os.path.join(folder, "study.raw")):
+    if status != 0 or not os.path.exists(raw):
         raise Refused(f"{study}: ngspice exited with {status}; see study.log")
-    print(os.path.join(folder, "study.raw"))
+    print(raw)
 
 
 def start(trace, until_ns):
@@ -182,7 +206,7 @@ def start(trace, until_ns):
     rows = [["t (ns)"] + list(nets) + ["h1b - x2.dnw", "h1a - x2.dnw"]]
     for step in range(0, int(until_ns) + 1, 2):
         when = step * 1e-9
-        if when > trace.time[-1]:
+        if trace.ends_before(step):
             raise Refused(f"{trace.path}: the run ends before {step} ns")
         values = {net: float(np.interp(when, trace.time, trace.v(net))) for net in nets}
         rows.append([f"{step}"] + [f"{values[net]:.3f}" for net in nets]
