@@ -27,6 +27,36 @@ x2 inp inn h1a h1b h2a h2b gnd ccdd_aux3_upper
 .ends ccdd_aux3
 """
 
+SPLIT = """.subckt ccdd_aux3_first inp inn vha vhb gnd
+Xs1a1 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1a2 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1a3 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1b1 vha inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1b2 vha inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1b3 vha inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+.ends ccdd_aux3_first
+.subckt ccdd_aux3_upper inp inn vla vlb vha vhb gnd
+Xs1a1 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1a2 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1a3 vhb inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1b1 vha inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1b2 vha inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xs1b3 vha inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+.ends ccdd_aux3_upper
+"""
+
+
+def cell(text, name):
+    """The lines of one subcircuit between its header and its .ends."""
+    lines = text.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    return lines[first + 1:lines.index(f".ends {name}", first)]
+
+
+def added(before, after, name):
+    lines = cell(before, name)
+    return [line for line in cell(after, name) if line not in lines]
+
 
 class Description(unittest.TestCase):
     def test_a_key_is_set_in_its_own_table_only(self):
@@ -76,6 +106,76 @@ class NetlistEdits(unittest.TestCase):
     def test_a_sink_without_the_ladder_is_refused(self):
         with self.assertRaises(sizing.Refused):
             sizing.sink("1meg")(".subckt other a\n.ends other\n")
+
+    def test_half_caps_land_in_the_ladder(self):
+        text = sizing.half_caps(("h1a", "h2b"), 3)(NETLIST)
+        lines = added(NETLIST, text, "ccdd_aux3")
+        self.assertEqual(len(lines), 6)
+        self.assertIn("Xg_h1a_1 h1a gnd sky130_fd_pr__cap_mim_m3_1 W=30 L=30", lines)
+        self.assertIn("Xg_h2b_3 h2b gnd sky130_fd_pr__cap_mim_m3_1 W=30 L=30", lines)
+        self.assertEqual(cell(text, "ccdd_aux3_upper"), cell(NETLIST, "ccdd_aux3_upper"))
+
+    def test_half_caps_without_the_ladder_are_refused(self):
+        with self.assertRaisesRegex(sizing.Refused, "half_caps: no .ends of ccdd_aux3"):
+            sizing.half_caps(("h1a",), 1)(NETLIST.split(".subckt ccdd_aux3 ")[0])
+
+    def test_an_equalizer_lands_in_its_cell(self):
+        text = sizing.equalizer((("h1a", "h1b"), ("h2a", "h2b")), "1meg")(NETLIST)
+        self.assertEqual(added(NETLIST, text, "ccdd_aux3"), ["Req_h1a_h1b h1a h1b 1meg", "Req_h2a_h2b h2a h2b 1meg"])
+        text = sizing.equalizer((("a", "b"),), "100k", "ccdd_aux3_upper")(NETLIST)
+        self.assertEqual(added(NETLIST, text, "ccdd_aux3_upper"), ["Req_a_b a b 100k"])
+        self.assertEqual(cell(text, "ccdd_aux3"), cell(NETLIST, "ccdd_aux3"))
+
+    def test_an_equalizer_without_its_cell_is_refused(self):
+        with self.assertRaisesRegex(sizing.Refused, "equalizer: no .ends of ccdd_aux3_last"):
+            sizing.equalizer((("a", "b"),), "1meg", "ccdd_aux3_last")(NETLIST)
+
+    def test_the_pmos_equalizer_lands_in_stage_two(self):
+        text = sizing.pmos_equalizer("dnw", 0.42, 5)(NETLIST)
+        self.assertEqual(added(NETLIST, text, "ccdd_aux3_upper"), [
+            "Xme b dnw a nwe sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 nf=1",
+            "Xse1 nwe b a nwe sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1",
+            "Xse2 nwe a b nwe sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1"])
+        self.assertEqual(cell(text, "ccdd_aux3"), cell(NETLIST, "ccdd_aux3"))
+
+    def test_a_pmos_equalizer_without_stage_two_is_refused(self):
+        with self.assertRaisesRegex(sizing.Refused, "pmos_equalizer: no .ends of ccdd_aux3_upper"):
+            sizing.pmos_equalizer("dnw", 0.42, 5)(NETLIST.replace("ccdd_aux3_upper", "ccdd_aux3_last"))
+
+    def test_the_clamp_stacks_from_each_upper_half_to_its_lower_half(self):
+        text = sizing.stage_clamp(0.42, 4, stack=3)(NETLIST)
+        model = "sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1"
+        self.assertEqual(added(NETLIST, text, "ccdd_aux3_upper"), [
+            f"Xka1 ka1 ka1 vha nwa {model}", f"Xka2 ka2 ka2 ka1 nwa {model}", f"Xka3 vla vla ka2 nwa {model}",
+            f"Xkb1 kb1 kb1 vhb nwb {model}", f"Xkb2 kb2 kb2 kb1 nwb {model}", f"Xkb3 vlb vlb kb2 nwb {model}"])
+        self.assertEqual(len(added(NETLIST, sizing.stage_clamp(1, 1)(NETLIST), "ccdd_aux3_upper")), 4)
+
+    def test_a_clamp_without_stage_two_is_refused(self):
+        with self.assertRaisesRegex(sizing.Refused, "stage_clamp: no .ends of ccdd_aux3_upper"):
+            sizing.stage_clamp(1, 1)(NETLIST.replace("ccdd_aux3_upper", "ccdd_aux3_last"))
+
+    def test_split_units_past_the_kept_ones_go_from_one_stage(self):
+        text = sizing.keep_split_units("upper", 1)(SPLIT)
+        self.assertEqual([line.split()[0] for line in cell(text, "ccdd_aux3_upper")], ["Xs1a1", "Xs1b1"])
+        self.assertEqual(cell(text, "ccdd_aux3_first"), cell(SPLIT, "ccdd_aux3_first"))
+        text = sizing.keep_split_units("first", 2)(SPLIT)
+        self.assertEqual(len(cell(text, "ccdd_aux3_first")), 4)
+        self.assertEqual(cell(text, "ccdd_aux3_upper"), cell(SPLIT, "ccdd_aux3_upper"))
+
+    def test_keeping_every_split_unit_is_refused(self):
+        with self.assertRaisesRegex(sizing.Refused, "no split unit past 3 in ccdd_aux3_upper"):
+            sizing.keep_split_units("upper", 3)(SPLIT)
+        with self.assertRaisesRegex(sizing.Refused, "no split unit past 1 in ccdd_aux3_last"):
+            sizing.keep_split_units("last", 1)(SPLIT)
+
+
+class Extracted(unittest.TestCase):
+    def test_points_with_netlist_edits_are_refused(self):
+        with self.assertRaisesRegex(sizing.Refused, "netlist edits of clamp_w1_l1, split_upper1 would not"):
+            sizing.check_extracted(["sized_a8", "clamp_w1_l1", "split_upper1"])
+
+    def test_points_of_the_description_alone_pass(self):
+        sizing.check_extracted(["sized_a8", "dnw_l0_35_f8"])
 
 
 class Figures(unittest.TestCase):

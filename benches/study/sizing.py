@@ -330,6 +330,14 @@ for stage in ("first", "upper"):
     for units in (1, 2):
         POINTS[f"split_{stage}{units}"] = (AUX, {}, (keep_split_units(stage, units),))
 
+
+def check_extracted(names):
+    # an extracted run reads the point's layout, which the netlist edits never reach
+    edited = [name for name in names if POINTS[name][2]]
+    if edited:
+        raise Refused(f"--extracted: the netlist edits of {', '.join(edited)} would not reach the layout")
+
+
 def figures(text):
     """The key = value lines of a run log, as floats."""
     values = {}
@@ -401,6 +409,11 @@ def main():
     for name in names:
         if name not in POINTS:
             sys.exit(f"sizing.py: point {name}: not in the table of points")
+    if args.extracted:
+        try:
+            check_extracted(names)
+        except Refused as error:
+            sys.exit(f"sizing.py: {error}")
     folders = {}
     for name in names:
         try:
