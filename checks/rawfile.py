@@ -26,10 +26,15 @@ def read_raw(path):
         key, _, value = line.partition(":")
         if key == "Flags" and "real" not in value:
             raise Refused(f"{path}: only real data can be read, not '{value.strip()}'")
-        elif key == "No. Variables":
-            count = int(value)
-        elif key == "No. Points":
-            points = int(value)
+        elif key in ("No. Variables", "No. Points"):
+            try:
+                number = int(value)
+            except ValueError:
+                raise Refused(f"{path}: {key}: not a whole number: '{value.strip()}'")
+            if key == "No. Variables":
+                count = number
+            else:
+                points = number
         elif key == "Variables":
             for _ in range(count or 0):
                 end = data.find(b"\n", offset)
@@ -53,7 +58,10 @@ def read_raw(path):
         # each point starts with its index
         if len(words) < points * (count + 1):
             raise Refused(f"{path}: {len(words)} words of data, {points * (count + 1)} expected")
-        table = np.array(words[: points * (count + 1)], dtype=float).reshape(points, count + 1)[:, 1:]
+        try:
+            table = np.array(words[: points * (count + 1)], dtype=float).reshape(points, count + 1)[:, 1:]
+        except ValueError:
+            raise Refused(f"{path}: a value of the data is not a number")
     if not np.all(np.isfinite(table)):
         raise Refused(f"{path}: the data holds values that are not finite")
     return {name: table[:, k] for k, name in enumerate(names)}

@@ -413,6 +413,9 @@ class AuxLadder(StressRun):
         with open(os.path.join(self.folder, "short.raw"), "wb") as handle:
             handle.write(data[:-8])
         self.assertRefused("short.raw", "bytes of data", raw="short.raw")
+        with open(os.path.join(self.folder, "count.raw"), "wb") as handle:
+            handle.write(data.replace(b"No. Points: ", b"No. Points: x", 1))
+        self.assertRefused("count.raw", "No. Points: not a whole number", raw="count.raw")
 
     def test_stage_count_against_netlist(self):
         for stages in (2, 4):

@@ -88,8 +88,8 @@ class Reading(ScratchFolder):
             "no file": (None, "cannot read"),
             "no data": (head, "no raw header"),
             "short data": (head + "Values:\n" + values[: len(values) // 2], "words of data"),
-            "garbled value": (good.replace("\t2.9\n", "\t2.9x\n", 1), "garbled"),
-            "garbled count": (good.replace("No. Points: 33", "No. Points: 3e"), "garbled"),
+            "garbled value": (good.replace("\t2.9\n", "\t2.9x\n", 1), "not a number"),
+            "garbled count": (good.replace("No. Points: 33", "No. Points: 3e"), "No. Points: not a whole number"),
             "no time": (good.replace("\ttime\ttime", "\tt\ttime"), "no time vector"),
         }
         for name, (text, message) in cases.items():

@@ -38,12 +38,7 @@ INST = "xdut"
 class Trace:
     def __init__(self, path):
         self.path = path
-        try:
-            vectors = read_raw(path)
-        except ValueError as error:
-            # read_raw lets a count or a value that does not parse through as a ValueError
-            raise Refused(f"{path}: garbled: {error}")
-        self.data = {name.lower(): values for name, values in vectors.items()}
+        self.data = {name.lower(): values for name, values in read_raw(path).items()}
         if "time" not in self.data:
             raise Refused(f"{path}: no time vector")
         self.time = self.data["time"]
