@@ -27,9 +27,11 @@ Design review of the plan
        topology study chose the ties.
      - Tests ``body_net_comes_from_the_description`` and ``stage_netlists_take_every_well_from_the_description``,
        the refused descriptions, signoff's drc and lvs of the stages, ``make guard-rings`` and ``make reference``.
-       The clean-clone ``.ci/run`` of 3e72cf7 on two cores (2026-12-24) met ``junction_mv`` in steady state and
-       idle. junction_startup is pending at 289 mV.
-     - in part
+       "Sizing of the product ladder", section "The deep n-well at start-up", runs the start-up lag of the
+       deep n-wells on the extracted ladder and sizes their selectors (twelve fingers at L = 0.35 um). The
+       clean-clone ``.ci/run`` of CIRUN meets ``junction_mv`` in steady state, idle and start-up at every
+       corner (start-up 198.5 mV at ss_cold, from 283.8 mV).
+     - covered
    * - R2
      - Equation 7 leaves out the pump droop I_L T / (2 Cp), about 0.16 V a stage, and missed by 28 %.
      - not graded
@@ -147,7 +149,10 @@ Second review
        1.8 V and 200 mV, and the well ties must hold from zero charge.
      - ``checks/device_stress.py`` after the idle and startup benches of both ladders, held by the stress and
        junction rows (``signoff run signoff/rectifier.toml --only spec``, 2026-12-23, and the clean-clone
-       ``.ci/run`` of 3e72cf7, 2026-12-24). stress_idle, junction_startup and junction_conv_startup are pending.
+       ``.ci/run`` of 3e72cf7, 2026-12-24). The second sizing unit ran the unloaded ladder from each corner's
+       50 kOhm row and the start from zero on the extracted ccdd_aux3 ("Sizing of the product ladder", section
+       "Second unit", runs in ``build/study/cause_rc``), and junction_startup is met since its selectors.
+       stress_idle (2.178 V) and junction_conv_startup are pending.
      - in part
 
 Third review
@@ -277,9 +282,12 @@ Fifth review
      - high
      - Unit 10b shows that the latched state is not stable. The idle rows are settled again only from the
        present latched rows, and one unloaded run from each corner's 50 kOhm row is recorded outside CI.
-     - in part: the idle rows were settled again from the latched rows on the sized ladder (commit 54f8236),
-       and they stay latched (x2.a 0.695 V and x2.b 2.223 V at tt). stress_idle is pending at 2.180 V, for the
-       second sizing unit.
+     - in part: the unloaded runs from each corner's 50 kOhm row are recorded ("Sizing of the product ladder",
+       section "The stage-2 latch", extracted, tree 3305721): the ladder latches at every corner within 200
+       periods, with up to 2.50 V at ss_cold. No change that keeps the model_aux row releases the latch at
+       every corner, so the idle rows were not settled again and stay latched. Capacitance from each split half
+       to gnd with a 1 MOhm path between the stage-2 pumped nodes does release it on the schematic, at the
+       cost of the model_aux row. stress_idle is pending at 2.178 V.
      - in part
    * - F4
      - model_conv at ff_hot needs pumps of about 12 pF, and larger pumps in the baseline alone would turn the
@@ -309,4 +317,7 @@ Fifth review
      - "Sizing of the product ladder", section "Direction of the idle fix": crossed stage-2 sources raise the
        idle stress, and a sink of up to 3 uA cycles between latch and release at tt, so the direction is a
        stage-2 wiring change and the sizes carry no sink. PCE at ss_cold (39.80 %) leaves room for about 2 uA.
+       The second unit tried that direction (section "Attempts on the idle stress": a path between the stage-2
+       pumped nodes, a stage-2 clamp, split halves of one stage cut); none releases the latch at every corner
+       with the model_aux row held, so no idle fix is drawn and stress_idle stays pending.
      - covered

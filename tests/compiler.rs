@@ -625,7 +625,7 @@ fn split_sizes_come_from_the_description() {
     assert!(mos_line(&spice, "pa1").ends_with("W=15 L=1 nf=6 ad=2.1 as=2.1 pd=16.68 ps=16.68"), "{spice}");
     assert!(mos_line(&spice, "sa1").ends_with("W=5 L=1 nf=2 ad=0.7 as=1.45 pd=5.56 ps=11.16"), "{spice}");
     assert!(mos_line(&spice, "sa2").ends_with("W=5 L=1 nf=2 ad=0.7 as=0.7 pd=5.56 ps=5.56"), "{spice}");
-    assert!(mos_line(&spice, "sd1").contains(" W=20 L=0.5 nf=8 "), "{spice}");
+    assert!(mos_line(&spice, "sd1").contains(" W=30 L=0.5 nf=12 "), "{spice}");
     assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1a")).count(), 4);
     assert_eq!(spice.lines().filter(|l| l.starts_with("Xs1b")).count(), 4);
     let cell = d.layout();

@@ -258,7 +258,7 @@ POINTS["dnw_f2"] = (AUX, each(DNW_STAGES, "dnwell.fingers", 2), ())
 POINTS["dnw_f4"] = (AUX, each(DNW_STAGES, "dnwell.fingers", 4), ())
 POINTS["dnw_l0_35_f2"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35), **each(DNW_STAGES, "dnwell.fingers", 2)}, ())
 POINTS["dnw_l0_35_f4"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35), **each(DNW_STAGES, "dnwell.fingers", 4)}, ())
-for fingers in (8, 16, 24):
+for fingers in (8, 10, 12, 16, 24):
     POINTS[f"dnw_l0_35_f{fingers}"] = (AUX, {**each(DNW_STAGES, "dnwell.l_um", 0.35),
                                              **each(DNW_STAGES, "dnwell.fingers", fingers)}, ())
 for fingers in (16, 24):

@@ -68,8 +68,8 @@ Xsa2 nwa a vha nwa sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1
 Xsb1 nwb vhb b nwb sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1
 Xsb2 nwb b vhb nwb sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 nf=1
 * deep n-well selector: dnw follows the higher of vla and vlb
-Xsd1 dnw vlb vla dnw sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8
-Xsd2 dnw vla vlb dnw sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8
+Xsd1 dnw vlb vla dnw sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 nf=12
+Xsd2 dnw vla vlb dnw sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 nf=12
 
 * pump capacitor cpa, inp to a
 Xca1 a inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -113,8 +113,8 @@ Xpa1 out out a out sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
 Xpa2 out out b out sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=8
 
 * deep n-well selector: dnw follows the higher of vla and vlb
-Xsd1 dnw vlb vla dnw sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8
-Xsd2 dnw vla vlb dnw sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8
+Xsd1 dnw vlb vla dnw sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 nf=12
+Xsd2 dnw vla vlb dnw sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 nf=12
 
 * pump capacitor cpa, inp to a
 Xca1 a inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -37,7 +37,7 @@ A split stage has two lower rails (vla, vlb) and two output halves (vha, vhb). H
 | Cs1b (cap_mim_m3_1) | vha | | inn | |
 | Cs1a (cap_mim_m3_1) | vhb | | inp | |
 
-Each split half has its own n-well, which a pair of selector PMOS holds at the higher of its pumped node and its output half (nwa at the higher of a and vha). In an upper split stage both p-wells sit in one deep n-well dnw, held at the higher of vla and vlb by a second selector pair. The first split stage has its NMOS on the substrate and no vla or vlb port. The auxiliary PMOS are 4 fingers of 2.5 um and the selectors one finger of 2.5 um, all at L = 1 um. Each split half is 3 units of 30 x 30 um cap_mim_m3_1.
+Each split half has its own n-well, which a pair of selector PMOS holds at the higher of its pumped node and its output half (nwa at the higher of a and vha). In an upper split stage both p-wells sit in one deep n-well dnw, held at the higher of vla and vlb by a second selector pair. The first split stage has its NMOS on the substrate and no vla or vlb port. The auxiliary PMOS are 8 fingers of 2.5 um and the split n-well selectors one finger of 2.5 um, all at L = 1 um, and the deep n-well selectors 12 fingers of 2.5 um at L = 0.35 um (sizes of "Sizing of the product ladder"; the topology study drew 4 auxiliary fingers and one-finger deep n-well selectors at L = 1 um). Each split half is 3 units of 30 x 30 um cap_mim_m3_1.
 
 ## Plain last stage
 

@@ -88,7 +88,7 @@ alone.
 | ccdd_aux4 | 4 | 6 halves of 3 units | 2 x 13 stacked units | 129,090 um2 | 3 |
 
 Every stage uses the sizes of the stage cells (NMOS W = 10 um, PMOS W = 40 um, auxiliary PMOS W = 20 um and
-selectors W = 2.5 um, all at L = 1.0 um, as "Sizing of the product ladder" chose them, 6 units of 30 x 30 um per pump capacitor and 3 units per split half).
+split n-well selectors W = 2.5 um, all at L = 1.0 um, and deep n-well selectors W = 30 um in 12 fingers at L = 0.35 um, as "Sizing of the product ladder" chose them, 6 units of 30 x 30 um per pump capacitor and 3 units per split half).
 The areas are signoff's `area_um2` figures from `signoff run signoff/rectifier.toml --only drc,lvs,pex` on
 2026-12-25, on the tree of commit 32ecd93 with the drive sheets of this section. ccdd_aux2 has the area of
 ccdd_aux3, because the second row sets the width of both.

@@ -24,7 +24,7 @@ with the klayout module on 2026-12-24).
 | mp1, mp2 (pfet_01v8_lvt) | each alone in its half's n-well | each alone in its half's n-well | one cross-coupled pair, common centroid | 16 fingers of 2.5 um, L = 1 um, one dummy each end |
 | mpa1, mpa2 (pfet_01v8_lvt, auxiliary) | in nwa, nwb | in nwa, nwb | in the n-well on out | 8 fingers of 2.5 um, L = 1 um, one dummy each end (4 fingers at the start) |
 | msa1, msa2, msb1, msb2 (pfet_01v8_lvt, selectors) | in nwa, nwb | in nwa, nwb | none | 1 finger of 2.5 um, L = 1 um |
-| msd1, msd2 (pfet_01v8_lvt, selectors) | none | in the deep n-well's n-well | in the deep n-well's n-well | 1 finger of 2.5 um, L = 1 um |
+| msd1, msd2 (pfet_01v8_lvt, selectors) | none | in the deep n-well's n-well | in the deep n-well's n-well | 12 fingers of 2.5 um, L = 0.35 um (1 finger at L = 1 um before the second sizing unit) |
 | Cpa, Cpb (cap_mim_m3_1) | 2 x 6 units | 2 x 6 units | 2 x 6 units | 30 x 30 um, in rows |
 | Cs1a, Cs1b (cap_mim_m3_1) | 2 x 3 units | 2 x 3 units | none | 30 x 30 um, in rows |
 

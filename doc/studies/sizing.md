@@ -2,7 +2,7 @@
 
 The drawn ccdd_aux3 of the extraction-loss unit met VCR, ripple, rise and leakage at every corner after R and C extraction, but its PCE was 31.67 % at ss_cold and its model_aux error 28.19 % at ff_hot. This study sizes the ladder for the targets of the first sizing unit, after R and C extraction at every corner: PCE at least 37 %, VCR at least 3.3, model_aux at most 18 % and ripple within its row. It also answers three questions that the sizing must settle first: how much of the ff_hot model error is split-half droop, which pump size and construction both ladders keep, and which direction the idle fix of the next unit takes.
 
-The chosen sizes are four NMOS fingers of 2.5 um a device (W = 10 um, from 20 um) and eight auxiliary PMOS fingers a device (W = 20 um, from 10 um), in every stage of every auxiliary-path ladder and stage cell. Pumps, split halves, main PMOS, selectors, lengths and the layout are unchanged, so the area stays 91,449 um2.
+The chosen sizes are four NMOS fingers of 2.5 um a device (W = 10 um, from 20 um) and eight auxiliary PMOS fingers a device (W = 20 um, from 10 um), in every stage of every auxiliary-path ladder and stage cell. Pumps, split halves, main PMOS, selectors, lengths and the layout are unchanged, so the area stays 91,449 um2. The second unit, under "Second unit: idle stress and start-up bias", gives every deep n-well twelve selector fingers of 2.5 um at L = 0.35 um, which takes the start-up bias from 283.8 to 198.5 mV at ss_cold and meets its row, and finds the stage-2 latch of the unloaded ladder out of reach while the model_aux row holds.
 
 ## Method
 
@@ -177,3 +177,106 @@ Both spec faults carry rows of the table for their own faulted ladder at 50 kOhm
 | nmos_width_cut, PCE (%) | 44.11 | 44.44 | 40.60 | 49.37 | 30.54 | pce fails at ff_hot |
 
 The steady runs of the faults took 120 to 240 periods from their own rows. Without those rows pump_cap_tenth took about 380 periods from the tt row (finding T1).
+
+## Second unit: idle stress and start-up bias
+
+The second sizing unit takes the two rows that the steady sizing left: the device stress of the unloaded ladder (stress_idle, at most 1.8 V, target 1.7 V) and the well bias in a start from zero charge (junction_startup, at most 200 mV, target 180 mV), at every corner after R and C extraction, without losing the pce, vcr, model_aux, rise and leakage rows. Its runs were made on 2026-12-25 on tree 3305721, with `benches/study/sizing.py` and the new `benches/study/latch.py` as committed with this section. `latch.py` reads the raw file of a signoff sim run and types tables of the stage-2 nets (window means, one period at eighths, the first nanoseconds of a start and the worst forward bias of each well junction), and its `rerun` runs a run folder's deck again for a fixed number of periods from its starting row, with `--unload` taking the load off out at t = 0. Those tables stand in for plots here; no waveform is committed.
+
+### The stage-2 latch, on the extracted ladder
+
+In the aligned reading each stage-2 switch has its gate and its source on the same drive line: mn1 has its gate on b (pumped by inn) and its source on h1a (which rides inn through the first stage's split half), and mp1 has its gate on b and its source on h2a (which rides inn too). Its drive is therefore the difference of two swings in phase plus a mean, and with no load the halves swing almost as far as the pumped nodes, so the mean is nearly all that is left. As the unloaded ladder climbs, the stage's voltage h2 - h1 rises, the mean drive of all four switches (about half of it) passes their threshold, and the cross-coupled pair becomes a latch with a loop gain over one: a and b part until mn1 and mp2 are on through the whole period, a sits on h1a and b on h2b, and the stage carries nothing.
+
+The onset, from the 50 kOhm row of each corner with the load removed at t = 0 (`signoff sim signoff/rectifier.toml steady --samples 0 -j 4 --out build/study/cause_rc/steady`, then `latch.py rerun RUN --periods 600 --unload` and `latch.py windows`), extracted ladder, tree 3305721. The onset window is the first of five periods in which the means of x2.a and x2.b part by more than 0.2 V. The stress columns are `latch.py`'s, the larger of nwb - a and nwa - b, gate to body of a stage-2 main PMOS. signoff's `stress_v` takes every terminal pair of every device, and in the latched idle runs its worst pair is across the parted pumped nodes: mn1's drain to gate at tt (1.930 V in the idle run of `build/study/cause_rc/idle_tt`, against 1.880 V in `latch.py`'s column), and in the idle runs of the chosen selectors below mn1's drain to gate at tt, ss_cold and ss_hot, mp2's gate to body at ff_cold and mn2's drain to source at ff_hot.
+
+| corner | onset (periods) | out at onset (V) | h2 - h1 at onset (V) | stress before onset (V) | x2.a / x2.b latched (V) | stress after 600 periods (V) |
+|---|---|---|---|---|---|---|
+| tt | 55 to 60 | 3.04 | 1.07 | 1.03 | 2.306 / 0.669 | 2.084 |
+| ss_cold | 170 to 175 | 3.51 | 1.28 | 1.14 | 2.714 / 0.714 | 2.499 |
+| ss_hot | 75 to 80 | 3.08 | 1.13 | 0.98 | 0.672 / 2.336 | 2.056 |
+| ff_cold | 35 to 40 | 3.00 | 1.03 | 0.99 | 2.264 / 0.675 | 2.036 |
+| ff_hot | 35 to 40 | 2.56 | 0.90 | 0.85 | 0.623 / 1.868 | 1.580 |
+
+These are the runs of finding F3: at every corner the unloaded ladder latches within 200 periods of losing its load, on either side, and stays there. The stage voltage at the onset follows the threshold (0.90 V at ff_hot to 1.28 V at ss_cold), as the mechanism above says. Before the onset the idle stress is 0.85 to 1.14 V, so an idle ladder that did not latch would meet the 1.7 V target with room. Once latched, the stress creeps up by 35 to 72 mV over the rest of the 600 periods at every corner but ff_hot, where it eases by 15 mV, because the selector pairs pump each n-well up to the peak of its two nets and little pulls it down. At ss_cold this run reaches 2.50 V, 0.32 V over the idle row's 2.18 V, because the output climbed to 3.5 V before it latched: the idle row read from the table's latched row is not the worst latched state.
+
+At ss_cold, in windows of ten periods: the pair is balanced up to period 160 (x2.a 1.825 V, x2.b 1.693 V, stress 1.14 V, out 3.52 V), parts in the next ten (2.318 and 1.125 V, 2.11 V) and is locked by period 200 (2.712 and 0.715 V, 2.42 V).
+
+One period of the latched idle ladder at tt (`signoff sim signoff/rectifier.toml idle --corner tt`, extracted, the last period of the run, `latch.py period`), from t = 59 T in eighths:
+
+| t | inp | x2.a | x2.b | h1a | h1b | h2a | h2b | v_gs mn1 | v_gs mn2 | v_sg mp1 | v_sg mp2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | -0.018 | 0.703 | 2.226 | 0.563 | 1.038 | 1.873 | 2.324 | 1.663 | -0.335 | -0.353 | 1.621 |
+| T/4 | 0.494 | 0.855 | 2.065 | 0.831 | 1.426 | 1.471 | 2.083 | 1.234 | -0.570 | -0.593 | 1.227 |
+| T/2 | 0.016 | 0.625 | 2.266 | 0.763 | 0.919 | 1.962 | 2.166 | 1.503 | -0.294 | -0.305 | 1.541 |
+| 5T/8 | -0.339 | 0.523 | 2.369 | 0.629 | 0.575 | 2.291 | 2.301 | 1.739 | -0.052 | -0.078 | 1.777 |
+| 3T/4 | -0.491 | 0.502 | 2.402 | 0.525 | 0.612 | 2.244 | 2.390 | 1.876 | -0.110 | -0.158 | 1.888 |
+
+mn1 and mp2 never drive less than 1.22 V, and mn2 and mp1 never more than -0.05 V, so in the latch a stays within 0.15 V of h1a and b within about 0.1 V of h2b all period. The two switches that are off see, in place of the drive, the antiphase swing of two halves (h1a - h1b for mn2, h2a - h2b for mp1) less the offset that the latch itself puts between those halves (0.33 V at tt), so the latch holds itself.
+
+### Attempts on the idle stress
+
+Each was run on the schematic of the sized ladder first, as a netlist edit of `sizing.py`, at tt, ss_cold and ff_hot: from the present latched idle rows (`--benches settle_aux3_idle`, up to 1,500 periods; a run that never settles voids and is read again with `latch.py rerun`), from the 50 kOhm rows with the load removed (`steady`, then `latch.py rerun --unload`), and at 50 kOhm (`steady`, `model_aux`). Results in `build/study/latch_sch`, `latch_f3`, `latch_rel`, `latch_eq`, `clamp`, `hcap`, `hcap1`, `hcap2` and `split1`.
+
+| attempt | change | from the latched rows | from 50 kOhm, unloaded | at 50 kOhm |
+|---|---|---|---|---|
+| 1 | a 1 MOhm path between x2.a and x2.b, a resistor as the stand-in | at tt released after 700 periods and latched again 50 periods later, and so on: the output cycles between 2.44 and 3.01 V. A PMOS of W 0.42 um and L 2 um in a well of its own on the higher of a and b, gate on the deep n-well, cycles alike at tt; at L = 5 um no run settled and none was read again | not run | not run alone; with attempt 3 it took 0.2 point of PCE at tt (68.58 against 68.77 % with 10.8 pF a half) |
+| 1b | the same at 100 and 300 kOhm | 100 kOhm holds a half-latch at tt (x2.a 1.0 to 1.1 V, x2.b 1.7 to 1.8 V, stress 1.70 to 1.73 V) and releases at ss_cold; 300 kOhm leaves ss_cold 0.36 V apart (1.506 and 1.868 V); no run at tt or ff_hot settled | not run | not run; at 100 kOhm the path's loss from a 0.9 V swing is about 4 uW, some 4 % of the output |
+| 2 | a stack of two diode-connected PMOS (W 1 um, L 1 um; and W 0.42 um, L 4 um) from each upper half of stage 2 to the lower half on the same line, in the half's n-well | not run alone; with the 1 MOhm path it cycles as attempt 1 | latches at every corner tried (2.46 V at ss_cold); at tt and ff_hot the clamp then drains the latched ladder, and at ff_hot it cycles as in attempt 1 | PCE 48.47 %, 44.62 %, 38.00 % at tt, ss_cold, ff_hot (sized ladder 48.52, 44.58, 38.23) |
+| 3 | 5.4 pF (three units of cap_mim_m3_1) from each of the four split halves to gnd | stays latched at tt and ss_cold | no latch at tt (stress 0.88 V) or ss_cold (0.91 V); latches at ff_hot (1.67 V). With 10.8 pF no latch at any of the three | PCE 66.4, 61.4, 57.5 % at tt, ss_cold, ff_hot; model_aux error 21.7, 17.3, 18.0, 26.0, 33.2 % at tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| 3 with 1 | attempts 3 and 1 together | released and settled balanced at all three corners (x2.a / x2.b 1.544 / 1.530 V at tt, 1.660 / 1.666 V at ss_cold, 1.343 / 1.440 V at ff_hot) | as attempt 3 | as attempt 3 |
+| 4 | one or two split units in stage 1 only, or in stage 2 only (netlist edit; the compiler draws the split stages alike) | not run | latches at every corner tried | model_aux error at ff_hot 31.2 to 85.2 % |
+
+The only change found that makes the latched state unstable is attempt 3 with attempt 1: capacitance from each split half to gnd, so that the half swings less than its pumped node and gives the stage-2 switches back part of the drive swing, which moves the onset past the idle operating point, and a high-value path between the stage-2 pumped nodes, which draws only while their means part and so takes the ladder out of an existing latch. It costs the model_aux row: equation 12 has no term for capacitance from a half to gnd, and its error rises to 21.7 % at tt and 33.2 % at ff_hot on the schematic. One unit (1.8 pF) on the lower halves alone, or on the upper halves alone, already takes the ff_hot error from 17.54 to 20.45 and 20.81 % on the schematic. The same change raises PCE by 10 to 19 points, which is the largest lever that these studies have found, and it is recorded for the model's owner; it is not taken, because the model_aux row is met today and no row once met may be lost.
+
+Analysis and these three attempts leave stress_idle out of reach in this unit with the model as it stands. It stays pending with its best figure, 2.178 V at ss_cold with the chosen selectors below (2.180 V in the CI run of 87945f2). The idle rows of the table were not settled again, because no change releases the latch at every corner.
+
+### The deep n-well at start-up, on the extracted ladder
+
+From zero charge the first quarter period lifts h1b and h2b with inp through their split halves and pulls h1a and h2a down with inn. The p-well of mn2 in stage 2 sits on h1b, and the p-well of mn2 in stage 3 on h2b, so each rises over its deep n-well, which a selector pair holds at the higher of its two halves. A selector conducts only once the two halves are a threshold apart, and at ss_cold that takes most of the first eighth of a period. Until then the p-well diode itself charges the deep n-well. The first 16 ns at ss_cold (`signoff sim signoff/rectifier.toml startup --corner ss_cold`, extracted, tree 3305721, `latch.py start`):
+
+| t (ns) | inp | h1a | h1b | x2.dnw | h1b - x2.dnw |
+|---|---|---|---|---|---|
+| 2 | 0.076 | -0.073 | 0.074 | 0.004 | 0.070 |
+| 6 | 0.225 | -0.216 | 0.220 | 0.014 | 0.205 |
+| 10 | 0.345 | -0.321 | 0.312 | 0.029 | 0.283 |
+| 14 | 0.429 | -0.351 | 0.305 | 0.061 | 0.244 |
+| 18 | 0.479 | -0.332 | 0.243 | 0.069 | 0.174 |
+
+The selector pair barely lifts the deep n-well in the whole first half period (69 mV at 18 ns), and the bias peaks at 283.8 mV at 10.4 ns. Stage 3's deep n-well lags its p-well on h2b the same way (275.8 mV at 10.0 ns). The n-wells of the split halves are not the worst: the substrate rises at most 146 mV over them.
+
+The deep n-well selectors are sized by `[upper.dnwell]` and `[last.dnwell]`, so each point below is a description the compiler draws, run extracted (`sizing.py --extracted --benches startup,model_aux`, tree 3305721; results in `build/study/startup_rc` and `build/study/startup_model`). Both deep n-wells take the same selectors unless the point says otherwise.
+
+| point | deep n-well selectors a device | start-up bias ss_cold (mV) | other corners (mV) | model_aux ff_hot (%) |
+|---|---|---|---|---|
+| as sized | 1 finger, W 2.5 um, L 1 um | 283.8 | 224.9 tt, 223.9 ss_hot, 232.5 ff_cold, 168.4 ff_hot (CI run of 87945f2) | 17.45 (17.59 in CI) |
+| dnw_f4 | 4 fingers, L 1 um | 271.6 | 213.8 ff_cold | |
+| dnw_l0_35 | 1 finger, L 0.35 um | 234.8 | 156.3 ff_cold | 17.60 |
+| dnw_l0_35_f2 | 2 fingers, L 0.35 um | 226.7 | 144.7 ff_cold | |
+| dnw_l0_35_f4 | 4 fingers, L 0.35 um | 214.0 | 132.0 ff_cold | 18.09 |
+| dnw_l0_35_f8 | 8 fingers, L 0.35 um | 204.0 | 114.6 tt | 18.31 |
+| dnw_l0_35_f10 | 10 fingers, L 0.35 um | 201.0 | 166.4 ff_hot | 18.68 |
+| dnw_l0_35_f12 | 12 fingers, L 0.35 um | 198.5 | 165.9 ff_hot | 19.56 |
+| dnw_l0_35_f16 | 16 fingers, L 0.35 um | 195.8 | 112.4 tt, 115.8 ss_hot, 164.8 ff_hot | 20.13 |
+| dnw_l0_35_f24 | 24 fingers, L 0.35 um | 192.7 | 113.5 ss_hot, 162.6 ff_hot | 21.69 |
+| dnw_l0_5_f16 | 16 fingers, L 0.5 um | 229.1 | | 18.45 |
+| dnw_l0_5_f24 | 24 fingers, L 0.5 um | | | 19.08 |
+| dnw_upper16_last4 | 16 fingers in stage 2, 4 in stage 3, L 0.35 um | | 166.1 ff_hot | 19.30 |
+| dnw_upper4_last16 | 4 fingers in stage 2, 16 in stage 3, L 0.35 um | | | 19.39 |
+
+The short channel is what helps: at L = 1 um four fingers gain 12 mV, at L = 0.35 um one finger gains 49 mV. Width then gains less each time it doubles, because the selector cannot conduct before the halves are a threshold apart, whatever its width: with 16 fingers it turns on at 7 ns and the bias still peaks at 6.4 ns (195.8 mV). Every corner but ss_cold falls well under 180 mV with four fingers or more.
+
+The stronger selectors cost model error at ff_hot: the figure rises with the selectors' width and passes 20 % between 12 and 16 fingers, while the start-up bias first meets its row at ss_cold with 12. Splitting the widths between the two deep n-wells does not escape it. With the same selectors in both, the two junctions stand within 1 mV of each other from four fingers at L = 0.35 um up, so the narrower pair sets the bias (about 214 mV with four fingers), while 16 fingers in one deep n-well and 4 in the other already take the model error to 19.3 and 19.4 %. The start-up runs of those two points, and of dnw_l0_5_f24, were stopped before they ended and give no figure. Twelve fingers are the one width that meets both rows, and the sizing takes them, 2.5 um each at L = 0.35 um, in both deep n-wells of every auxiliary-path ladder and stage cell. The margins are thin: 1.5 mV under the start-up row at ss_cold and about half a point under the model row at ff_hot, where the first unit's 18 % target is given up. The start-up figure comes from the first 7 ns of a start from zero, and the f8 point gave 204.0 mV in two runs on two extractions, so it does not move with the settling of the extracted netlist. The model figure does, by up to 0.2 point: 19.56 % in the sweep above and 19.35 % in the run of every bench below. The 180 mV target is missed at ss_cold.
+
+### Figures after the second unit
+
+The chosen selectors, every bench of the product at every corner, extracted (`sizing.py --points dnw_l0_35_f12 --benches steady,model_aux,idle,startup --extracted --jobs 6 --out build/study/dnw_f12`, and leakage at ff_hot, on the tree of commit 03bb0d2 with the point's description, which the next commit draws). heavy was not run there, because the point's folder holds no ccdd_conv3 for the 600 Ohm comparison; "The product ladder" has it from CI. The eight-finger point, run the same way, gave 204.0 mV at ss_cold, 18.34 % at ff_hot and 108.0 nA of leakage.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | before (CI run of 87945f2), worst |
+|---|---|---|---|---|---|---|
+| VCR | 4.701 | 3.916 | 4.675 | 4.724 | 4.071 | 3.907 at ss_cold |
+| PCE (%) | 50.00 | 40.31 | 47.94 | 53.16 | 38.77 | 38.35 at ff_hot |
+| model_aux error (%) | 2.16 | 14.27 | 6.87 | 1.50 | 19.35 | 17.59 at ff_hot |
+| idle stress (V) | 1.930 | 2.178 | 1.945 | 1.958 | 1.935 | 2.180 at ss_cold |
+| start-up bias (mV) | 113.5 | 198.5 | 116.9 | 117.7 | 165.9 | 283.8 at ss_cold |
+| rise time (us) | 6.42 | 9.54 | 7.14 | 6.18 | 5.10 | 9.58 at ss_cold |
+
+Reverse leakage at ff_hot fell from 149.1 to 108.5 nA. PCE rose at every corner, by 0.42 to 1.03 points, and the steady well bias fell from 67 to 80 mV to 37 to 45 mV, because the deep n-wells now follow their halves through each period instead of lagging them. The idle stress moves by at most 4 mV, since the stage-2 latch does not involve the deep n-wells. junction_startup is met at every corner and leaves the pending list; stress_idle stays on it.
