@@ -29,7 +29,7 @@ Design review of the plan
        the refused descriptions, signoff's drc and lvs of the stages, ``make guard-rings`` and ``make reference``.
        "Sizing of the product ladder", section "The deep n-well at start-up", runs the start-up lag of the
        deep n-wells on the extracted ladder and sizes their selectors (twelve fingers at L = 0.35 um). The
-       clean-clone ``.ci/run`` of CIRUN meets ``junction_mv`` in steady state, idle and start-up at every
+       clean-clone ``.ci/run`` of fe719c8 (2026-12-25, six cores) meets ``junction_mv`` in steady state, idle and start-up at every
        corner (start-up 198.5 mV at ss_cold, from 283.8 mV).
      - covered
    * - R2
@@ -152,7 +152,7 @@ Second review
        ``.ci/run`` of 3e72cf7, 2026-12-24). The second sizing unit ran the unloaded ladder from each corner's
        50 kOhm row and the start from zero on the extracted ccdd_aux3 ("Sizing of the product ladder", section
        "Second unit", runs in ``build/study/cause_rc``), and junction_startup is met since its selectors.
-       stress_idle (2.178 V) and junction_conv_startup are pending.
+       stress_idle (2.181 V) and junction_conv_startup are pending.
      - in part
 
 Third review
@@ -287,7 +287,7 @@ Fifth review
        periods, with up to 2.50 V at ss_cold. No change that keeps the model_aux row releases the latch at
        every corner, so the idle rows were not settled again and stay latched. Capacitance from each split half
        to gnd with a 1 MOhm path between the stage-2 pumped nodes does release it on the schematic, at the
-       cost of the model_aux row. stress_idle is pending at 2.178 V.
+       cost of the model_aux row. stress_idle is pending at 2.181 V.
      - in part
    * - F4
      - model_conv at ff_hot needs pumps of about 12 pF, and larger pumps in the baseline alone would turn the

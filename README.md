@@ -90,7 +90,8 @@ plates. "Extraction loss" (`doc/studies/extraction_loss.md`) gives the figures a
 followed from them. `benches/study/sizing.py` builds variants of the three-stage descriptions from its table of
 points and runs the project's benches on each through `signoff sim`, on the schematic or on the point's own
 extraction. "Sizing of the product ladder" (`doc/studies/sizing.md`) gives the sweeps, the attempts and the
-sizes chosen from them. The spec faults pump_cap_tenth and nmos_width_cut carry rows of the table for their own
+sizes chosen from them. `benches/study/latch.py` types tables of the stage-2 latch and of the start-up well bias
+from the raw file of a run, and runs a run's deck again for a fixed length, with the load taken off if asked. The spec faults pump_cap_tenth and nmos_width_cut carry rows of the table for their own
 faulted ladder, so any change that settles the table again must write their patches again (see that study).
 `checks/device_stress.py` runs after the steady, idle and startup runs and prints the largest voltage across any
 transistor and the worst forward bias of any well junction. The figures of the product are in "The product

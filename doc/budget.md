@@ -390,3 +390,21 @@ measurement, and 74006d8 undid it.
 minutes beside the run of 87945f2), took 39.0 minutes, `make check` 2,338 s. Its 40 samples cost 415 s against
 1,537 s and gave VCR 4.683 to 4.692 and PCE 48.94 to 49.13 %, against 4.681 to 4.690 and 48.95 to 49.13 % at
 T/200 in the six-core run. The lever stands ready for a later unit whose set does not fit.
+
+## Second sizing unit
+
+The deep n-well selectors of the second sizing unit (twelve fingers at L = 0.35 um, commit fe719c8) change the
+steady state of every auxiliary-path ladder a little, and the table of settled values was not written again for
+the product, whose rows of the steady, idle and heavy decks still serve as starting values. The steady corners
+of ccdd_aux3 then run 180, 280, 200, 180 and 140 periods against 140, 220, 160, 140 and 120 before, and the
+mismatch samples still 60 each.
+
+The two spec faults carry their own rows, and those cost more. In the clean-clone `.ci/run` of fe719c8 on six
+cores (cores 2 to 7, beside a two-core run of the same commit on cores 0 and 1, 2026-12-25), every steady run
+of pump_cap_tenth took 300 periods against 120 to 240 before, and the faults check took 1,514 s. `make check`
+took 3,140 s there, and its spec check 1,349 s against 834 s in the six-core run of 87945f2, which had no
+second run beside it. The two-core run was stopped at 55 minutes, in its last spec benches, because its faults
+check would have run from the same stale rows.
+
+The rows of both spec faults were therefore written again on the faulted ladders with the new selectors (`sh
+benches/settle.sh settle_aux3` on a patched copy of fe719c8 for each fault), and both patches carry them.

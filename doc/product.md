@@ -10,8 +10,9 @@ conventional ccdd_conv3 beside it is the baseline.
 
 ## Figures
 
-Every extracted figure below is from the clean-clone `.ci/run` of commit 87945f2 on 2026-12-25, pinned to six
-cores (`taskset -c 2-7`), whose spec check took 834 s; its run folders are
+Every extracted figure below is from the clean-clone `.ci/run` of commit fe719c8 on 2026-12-25, pinned to six
+cores (`taskset -c 2-7`) beside the two-core run of the same commit on cores 0 and 1, whose spec check took
+1,349 s; its run folders are
 `build/signoff/rectifier/spec/BENCH/CORNER` of that clone. The column "worst before" gives the worst figure of
 the two-core run of commit 2251422, the drawn ladder before the sizing (NMOS of eight fingers, auxiliary PMOS of
 four). Repeated extractions of the same layout settle up to 0.19 % apart in VCR (see "Runs in blocks" below), so
@@ -19,35 +20,35 @@ a later run may differ from these figures in the third decimal.
 
 | figure | worst before | tt | ss_cold | ss_hot | ff_cold | ff_hot | row |
 |---|---|---|---|---|---|---|---|
-| VCR | 3.440 | 4.687 | 3.907 | 4.665 | 4.707 | 4.083 | vcr (at least 3.0): met |
-| PCE (%) | 31.67 | 49.07 | 39.80 | 47.13 | 52.13 | 38.35 | pce (at least 35 %): met |
-| ripple (mV) | 12.97 | 11.56 | 9.48 | 10.74 | 12.55 | 14.32 | ripple (at most 20 mV): met |
-| periods run by steady | | 140 | 220 | 160 | 140 | 120 | |
-| rise time (us) | 9.58 | 6.46 | 9.58 | 7.18 | 6.22 | 5.06 | rise (at most 50 us): met |
-| periods run by startup | | 200 | 300 | 220 | 200 | 180 | |
-| reverse leakage (nA) | 112.9 | | | | | 149.1 | leakage (at most 200 nA, ff_hot only): met |
+| VCR | 3.440 | 4.701 | 3.916 | 4.675 | 4.724 | 4.071 | vcr (at least 3.0): met |
+| PCE (%) | 31.67 | 50.00 | 40.32 | 47.94 | 53.16 | 38.77 | pce (at least 35 %): met |
+| ripple (mV) | 12.97 | 11.61 | 9.55 | 10.78 | 12.62 | 14.33 | ripple (at most 20 mV): met |
+| periods run by steady | | 180 | 280 | 200 | 180 | 140 | |
+| rise time (us) | 9.58 | 6.42 | 9.54 | 7.14 | 6.18 | 5.10 | rise (at most 50 us): met |
+| periods run by startup | | 220 | 300 | 220 | 200 | 180 | |
+| reverse leakage (nA) | 112.9 | | | | | 108.5 | leakage (at most 200 nA, ff_hot only): met |
 | ccdd_conv3 VCR | 3.543 | 3.902 | 3.543 | 3.854 | 3.937 | 3.765 | conv_vcr (stretch, at least 3.0): met |
 | ccdd_conv3 PCE (%) | 65.76 | 72.49 | 65.76 | 70.65 | 75.00 | 66.97 | conv_pce (stretch, at least 35 %): met |
 | ccdd_conv3 ripple (mV) | 13.38 | 10.83 | 9.37 | 9.46 | 12.42 | 13.38 | conv_ripple (stretch, at most 20 mV): met |
 | ccdd_conv3 rise time (us) | 7.14 | 4.30 | 7.14 | 4.78 | 4.10 | 3.18 | conv_rise (stretch, at most 50 us): met |
 | ccdd_conv3 reverse leakage (nA) | 68.76 | | | | | 68.75 | conv_leakage (stretch, at most 200 nA): met |
-| V_DN (mV) | | 256.1 | 208.1 | 288.0 | 226.5 | 261.9 | |
-| V_DP (mV) | | 317.6 | 571.0 | 328.2 | 315.6 | 271.3 | |
-| equation 12 (V) | | 2.2790 | 1.6627 | 2.1514 | 2.3737 | 2.4003 | |
-| simulated V_DCN (V) | | 2.3433 | 1.9531 | 2.3319 | 2.3532 | 2.0412 | |
-| model error (%) | 28.19 | 2.75 | 14.87 | 7.74 | 0.87 | 17.59 | model_aux (at most 20 %): met |
-| pump droop a stage (mV) | | 171.9 | 127.7 | 152.4 | 195.1 | 169.3 | |
-| split-half droop a split stage (mV) | | 687.4 | 510.6 | 609.7 | 780.5 | 677.0 | |
-| ccdd_conv3 model error (%) | 21.00 | 16.30 | 15.00 | 14.19 | 19.05 | 21.06 | model_conv (at most 20 %): missed at ff_hot |
-| VCR at 600 Ohm | | 0.1023 | 0.0859 | 0.1046 | 0.0969 | 0.1128 | |
+| V_DN (mV) | | 254.1 | 206.7 | 285.5 | 223.9 | 258.6 | |
+| V_DP (mV) | | 313.1 | 568.2 | 323.1 | 310.9 | 264.9 | |
+| equation 12 (V) | | 2.2984 | 1.6752 | 2.1743 | 2.3955 | 2.4294 | |
+| simulated V_DCN (V) | | 2.3493 | 1.9560 | 2.3361 | 2.3606 | 2.0356 | |
+| model error (%) | 28.19 | 2.16 | 14.36 | 6.93 | 1.48 | 19.35 | model_aux (at most 20 %): met |
+| pump droop a stage (mV) | | 172.3 | 127.8 | 152.7 | 195.8 | 168.8 | |
+| split-half droop a split stage (mV) | | 689.1 | 511.4 | 610.8 | 783.0 | 675.2 | |
+| ccdd_conv3 model error (%) | 21.00 | 16.27 | 14.98 | 14.16 | 19.02 | 21.02 | model_conv (at most 20 %): missed at ff_hot |
+| VCR at 600 Ohm | | 0.1021 | 0.0857 | 0.1044 | 0.0968 | 0.1121 | |
 | ccdd_conv3 VCR at 600 Ohm | | 0.1146 | 0.0865 | 0.1166 | 0.1080 | 0.1286 | |
-| gain at 600 Ohm (%) | -10.05 | -10.75 | -0.67 | -10.26 | -10.26 | -12.29 | vcr_gain_600 (stretch, at least 15 %): missed |
-| unloaded output (V) | | 2.913 | 3.277 | 2.915 | 2.923 | 2.831 | |
+| gain at 600 Ohm (%) | -10.05 | -10.87 | -0.85 | -10.43 | -10.38 | -12.84 | vcr_gain_600 (stretch, at least 15 %): missed |
+| unloaded output (V) | | 2.912 | 3.277 | 2.914 | 2.923 | 2.833 | |
 
 The model figures are those of model_aux, whose decks run 60 periods at the plan's settling test, so its V_DCN
 sits up to 0.6 mV under the steady bench's. The stretch row vcr_stretch (3.5) is met at every corner now, and
-pce_stretch (50 %) is met at ff_cold only. The 40 mismatch samples of steady at tt gave VCR 4.681 to 4.690 and
-PCE 48.95 to 49.13 %, so vcr_mismatch and pce_mismatch are met. At 600 Ohm both ladders collapse to a VCR near 0.1,
+pce_stretch (50 %) is met at tt and ff_cold. The 40 mismatch samples of steady at tt gave VCR 4.693 to 4.703 and
+PCE 49.79 to 50.01 %, so vcr_mismatch and pce_mismatch are met. At 600 Ohm both ladders collapse to a VCR near 0.1,
 and the product is behind the baseline at every corner.
 
 The sizing took the figures at every corner as follows. The "before" figures are from the two-core run of
@@ -77,13 +78,13 @@ From the same run.
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| stress_v (V) | steady | 1.341 | 1.465 | 1.356 | 1.336 | 1.193 |
-| stress_v (V) | idle | 1.931 | 2.180 | 1.945 | 1.956 | 1.939 |
-| stress_v (V) | startup | 1.341 | 1.464 | 1.355 | 1.336 | 1.191 |
-| junction_mv (mV) | steady | 77.6 | 67.5 | 77.9 | 77.2 | 79.7 |
-| junction_mv (mV) | idle | 154.2 | 111.1 | 157.8 | 149.8 | 150.6 |
-| junction_mv (mV) | startup | 224.9 | 283.8 | 223.9 | 232.5 | 168.4 |
-| stress_mim_v (V) | idle | 2.917 | 3.279 | 2.919 | 2.928 | 2.861 |
+| stress_v (V) | steady | 1.336 | 1.463 | 1.351 | 1.332 | 1.179 |
+| stress_v (V) | idle | 1.929 | 2.181 | 1.943 | 1.958 | 1.931 |
+| stress_v (V) | startup | 1.336 | 1.462 | 1.350 | 1.331 | 1.177 |
+| junction_mv (mV) | steady | 42.5 | 44.8 | 44.2 | 41.6 | 36.9 |
+| junction_mv (mV) | idle | 116.5 | 58.8 | 122.2 | 108.8 | 77.4 |
+| junction_mv (mV) | startup | 113.5 | 198.5 | 116.9 | 117.7 | 165.9 |
+| stress_mim_v (V) | idle | 2.917 | 3.279 | 2.918 | 2.927 | 2.852 |
 
 stress_steady, stress_startup, junction_steady and junction_idle are met. stress_idle misses at every corner. The
 unloaded ladder sits in the stage-2 latch, and the worst pair is across its parted pumped nodes (mn1's drain to gate

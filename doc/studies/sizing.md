@@ -225,9 +225,9 @@ Each was run on the schematic of the sized ladder first, as a netlist edit of `s
 | 3 with 1 | attempts 3 and 1 together | released and settled balanced at all three corners (x2.a / x2.b 1.544 / 1.530 V at tt, 1.660 / 1.666 V at ss_cold, 1.343 / 1.440 V at ff_hot) | as attempt 3 | as attempt 3 |
 | 4 | one or two split units in stage 1 only, or in stage 2 only (netlist edit; the compiler draws the split stages alike) | not run | latches at every corner tried | model_aux error at ff_hot 31.2 to 85.2 % |
 
-The only change found that makes the latched state unstable is attempt 3 with attempt 1: capacitance from each split half to gnd, so that the half swings less than its pumped node and gives the stage-2 switches back part of the drive swing, which moves the onset past the idle operating point, and a high-value path between the stage-2 pumped nodes, which draws only while their means part and so takes the ladder out of an existing latch. It costs the model_aux row: equation 12 has no term for capacitance from a half to gnd, and its error rises to 21.7 % at tt and 33.2 % at ff_hot on the schematic. One unit (1.8 pF) on the lower halves alone, or on the upper halves alone, already takes the ff_hot error from 17.54 to 20.45 and 20.81 % on the schematic. The same change raises PCE by 10 to 19 points, which is the largest lever that these studies have found, and it is recorded for the model's owner; it is not taken, because the model_aux row is met today and no row once met may be lost.
+The only change found that makes the latched state unstable is attempt 3 with attempt 1: capacitance from each split half to gnd, so that the half swings less than its pumped node and gives the stage-2 switches back part of the drive swing, which moves the onset past the idle operating point, and a high-value path between the stage-2 pumped nodes, which draws only while their means part and so takes the ladder out of an existing latch. It costs the model_aux row: equation 12 has no term for capacitance from a half to gnd, and its error rises to 21.7 % at tt and 33.2 % at ff_hot on the schematic. One unit (1.8 pF) on the lower halves alone, or on the upper halves alone, already takes the ff_hot error from 17.54 to 20.45 and 20.81 % on the schematic. The same change raises PCE by 10 to 19 points, the largest lever that these studies have found. It is not taken, because the model_aux row is met today and no row once met may be lost.
 
-Analysis and these three attempts leave stress_idle out of reach in this unit with the model as it stands. It stays pending with its best figure, 2.178 V at ss_cold with the chosen selectors below (2.180 V in the CI run of 87945f2). The idle rows of the table were not settled again, because no change releases the latch at every corner.
+Analysis and these three attempts leave stress_idle out of reach in this unit with the model as it stands. It stays pending at 2.181 V at ss_cold in the CI run of fe719c8 (2.178 V in the study run of the chosen selectors below, from another extraction, and 2.180 V in the CI run of 87945f2). The idle rows of the table were not settled again, because no change releases the latch at every corner.
 
 ### The deep n-well at start-up, on the extracted ladder
 
@@ -241,7 +241,7 @@ From zero charge the first quarter period lifts h1b and h2b with inp through the
 | 14 | 0.429 | -0.351 | 0.305 | 0.061 | 0.244 |
 | 18 | 0.479 | -0.332 | 0.243 | 0.069 | 0.174 |
 
-The selector pair barely lifts the deep n-well in the whole first half period (69 mV at 18 ns), and the bias peaks at 283.8 mV at 10.4 ns. Stage 3's deep n-well lags its p-well on h2b the same way (275.8 mV at 10.0 ns). The n-wells of the split halves are not the worst: the substrate rises at most 146 mV over them.
+The selector pair barely lifts the deep n-well in the first quarter period (69 mV at 18 ns), and the bias peaks at 283.8 mV at 10.4 ns. Stage 3's deep n-well lags its p-well on h2b the same way (275.8 mV at 10.0 ns). The n-wells of the split halves are not the worst: the substrate rises at most 146 mV over them.
 
 The deep n-well selectors are sized by `[upper.dnwell]` and `[last.dnwell]`, so each point below is a description the compiler draws, run extracted (`sizing.py --extracted --benches startup,model_aux`, tree 3305721; results in `build/study/startup_rc` and `build/study/startup_model`). Both deep n-wells take the same selectors unless the point says otherwise.
 
