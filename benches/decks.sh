@@ -383,8 +383,14 @@ echo \"$value = \$&$value\""
   icparams=$(settled params "$ladder") || exit 1
   ic=$(settled ic "$ladder") || exit 1
   rows=$(settled rows "$ladder") || exit 1
-  sample="" gradeline=""
+  sample="" gradeline="" step=""
   if [ "$grade" = ripple ]; then
+    step="
+* a mismatch sample steps at T/50, which moved VCR and PCE by at most 0.07 % against T/200 at tt and
+* ss_cold (\"CI budget\", rule 6)
+if sample = 1
+  let tmax = tper/50
+end"
     sample="* 1 in a mismatch sample, 0 in a run at a corner
 .csparam sample={MC_MM_SWITCH}"
     gradeline="; a run at a corner also waits until
@@ -393,7 +399,7 @@ echo \"$value = \$&$value\""
 * row reads, keeps the first test"
   fi
   fill steady.sp.in "$out" "TITLE=$title" "OUT=$out" "DRIVE=$(drive "" inp inn)" "DUT=$dut" \
-    "SAMPLE=$sample" "GRADE=$gradeline" \
+    "SAMPLE=$sample" "GRADE=$gradeline" "STEP=$step" \
     "PROBES=$probes" "ICPARAMS=$icparams" "IC=$ic" "ROWS=$rows" "SAVE=$save" "FIRST=$first" "BLOCK=$block" "CAP=$cap" \
     "SETTLE=$(settle_test out "" "$strict" "$grade")" "UNSETTLED=$(unsettled_line out "")" \
     "MEASURE=$measure" "REPORT=$report"
@@ -478,7 +484,7 @@ echo "drift_aux_mv = $&drifta"
 echo "drift_conv_mv = $&driftc"'
   fill steady.sp.in "$out" \
     "TITLE=ccdd_aux3 against ccdd_conv3: both at 600 Ohm, started from their settled states, measured over the last 20 periods" \
-    "OUT=$out" "SAMPLE=" "GRADE=" "DRIVE=$(drive a inpa inna)
+    "OUT=$out" "SAMPLE=" "GRADE=" "STEP=" "DRIVE=$(drive a inpa inna)
 $(drive c inpc innc)" "DUT=$dut" "PROBES=" \
     "ICPARAMS=$icparams" "IC=$ic" "ROWS=$rows" \
     "SAVE=v(outa) v(outc) v(inpa) v(inna) v(inpc) v(innc) i(vmpa) i(vmna) i(vmpc) i(vmnc)" \

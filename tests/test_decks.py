@@ -3,11 +3,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import unittest
 import unittest.mock
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+sys.path.insert(0, os.path.join(ROOT, "checks"))
+from rawfile import read_raw  # noqa: E402
 BENCHES = os.path.join(ROOT, "benches")
 SCRIPT = os.path.join(BENCHES, "decks.sh")
 CASES = os.path.join(ROOT, "tests", "cases", "decks")
@@ -564,6 +567,20 @@ class RippleGrade(Scratch):
         self.assertAlmostEqual(closed_form_drift(1.0116, 1.0, 3e-6, 280), 0.0062, delta=0.0001)
         self.assertAlmostEqual(2 * window_swing(1.0116, 1.0, 3e-6, 0.5e-3, 280), 0.0020, delta=0.0001)
         self.assertGraded(0.5e-3, "0", 300, tau=3e-6)
+
+    def time_points_a_period(self, sample):
+        code, figures, _, output = self.steady(8.8e-3, sample)
+        self.assertEqual(code, 0, output)
+        time = read_raw(os.path.join(self.run_folder, "steady.raw"))["time"]
+        periods = int(figures["periods"])
+        last = time[time >= (periods - 20) * 80e-9]
+        return len(last) / 20
+
+    def test_sample_steps_at_a_fiftieth(self):
+        # the largest step is a bound, so a period holds at least as many points as it allows
+        self.assertGreaterEqual(self.time_points_a_period("1"), 50)
+        self.assertLess(self.time_points_a_period("1"), 100)
+        self.assertGreaterEqual(self.time_points_a_period("0"), 200)
 
     def test_switch_missing(self):
         code, figures, stdout, output = self.steady(8.8e-3, sample=None)
