@@ -264,7 +264,10 @@ Fifth review
      - The fault runs are measured before they join. If they do not fit, rules 6 and 7 apply, and the fallback
        to C-only extraction of the baseline is withdrawn.
      - "CI budget", section "Sizing and the spec faults": the fault runs measured in the two-core run of
-       87945f2 (faults check 573 s, CI 50.7 minutes), with the second lever of rule 6 taken.
+       87945f2 (faults check 573 s, CI 50.7 minutes), with the second lever of rule 6 taken. Section "Second
+       sizing unit": the two-core run of 0ea0014 took 67.1 minutes (faults check 873 s); with the product's
+       rows settled again and the first lever taken for the mismatch samples, the two-core run of 99ac81d
+       took 51.8 minutes (spec 1,970 s, faults 914 s).
      - covered
    * - F2
      - Cutting the mismatch samples to 40 periods saves at most 4.7 minutes, less than two runs of one set
@@ -274,7 +277,10 @@ Fifth review
        order and each only within 0.2 %. Rule 7 asks for 5 minutes in hand on two cores.
      - "CI budget", section "Sizing and the spec faults": the first lever is not admitted for the spec faults,
        whose steady deck gives the ripple row, so the second is taken for them. The two-core run of 87945f2 took
-       50.7 minutes, and the first lever, measured for the mismatch samples (T/50 within 0.07 %), is not taken.
+       50.7 minutes, and the first lever, measured for the mismatch samples (T/50 within 0.07 %), was not taken
+       then. Section "Second sizing unit": after the two-core run of 0ea0014 took 67.1 minutes, the first lever
+       was measured again on its netlists (T/50 within 0.067 % in VCR and 0.046 % in PCE at tt, at ss_cold and
+       in two samples) and taken for the mismatch samples in 99ac81d.
      - covered
    * - F3
      - Every idle row of the settled table is already in the stage-2 latch, so a load that only stops the latch

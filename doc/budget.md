@@ -394,9 +394,9 @@ T/200 in the six-core run. The lever stands ready for a later unit whose set doe
 ## Second sizing unit
 
 The deep n-well selectors of the second sizing unit (twelve fingers at L = 0.35 um, commit fe719c8) change the
-steady state of every auxiliary-path ladder a little, and the table of settled values was not written again for
-the product, whose rows of the steady, idle and heavy decks still serve as starting values. The steady corners
-of ccdd_aux3 then run 180, 280, 200, 180 and 140 periods against 140, 220, 160, 140 and 120 before, and the
+steady state of every auxiliary-path ladder a little. The table of settled values was at first not written
+again for the product, whose rows of the steady, idle and heavy decks served as starting values. The steady
+corners of ccdd_aux3 then ran 180, 280, 200, 180 and 140 periods against 140, 220, 160, 140 and 120 before, and the
 mismatch samples still 60 each.
 
 The two spec faults carry their own rows, and those cost more. In the clean-clone `.ci/run` of fe719c8 on six
@@ -408,3 +408,83 @@ check would have run from the same stale rows.
 
 The rows of both spec faults were therefore written again on the faulted ladders with the new selectors (`sh
 benches/settle.sh settle_aux3` on a patched copy of fe719c8 for each fault), and both patches carry them.
+
+`.ci/run` on a clean clone of commit 0ea0014 pinned to two cores (`taskset -c 0,1`), with ../shared copied
+beside it, an empty HOME, RUSTUP_HOME=/root/.rustup and CI=true, on 2026-12-25, took 4,025 s (67.1 minutes),
+of which signoff's spec check took 2,895 s and its faults check 873 s. A six-core run of the same commit on
+cores 2 to 7 ran beside it for its first 36 minutes (2,155 s, spec 1,116 s, faults 806 s). The set no longer
+fits. The costs, read from the run folders of the two-core run as in "On two cores":
+
+| item | runs | cost at 87945f2 | cost at 0ea0014 |
+|---|---|---|---|
+| steady, five corners | 5 | 527 s | 1,062 s |
+| steady, 40 mismatch samples at tt | 40 | 1,537 s | 1,881 s |
+| startup | 5 | 811 s | 1,043 s |
+| leakage | 1 | 37 s | 49 s |
+| model_aux | 5 | 179 s | 241 s |
+| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 329 s | 401 s |
+| idle | 5 | 169 s | 267 s |
+| model_conv | 5 | 230 s | 237 s |
+| conv_idle | 5 | 117 s | 118 s |
+| conv_startup | 5 | 377 s | 371 s |
+| conv_leakage | 1 | 21 s | 19 s |
+| all benches | 82 | 4,335 s | 5,689 s |
+
+Every bench of ccdd_aux3 costs more a period than at 87945f2: the steady tt run took 1.05 s a period against
+0.74 s. The deep n-well selectors, now twelve fingers at L = 0.35 um against one finger at L = 1 um, are the only
+change to the ladder between the two commits; what in the extracted selectors costs the time was not separated.
+The steady corners also ran 180, 280, 200, 180 and 140 periods from the stale rows. The benches of ccdd_conv3,
+whose ladder did not change, cost the same. Two levers were therefore taken.
+
+The second lever's rows were written again for the product itself: `sh benches/settle.sh settle_aux3` on a
+clean clone of 0ea0014, cores 2 to 7, took 8 minutes, and wrote the five 50 kOhm rows of ccdd_aux3 (out 2.34725 V
+at tt against 2.34035 V before, 1.95553 V at ss_cold against 1.95132 V). The idle and heavy rows were not
+written again: the idle rows are latched ("Sizing of the product ladder", section "Second unit") and both decks
+already stop at their first 60 periods. Both spec-fault patches carry the new rows as their context.
+
+The first lever was measured again on the extracted netlists of the six-core run of 0ea0014 (copies of its run
+folders with signoff's `.spiceinit`, the deck's largest step changed, one ngspice thread a run, cores 2 to 5,
+2026-12-25, while nothing else ran on those cores):
+
+| run | step | periods | VCR | PCE (%) | ripple (mV) | wall |
+|---|---|---|---|---|---|---|
+| tt | T/200 | 180 | 4.70117 | 50.0019 | 11.610 | 164 s |
+| tt | T/50 | 180 | 4.70368 | 50.0059 | 11.589 | 49.2 s |
+| ss_cold | T/200 | 280 | 3.91580 | 40.3156 | 9.548 | 232 s |
+| ss_cold | T/50 | 280 | 3.91841 | 40.3145 | 9.444 | 68.4 s |
+| sample 1 at tt | T/200 | 60 | 4.69736 | 49.8767 | 12.527 | 46.0 s |
+| sample 1 at tt | T/50 | 60 | 4.69952 | 49.8612 | 12.657 | 15.5 s |
+| sample 7 at tt | T/200 | 60 | 4.70302 | 49.9855 | 12.851 | 46.4 s |
+| sample 7 at tt | T/50 | 60 | 4.70499 | 49.9624 | 12.918 | 15.1 s |
+
+The T/200 runs gave the CI run's figures to the last digit. At T/50, VCR moved by at most 0.067 % (ss_cold) and
+PCE by at most 0.046 % (sample 7), inside the 0.2 % that the lever admits, while the ripple moved by 1.1 % at
+ss_cold, so the lever serves the mismatch samples, which no ripple row reads, and not the corner runs. A sample
+costs about a third of its T/200 cost. Commit 99ac81d takes it again, as ac3a961 did.
+
+`.ci/run` on a clean clone of commit 99ac81d, which holds both levers, pinned to two cores in the same way, on
+2026-12-25, with no other run on the machine, took 3,106 s (51.8 minutes), of
+which signoff's spec check took 1,970 s and its faults check 914 s. CI therefore ends 8.2 minutes inside its 60
+minutes on two cores, more than the 5 that rule 7 asks, and the third lever is not needed.
+
+| item | runs | cost at 0ea0014 | cost at 99ac81d |
+|---|---|---|---|
+| steady, five corners | 5 | 1,062 s | 639 s |
+| steady, 40 mismatch samples at tt | 40 | 1,881 s | 495 s |
+| startup | 5 | 1,043 s | 983 s |
+| leakage | 1 | 49 s | 39 s |
+| model_aux | 5 | 241 s | 219 s |
+| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 401 s | 416 s |
+| idle | 5 | 267 s | 246 s |
+| model_conv | 5 | 237 s | 223 s |
+| conv_idle | 5 | 118 s | 146 s |
+| conv_startup | 5 | 371 s | 392 s |
+| conv_leakage | 1 | 19 s | 25 s |
+| all benches | 82 | 5,689 s | 3,823 s |
+
+The steady corners ran 140, 220, 160, 140 and 140 periods from the new rows, as before the selectors changed.
+The startup runs still ran 220, 300, 220, 200 and 180 periods: they start from zero charge and stop on the
+settling of their own tail, so the new rows did not shorten them. The 40 samples at T/50 gave VCR 4.6966 to
+4.7069 and PCE 49.83 to 50.05 %, against 4.693 to 4.703 and 49.79 to 50.01 % at T/200 in the six-core run of
+fe719c8, so vcr_mismatch and pce_mismatch are met as before. The corner figures of the steady bench agree with
+the six-core run of 0ea0014 within 0.0002 in VCR and 0.002 points of PCE.

@@ -213,9 +213,12 @@ Every deck runs 60 periods, then blocks of 20 until the means of the last two wi
 rows ripple and conv_ripple read, also wait until that drift is at most 0.2 % of the last window's peak-to-peak,
 up to 300 periods; from there the first test alone decides, so that a slow run, such as a planted fault, is
 never voided by the wait. The deck tells a corner run from a mismatch sample by the kit's `MC_MM_SWITCH`, and a
-sample keeps the first test, since no ripple row reads it. In the run of "Figures", the steady corners ran 140
-to 220 periods and model_conv 100 to 160 (140 to 280 and 100 to 200 in the run of 3e72cf7), and every idle,
-model_aux and heavy run settled in its first block.
+sample keeps the first test, since no ripple row reads it. From commit 99ac81d a sample also steps at T/50
+instead of T/200, the first lever of "CI budget" (section "Second sizing unit"), which moved VCR and PCE by at
+most 0.07 % against T/200 on the netlists of 0ea0014. In the run of "Figures", from the rows settled before the
+deep n-well selectors changed, the steady corners ran 140 to 280 periods and model_conv 100 to 160 (140 to 280
+and 100 to 200 in the run of 3e72cf7); from the rows settled again, the steady corners ran 140 to 220 periods
+in the two-core run of 99ac81d. Every idle, model_aux and heavy run settled in its first block.
 
 The wait was added because a run from the table starts a few mV off its own settled state, for two reasons
 found in scratch runs through `signoff sim` and ngspice on 2026-12-24:
