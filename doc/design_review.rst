@@ -267,8 +267,10 @@ Fifth review
        87945f2 (faults check 573 s, CI 50.7 minutes), with the second lever of rule 6 taken. Section "Second
        sizing unit": the two-core run of 0ea0014 took 67.1 minutes (faults check 873 s); with the product's
        rows settled again and the first lever taken for the mismatch samples, the two-core run of 99ac81d
-       took 51.8 minutes (spec 1,970 s, faults 914 s).
-     - covered
+       took 51.8 minutes (spec 1,970 s, faults 914 s), but the same set on the slower host of the run of
+       4998009 took 66.5 minutes (faults 1,324 s), so by rule 7 the set does not fit and its costs go to the
+       next review.
+     - in part
    * - F2
      - Cutting the mismatch samples to 40 periods saves at most 4.7 minutes, less than two runs of one set
        differ by, and puts PCE near 0.28 % off.

@@ -430,11 +430,11 @@ fits. The costs, read from the run folders of the two-core run as in "On two cor
 | conv_leakage | 1 | 21 s | 19 s |
 | all benches | 82 | 4,335 s | 5,689 s |
 
-Every bench of ccdd_aux3 costs more a period than at 87945f2: the steady tt run took 1.05 s a period against
-0.74 s. The deep n-well selectors, now twelve fingers at L = 0.35 um against one finger at L = 1 um, are the only
-change to the ladder between the two commits; what in the extracted selectors costs the time was not separated.
-The steady corners also ran 180, 280, 200, 180 and 140 periods from the stale rows. The benches of ccdd_conv3,
-whose ladder did not change, cost the same. Two levers were therefore taken.
+The steady tt run took 1.05 s a period against 0.74 s at 87945f2. That is mostly the host, not the ladder: the
+deep n-well selectors are the only change to the ladder between the two commits, and the two-core run of 99ac81d
+below, on the same ladder, took 0.73 s a period. The six-core run beside it for its first 36 minutes is one
+cause that is known; the rest was not separated. The steady corners also ran 180, 280, 200, 180 and 140 periods
+from the stale rows. Two levers were taken.
 
 The second lever's rows were written again for the product itself: `sh benches/settle.sh settle_aux3` on a
 clean clone of 0ea0014, cores 2 to 7, took 8 minutes, and wrote the five 50 kOhm rows of ccdd_aux3 (out 2.34725 V
@@ -464,23 +464,37 @@ costs about a third of its T/200 cost. Commit 99ac81d takes it again, as ac3a961
 
 `.ci/run` on a clean clone of commit 99ac81d, which holds both levers, pinned to two cores in the same way, on
 2026-12-25, with no other run on the machine, took 3,106 s (51.8 minutes), of
-which signoff's spec check took 1,970 s and its faults check 914 s. CI therefore ends 8.2 minutes inside its 60
-minutes on two cores, more than the 5 that rule 7 asks, and the third lever is not needed.
+which signoff's spec check took 1,970 s and its faults check 914 s, 8.2 minutes inside its 60 minutes on two
+cores. The same run on a clean clone of commit 4998009, which changes only this document, the product's
+document and the review table, pinned and alone on the machine in the same way, took 3,988 s (66.5 minutes),
+spec 2,439 s and faults 1,324 s, and its exit status was 0. Its steady tt run cost 1.08 s a period against
+0.73 s in the run of 99ac81d, so the host ran at about 0.68 of the speed in that run. No other process ran on
+the machine (ps and the steal counter of /proc/stat were read during the run), and the cause was not found.
 
-| item | runs | cost at 0ea0014 | cost at 99ac81d |
-|---|---|---|---|
-| steady, five corners | 5 | 1,062 s | 639 s |
-| steady, 40 mismatch samples at tt | 40 | 1,881 s | 495 s |
-| startup | 5 | 1,043 s | 983 s |
-| leakage | 1 | 49 s | 39 s |
-| model_aux | 5 | 241 s | 219 s |
-| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 401 s | 416 s |
-| idle | 5 | 267 s | 246 s |
-| model_conv | 5 | 237 s | 223 s |
-| conv_idle | 5 | 118 s | 146 s |
-| conv_startup | 5 | 371 s | 392 s |
-| conv_leakage | 1 | 19 s | 25 s |
-| all benches | 82 | 5,689 s | 3,823 s |
+| item | runs | cost at 0ea0014 | cost at 99ac81d | cost at 4998009 |
+|---|---|---|---|---|
+| steady, five corners | 5 | 1,062 s | 639 s | 785 s |
+| steady, 40 mismatch samples at tt | 40 | 1,881 s | 495 s | 627 s |
+| startup | 5 | 1,043 s | 983 s | 1,193 s |
+| leakage | 1 | 49 s | 39 s | 42 s |
+| model_aux | 5 | 241 s | 219 s | 500 s |
+| heavy (ccdd_aux3 and ccdd_conv3) | 5 | 401 s | 416 s | 459 s |
+| idle | 5 | 267 s | 246 s | 301 s |
+| model_conv | 5 | 237 s | 223 s | 317 s |
+| conv_idle | 5 | 118 s | 146 s | 146 s |
+| conv_startup | 5 | 371 s | 392 s | 388 s |
+| conv_leakage | 1 | 19 s | 25 s | 23 s |
+| all benches | 82 | 5,689 s | 3,823 s | 4,781 s |
+| corner runs of pump_cap_tenth | 5 | | 1,163 s | 1,733 s |
+| corner runs of nmos_width_cut | 5 | | 1,134 s | 1,642 s |
+
+Rule 7 scales a run to the slowest host met. The run of 4998009 is that host now, and on it the set ends 6.5
+minutes past its 60 minutes, so with the first two levers taken the set does not fit. The third lever, a
+40-period mismatch sample, would save at most a third of 627 s and is unlikely to hold its 0.2 % (fifth review,
+F2). The measured costs therefore go to the next review. The largest items are the steady corner runs of the
+two spec faults (3,375 s of one core in the run of 4998009), the startup corners and the steady corners. The
+plan's own note to rule 6 names the lever that reaches them: a settling phase at a larger step before a last
+window at T/200, whose comparison with the T/200 run has not been made.
 
 The steady corners ran 140, 220, 160, 140 and 140 periods from the new rows, as before the selectors changed.
 The startup runs still ran 220, 300, 220, 200 and 180 periods: they start from zero charge and stop on the
