@@ -145,9 +145,9 @@ In the run of "Figures" the current read 108.5 nA, so the leakage row is met; th
 this run printed are not at hand. The two-core run of 2251422, before the sizing, settled after four windows at
 112.9 nA (0.06 % between the last two), and the two-core run of 3e72cf7, before the drive sheets, after four
 windows at 111.2 nA (0.60 %). conv_leakage read 68.75 nA in the run of "Figures". In the run of 3e72cf7 it read
-68.51 nA after three windows, against 68.50 nA from the earlier deck, which ran one transient with a largest step
-of T/4 throughout, in the run of 2026-12-23 recorded with 22865c8 ("Baseline: the conventional three-stage
-ladder", section "Start-up, leakage and the unloaded ladder").
+68.51 nA after three windows, against 68.50 nA in the run of 2026-12-23 recorded with 22865c8 ("Baseline: the
+conventional three-stage ladder", section "Start-up, leakage and the unloaded ladder"), whose earlier deck ran one
+transient with a largest step of T/4 throughout.
 
 The restart was compared with one transient at a largest step of T/200 throughout, its drive gated off after
 50 periods. It ran on the netlist of a `signoff sim signoff/rectifier.toml leakage --samples 0` run of the ladder
@@ -164,10 +164,10 @@ The read window agrees within 0.33 %. The first window differs, because the seco
 operating point with the named nets held, in which the other pieces of each net take their DC values.
 
 Once the drive stops, vla equals vlb in each split stage, so both selector pairs of each deep n-well are off
-and the well floats. The deck prints its voltage at the end of the run; the voltages that the run of "Figures"
-printed are not at hand. They were 0.427 V for stage 2 and 1.023 V for stage 3 in the six-core run of 87945f2,
-whose selectors were one finger at L = 1 um, 0.553 and 1.100 V in the run of 2251422, and 0.576 and 1.136 V in
-the run of 3e72cf7 (0.581 and 1.129 V in the single transient). The kit's extraction holds no well diodes. The
+and the well floats. The deck prints its voltage at the end of the run. What the run of "Figures" printed is not
+at hand. The six-core run of 87945f2, whose selectors were one finger at L = 1 um, printed 0.427 V for stage 2 and
+1.023 V for stage 3, the run of 2251422 0.553 and 1.100 V, and the run of 3e72cf7 0.576 and 1.136 V (0.581 and
+1.129 V in the single transient). The kit's extraction holds no well diodes. The
 extracted ccdd_aux3 of 2251422 had 58 nfet and 154 pfet fingers and 100 MIM units, and no junction between a deep
 n-well and its p-wells or the substrate, so the bench cannot show what a floating well draws. reverse_na holds
 the channel and diffusion currents of the MOS devices only.
